@@ -1,0 +1,1 @@
+"""PRISTA, a segmented resistor-string DAC generator for SKY130."""
