@@ -1,0 +1,56 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SIZES := specs/dac8_sizes.json
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS := tgate tgate_out inverter main_string
+NETLISTS := $(CELLS:%=netlist/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all venv netlist layout test pytest signoff lock clean
+
+all: netlist layout
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+netlist: $(NETLISTS)
+
+$(NETLISTS) &: $(SIZES) prista/cells.py prista/netlist.py $(VENV)/.done
+	$(PY) -m prista netlist $(SIZES)
+
+layout: $(GDS)
+
+build/gds/tgate.gds build/gds/tgate_out.gds: SCRIPT = layout/tgate.tcl
+build/gds/inverter.gds: SCRIPT = layout/inverter.tcl
+build/gds/main_string.gds: SCRIPT = layout/main_string.tcl
+build/gds/tgate.gds build/gds/tgate_out.gds: layout/mos.tcl layout/tgate.tcl
+build/gds/inverter.gds: layout/mos.tcl layout/inverter.tcl
+build/gds/main_string.gds: layout/main_string.tcl
+
+# one Magic run a cell, in a folder of its own
+build/gds/%.gds: $(SIZES)
+	mkdir -p build/gds build/layout/$*
+	cd build/layout/$* && PRISTA_ROOT=$(CURDIR) PRISTA_SIZES=$(CURDIR)/$(SIZES) PRISTA_CELL=$* \
+		PRISTA_GDS=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/$(SCRIPT) </dev/null >magic.out 2>&1 \
+		|| { tail -n 30 magic.out; rm -f $(CURDIR)/$@; exit 1; }
+	test -s $@
+
+pytest: netlist
+	$(PY) -m pytest -q tests
+
+signoff: netlist layout
+	signoff run signoff/dac8.toml
+
+test: pytest signoff
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
