@@ -35,6 +35,7 @@ build/gds/main_string.gds: layout/main_string.tcl
 
 # one Magic run a cell, in a folder of its own
 build/gds/%.gds: $(SIZES)
+	rm -f $@
 	mkdir -p build/gds build/layout/$*
 	cd build/layout/$* && PRISTA_ROOT=$(CURDIR) PRISTA_SIZES=$(CURDIR)/$(SIZES) PRISTA_CELL=$* \
 		PRISTA_GDS=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/$(SCRIPT) </dev/null >magic.out 2>&1 \

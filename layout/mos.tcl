@@ -1,0 +1,175 @@
+package require json
+
+# geometry of the kit's mos generator at 0.15 um length, measured from its output
+set grid 0.005
+set finger_pitch_extra 0.33
+set strip_half 0.115
+set ring_inset 0.57
+set gate_pad_gap(n) 0.16
+set gate_pad_gap(p) 0.205
+set gate_pad_height 0.23
+set gate_pad_half 0.145
+set bus_width 0.23
+set bus_clearance 0.17
+set strap_width 0.26
+set via_pad_width 0.26
+set via_pad_height 0.32
+
+proc fail {message} {
+    puts stderr "layout: $message"
+    exit 1
+}
+
+proc internal {value} {
+    return [expr {round($value / $::grid)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc read_sizes {cell} {
+    set path $::env(PRISTA_SIZES)
+    if {[catch {open $path} handle]} {fail "cannot read $path"}
+    set text [read $handle]
+    close $handle
+    if {[catch {json::json2dict $text} sizes]} {fail "$path: not JSON"}
+    if {![dict exists $sizes $cell]} {fail "$path: no entry $cell"}
+    return [dict get $sizes $cell]
+}
+
+proc size_of {sizes key} {
+    if {![dict exists $sizes $key]} {fail "size $key missing"}
+    set value [dict get $sizes $key]
+    if {![string is double -strict $value] || $value <= 0} {fail "size $key is not a positive number"}
+    return $value
+}
+
+# one device of nf fingers, centred on (x, y); returns its drawn geometry
+proc place_mos {name kind device width length fingers x y ring_side} {
+    set finger_width [expr {double($width) / $fingers}]
+    box values 0 0 0 0
+    set ring_vias [list viagl 0 viagr 0]
+    if {$ring_side eq "left"} {set ring_vias [list viagl 100 viagr 0]}
+    if {$ring_side eq "right"} {set ring_vias [list viagl 0 viagr 100]}
+    magic::gencell sky130::$device $name w $finger_width l $length nf $fingers \
+        guard 1 full_metal 1 {*}$ring_vias
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {[internal $x] - ($x1 + $x2) / 2}]
+    set dy [expr {[internal $y] - ($y1 + $y2) / 2}]
+    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
+    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
+    select clear
+
+    set pitch [expr {$length + $::finger_pitch_extra}]
+    set strips {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend strips [expr {$x + ($i - $fingers / 2.0) * $pitch}]
+    }
+    set ring_x [expr {$fingers * $pitch / 2.0 + $::ring_inset}]
+    return [dict create kind $kind x $x y $y fingers $fingers pitch $pitch \
+        half [expr {$finger_width / 2.0}] strips $strips ring_x $ring_x]
+}
+
+# gate contacts alternate bottom and top; join both rows to one vertical bus
+proc gate_bus {mos side} {
+    dict with mos {}
+    set gap $::gate_pad_gap($kind)
+    set top_low [expr {$y + $half + $gap}]
+    set top_high [expr {$top_low + $::gate_pad_height}]
+    set bottom_high [expr {$y - $half - $gap}]
+    set bottom_low [expr {$bottom_high - $::gate_pad_height}]
+    set outer [expr {[lindex $strips end] - $x + $::strip_half + $::bus_clearance}]
+    if {$side eq "right"} {
+        set bus_x1 [expr {$x + $outer}]
+        set bus_x2 [expr {$bus_x1 + $::bus_width}]
+    } else {
+        set bus_x2 [expr {$x - $outer}]
+        set bus_x1 [expr {$bus_x2 - $::bus_width}]
+    }
+    set gates {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend gates [expr {$x + ($i - ($fingers - 1) / 2.0) * $pitch}]
+    }
+    foreach {row low high parity} [list top $top_low $top_high 1 bottom $bottom_low $bottom_high 0] {
+        set xs {}
+        foreach gate $gates index [lsearch -all $gates *] {
+            if {$index % 2 == $parity} {lappend xs $gate}
+        }
+        if {$xs eq ""} continue
+        set left [expr {min([tcl::mathfunc::min {*}$xs] - $::gate_pad_half, $bus_x1)}]
+        set right [expr {max([tcl::mathfunc::max {*}$xs] + $::gate_pad_half, $bus_x2)}]
+        rect metal1 $left $low $right $high
+    }
+    set bus_low [expr {$fingers > 1 ? $bottom_low : $top_low}]
+    rect metal1 $bus_x1 $bus_low $bus_x2 $top_high
+    return [list $bus_x1 $bus_low $bus_x2 $top_high]
+}
+
+# via from a source or drain strip up to a metal2 strap at height strap_y
+proc strip_via {x strap_y} {
+    set half_width [expr {$::via_pad_width / 2.0}]
+    set half_height [expr {$::via_pad_height / 2.0}]
+    rect via1 [expr {$x - $half_width}] [expr {$strap_y - $half_height}] \
+        [expr {$x + $half_width}] [expr {$strap_y + $half_height}]
+}
+
+proc strap {x1 x2 strap_y} {
+    set half [expr {$::strap_width / 2.0}]
+    set margin [expr {$::via_pad_width / 2.0}]
+    rect metal2 [expr {$x1 - $margin}] [expr {$strap_y - $half}] [expr {$x2 + $margin}] [expr {$strap_y + $half}]
+    return [list [expr {$x1 - $margin}] [expr {$strap_y - $half}] [expr {$x2 + $margin}] [expr {$strap_y + $half}]]
+}
+
+# strips of one parity (0 even, 1 odd) onto a strap
+proc strips_to_strap {mos parity strap_y} {
+    set xs {}
+    foreach strip [dict get $mos strips] index [lsearch -all [dict get $mos strips] *] {
+        if {$index % 2 == $parity} {
+            strip_via $strip $strap_y
+            lappend xs $strip
+        }
+    }
+    return $xs
+}
+
+# ring's metal1 side as a landing for a strap, on the ring's via side
+proc ring_landing {mos side strap_y} {
+    set ring [dict get $mos ring_x]
+    set x [dict get $mos x]
+    set ring_center [expr {$side eq "left" ? $x - $ring : $x + $ring}]
+    strip_via $ring_center $strap_y
+    return $ring_center
+}
+
+proc ring_pin {name mos side} {
+    set ring [dict get $mos ring_x]
+    set x [dict get $mos x]
+    set y [dict get $mos y]
+    set ring_center [expr {$side eq "left" ? $x - $ring : $x + $ring}]
+    pin $name metal1 [expr {$ring_center - 0.115}] [expr {$y - 0.3}] [expr {$ring_center + 0.115}] [expr {$y + 0.3}]
+}
+
+proc start_cell {cell} {
+    drc off
+    snap internal
+    load $cell -force
+    box values 0 0 0 0
+}
+
+proc finish_cell {cell} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    if {$x2 - $x1 < 10 || $y2 - $y1 < 10} {fail "$cell came out empty"}
+    save $cell
+    gds write $::env(PRISTA_GDS)
+    quit -noprompt
+}
