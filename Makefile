@@ -8,7 +8,7 @@ CELLS := tgate tgate_out inverter main_string
 NETLISTS := $(CELLS:%=netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv netlist layout test pytest signoff lock clean
+.PHONY: all venv netlist rebuilt layout test pytest signoff lock clean
 
 all: netlist layout
 
@@ -23,6 +23,10 @@ netlist: $(NETLISTS)
 
 $(NETLISTS) &: $(SIZES) prista/cells.py prista/netlist.py $(VENV)/.done
 	$(PY) -m prista netlist $(SIZES)
+
+# a second copy for signoff's rebuilt check against the committed netlists
+rebuilt: $(VENV)/.done
+	$(PY) -m prista netlist $(SIZES) --out build/netlist
 
 layout: $(GDS)
 
@@ -42,10 +46,10 @@ build/gds/%.gds: $(SIZES)
 		|| { tail -n 30 magic.out; rm -f $(CURDIR)/$@; exit 1; }
 	test -s $@
 
-pytest: netlist
+pytest: $(VENV)/.done
 	$(PY) -m pytest -q tests
 
-signoff: netlist layout
+signoff: rebuilt layout
 	signoff run signoff/dac8.toml
 
 test: pytest signoff
