@@ -1,0 +1,51 @@
+# PRISTA
+
+PRISTA turns a DAC specification into a sized, simulated and laid-out segmented resistor-string DAC on SKY130 with 1.8 V devices. The first block is `dac8`, an 8-bit DAC made of a 4-bit main string of res_xhigh_po and a 4-bit interpolating string, with nfet_01v8/pfet_01v8 transmission-gate trees. The generators are written with Hdl21 and sky130-hdl21, layouts are drawn by Magic Tcl scripts, and simulation uses batch ngspice on the kit's combined model library.
+
+## Use
+
+On a fresh machine, from the project's root:
+
+    make
+    make test
+
+`make` creates the virtual environment `.venv`, writes every netlist under `netlist/` from `specs/dac8_sizes.json` and draws every layout into `build/gds/`. `make test` runs the unit tests and then `signoff run signoff/dac8.toml`, and fails when either fails.
+
+## Tools
+
+The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that holds `sky130A`:
+
+| tool | use |
+|---|---|
+| `signoff` | sign-off of every cell: DRC, LVS, extraction and the specification rows |
+| Magic | layout generation in batch, and extraction inside `signoff` |
+| Netgen, KLayout | LVS and DRC inside `signoff` |
+| ngspice | every simulation |
+| Python 3.11 | the generators, in `.venv` |
+
+`signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| `tgate` | transmission gate of the lower and upper trees, nfet 10 µm in 4 fingers, pfet 40 µm in 8 fingers, L 0.15 µm | drawn; drc, lvs and pex pass in CI |
+| `tgate_out` | transmission gate of the output tree, nfet 5 µm in 2 fingers, pfet 20 µm in 4 fingers | drawn; drc, lvs and pex pass in CI |
+| `inverter` | complement of one code bit, nfet 4 µm, pfet 10 µm | drawn; drc, lvs and pex pass in CI |
+| `main_string` | 16 segments of res_xhigh_po_5p73, L 5.6 µm, taps t0 to t16, four dummies | drawn; drc, lvs and pex pass in CI |
+| `dac8` | the whole DAC | not built yet |
+
+## Pending
+
+Every specification row is still open, because the top cell `dac8` and its static, settling and FFT benches are not built yet. `signoff/pending` lists each open row with its reason, and also every part of the first release that is not built yet (the top cell, the benches, the sizing model, the three faults and the crossing runs). `.ci/run` prints the list at its end.
+
+## CI
+
+`.ci/run` installs what it uses, runs `make test` and prints `signoff/pending` and its own run time.
+
+## Documents
+
+| document | contents |
+|---|---|
+| `doc/design_review.rst` | findings of the plan's review and the second review, with the fix and the test of each |
+| `doc/probes.rst` | on-resistance of both transmission gates and the temperature behaviour of one main segment |
