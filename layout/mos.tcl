@@ -79,7 +79,8 @@ proc place_mos {name kind device width length fingers x y ring_side} {
         half [expr {$finger_width / 2.0}] strips $strips ring_x $ring_x]
 }
 
-# gate contacts alternate bottom and top; join both rows to one vertical bus
+# gate contacts alternate bottom and top, and a single finger has both; join
+# every contact to one vertical bus
 proc gate_bus {mos side} {
     dict with mos {}
     set gap $::gate_pad_gap($kind)
@@ -102,14 +103,14 @@ proc gate_bus {mos side} {
     foreach {row low high parity} [list top $top_low $top_high 1 bottom $bottom_low $bottom_high 0] {
         set xs {}
         foreach gate $gates index [lsearch -all $gates *] {
-            if {$index % 2 == $parity} {lappend xs $gate}
+            if {$index % 2 == $parity || $fingers == 1} {lappend xs $gate}
         }
         if {$xs eq ""} continue
         set left [expr {min([tcl::mathfunc::min {*}$xs] - $::gate_pad_half, $bus_x1)}]
         set right [expr {max([tcl::mathfunc::max {*}$xs] + $::gate_pad_half, $bus_x2)}]
         rect metal1 $left $low $right $high
     }
-    set bus_low [expr {$fingers > 1 ? $bottom_low : $top_low}]
+    set bus_low $bottom_low
     rect metal1 $bus_x1 $bus_low $bus_x2 $top_high
     return [list $bus_x1 $bus_low $bus_x2 $top_high]
 }
@@ -169,7 +170,6 @@ proc finish_cell {cell} {
     select top cell
     lassign [box values] x1 y1 x2 y2
     if {$x2 - $x1 < 10 || $y2 - $y1 < 10} {fail "$cell came out empty"}
-    save $cell
     gds write $::env(PRISTA_GDS)
     quit -noprompt
 }

@@ -6,6 +6,8 @@ import hdl21 as h
 import sky130_hdl21 as sky
 import sky130_hdl21.primitives as prim
 
+from . import kit
+
 KIT = "sky130"
 
 MOS = {
@@ -131,22 +133,135 @@ def main_string(sizes, name="main_string"):
     return cell
 
 
+def interp_string(sizes, main_ohm, name="interp_string"):
+    """Taps i0 (bottom) to i15 (top) between end pieces ra and rb."""
+    where = name
+    device = sizes.get("device", "")
+    if device not in RES:
+        raise SizeError(f"{where}.device: unknown device {device!r}")
+    width, resistor = RES[device]
+    if "w" in sizes and abs(number(sizes, "w", where) - width) > 1e-9:
+        raise SizeError(f"{where}.w: {device} is {width} um wide, got {sizes['w']}")
+    taps = count(sizes, "taps", where, least=2)
+    unit_ohm = number(sizes, "r_ohm", where)
+    path_ohm = number(sizes, "path_ohm", where)
+
+    # loading correction: both end pieces and both tree paths make up r - R_m
+    ends_ohm = unit_ohm - main_ohm - 2 * path_ohm
+    if ends_ohm <= 0:
+        raise SizeError(
+            f"{where}.r_ohm: end pieces come out negative, r {unit_ohm:g} ohm is below "
+            f"R_m {main_ohm:.0f} ohm plus both tree paths {2 * path_ohm:g} ohm"
+        )
+    lengths = {"unit": kit.length(device, unit_ohm), "end": kit.length(device, ends_ohm / 2)}
+    for part, length in lengths.items():
+        if length < MIN_RES_L:
+            raise SizeError(f"{where}: {part} piece of {length:.2f} um is under the {MIN_RES_L} um minimum")
+
+    names = [f"i{index}" for index in range(taps)]
+    cell = new_module(name, ["bottom", "top"] + names + ["vss"])
+    unit = resistor(sky.Sky130PrecResParams(l=lengths["unit"]))
+    end = resistor(sky.Sky130PrecResParams(l=lengths["end"]))
+    cell.add(end(p=cell.i0, n=cell.bottom, b=cell.vss), name="ra")
+    for index in range(taps - 1):
+        low = getattr(cell, names[index])
+        high = getattr(cell, names[index + 1])
+        cell.add(unit(p=high, n=low, b=cell.vss), name=f"ri{index}")
+    cell.add(end(p=cell.top, n=getattr(cell, names[-1]), b=cell.vss), name="rb")
+    return cell
+
+
+def levels(inputs, where):
+    depth = int(math.log2(inputs)) if inputs > 0 else 0
+    if 2**depth != inputs or depth < 1:
+        raise SizeError(f"{where}: {inputs} inputs is not a power of two")
+    return depth
+
+
+def tree(cell, gate, inputs, output, bits, prefix):
+    """Binary tree of 2-to-1 stages, the first level on the lowest bit."""
+    nodes = inputs
+    for level, (true, complement) in enumerate(bits):
+        last = level == len(bits) - 1
+        outputs = []
+        for pair in range(len(nodes) // 2):
+            if last:
+                out = output
+            else:
+                out = cell.add(h.Signal(name=f"{prefix}{level + 1}_{pair}"))
+            low, high = nodes[2 * pair], nodes[2 * pair + 1]
+            cell.add(gate(a=low, b=out, en=complement, enb=true, vdd=cell.vdd, vss=cell.vss),
+                     name=f"{prefix}{level + 1}_{pair}_0")
+            cell.add(gate(a=high, b=out, en=true, enb=complement, vdd=cell.vdd, vss=cell.vss),
+                     name=f"{prefix}{level + 1}_{pair}_1")
+            outputs.append(out)
+        nodes = outputs
+
+
+def dac8(sizes, parts, name="dac8"):
+    """Main string, interpolating string, three trees and a buffer on every bit."""
+    main = sizes["main_string"]
+    segments = count(main, "segments", "main_string", least=2)
+    taps = count(sizes["interp_string"], "taps", "interp_string", least=2)
+    main_bits = levels(segments, "main_string.segments")
+    interp_bits = levels(taps, "interp_string.taps")
+    bits = main_bits + interp_bits
+
+    code = [f"d{index}" for index in range(bits)]
+    cell = new_module(name, code + ["vrefp", "vrefn", "vout", "vdd", "vss"])
+
+    # both phases of every bit come from inverters on vdd
+    phases = []
+    for index in range(bits):
+        complement = cell.add(h.Signal(name=f"dn{index}"))
+        true = cell.add(h.Signal(name=f"dp{index}"))
+        cell.add(parts["input_inverter"](a=getattr(cell, f"d{index}"), y=complement, vdd=cell.vdd, vss=cell.vss),
+                 name=f"buf{index}_0")
+        cell.add(parts["inverter"](a=complement, y=true, vdd=cell.vdd, vss=cell.vss), name=f"buf{index}_1")
+        phases.append((true, complement))
+
+    # main string, t0 on vrefn and the top tap on vrefp
+    tap = [cell.vrefn] + [cell.add(h.Signal(name=f"t{index}")) for index in range(1, segments)] + [cell.vrefp]
+    string = {f"t{index}": node for index, node in enumerate(tap)}
+    cell.add(parts["main_string"](**string, vss=cell.vss), name="main")
+
+    # interpolating string across the chosen segment
+    bottom = cell.add(h.Signal(name="bottom"))
+    top = cell.add(h.Signal(name="top"))
+    inner = [cell.add(h.Signal(name=f"i{index}")) for index in range(taps)]
+    ports = {f"i{index}": node for index, node in enumerate(inner)}
+    cell.add(parts["interp_string"](bottom=bottom, top=top, **ports, vss=cell.vss), name="interp")
+
+    tree(cell, parts["tgate"], tap[:segments], bottom, phases[interp_bits:], "lower")
+    tree(cell, parts["tgate"], tap[1:], top, phases[interp_bits:], "upper")
+    tree(cell, parts["tgate_out"], inner, cell.vout, phases[:interp_bits], "out")
+    return cell
+
+
 def check(sizes):
     """Refuse a sizes file before anything is written."""
     if not isinstance(sizes, dict):
         raise SizeError("sizes: not a table")
     check_kit(sizes.get("kit"))
-    for key in ("main_string", "tgate", "tgate_out", "inverter"):
+    for key in ("main_string", "interp_string", "tgate", "tgate_out", "inverter", "input_inverter"):
         if not isinstance(sizes.get(key), dict):
             raise SizeError(f"{key}: missing")
+
+
+def main_ohm(sizes):
+    return kit.resistance(sizes["device"], sizes["l"])
 
 
 def cells(sizes):
     """Every cell, by its netlist name."""
     check(sizes)
-    return {
+    parts = {
         "tgate": tgate(sizes["tgate"], "tgate"),
         "tgate_out": tgate(sizes["tgate_out"], "tgate_out"),
         "inverter": inverter(sizes["inverter"], "inverter"),
+        "input_inverter": inverter(sizes["input_inverter"], "input_inverter"),
         "main_string": main_string(sizes["main_string"], "main_string"),
     }
+    parts["interp_string"] = interp_string(sizes["interp_string"], main_ohm(sizes["main_string"]))
+    parts["dac8"] = dac8(sizes, parts)
+    return parts

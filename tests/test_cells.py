@@ -144,3 +144,100 @@ def test_sizes_not_a_table(tmp_path):
     source.write_text("[1, 2]")
     with pytest.raises(cells.SizeError, match="sizes: not a table"):
         netlist.write(str(source), str(tmp_path / "out"))
+
+
+def subckt(text, name):
+    body = text.split(f".SUBCKT {name}\n")[1].split(".ENDS")[0]
+    return devices(body)
+
+
+def selected(text, code):
+    """Nets joined to bottom, top and vout through conducting gates at one code."""
+    level = {}
+    for bit in range(8):
+        value = (code >> bit) & 1
+        level[f"dp{bit}"], level[f"dn{bit}"] = value, 1 - value
+    parent = {}
+
+    def find(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for name, (model, nodes, params) in subckt(text, "dac8").items():
+        if model in ("tgate", "tgate_out"):
+            a, b, en, enb = nodes[:4]
+            if level[en] == 1 and level[enb] == 0:
+                parent[find(a)] = find(b)
+            else:
+                assert level[en] == 0 and level[enb] == 1, name
+    taps = ["vrefn"] + [f"t{index}" for index in range(1, 16)] + ["vrefp"]
+    inner = [f"i{index}" for index in range(16)]
+
+    def joined(net, candidates):
+        return [candidate for candidate in candidates if find(candidate) == find(net)]
+
+    return joined("bottom", taps), joined("top", taps), joined("vout", inner)
+
+
+@pytest.mark.parametrize("code", [0, 1, 15, 16, 127, 128, 207, 208, 254, 255])
+def test_trees_select_the_segment_and_tap(rendered, code):
+    taps = ["vrefn"] + [f"t{index}" for index in range(1, 16)] + ["vrefp"]
+    bottom, top, vout = selected(rendered["dac8"], code)
+    assert bottom == [taps[code >> 4]]
+    assert top == [taps[(code >> 4) + 1]]
+    assert vout == [f"i{code & 15}"]
+
+
+def test_every_code_selects_exactly_one_path(rendered):
+    for code in range(256):
+        bottom, top, vout = selected(rendered["dac8"], code)
+        assert len(bottom) == len(top) == len(vout) == 1, code
+
+
+def test_dac8_parts(rendered):
+    found = subckt(rendered["dac8"], "dac8")
+    models = [model for model, nodes, params in found.values()]
+    assert models.count("tgate") == 60
+    assert models.count("tgate_out") == 30
+    assert models.count("inverter") == 8 and models.count("input_inverter") == 8
+    assert models.count("main_string") == 1 and models.count("interp_string") == 1
+    for index in range(8):
+        assert found[f"buf{index}_0"][1] == [f"d{index}", f"dn{index}", "vdd", "vss"]
+        assert found[f"buf{index}_1"][1] == [f"dn{index}", f"dp{index}", "vdd", "vss"]
+
+
+def test_end_pieces_follow_the_loading_correction(rendered):
+    # r 25 kohm, R_m 352.49 * 5.6 + 32.12 = 2006.1 ohm, path 2.9 kohm:
+    # both ends 25000 - 2006.1 - 5800 = 17193.9 ohm, 8596.9 ohm each,
+    # (8596.9 + 3.46) / 3154.60 = 2.726 um, on the grid 2.73 um
+    found = subckt(rendered["interp_string"], "interp_string")
+    assert found["ra"][2]["l"] == found["rb"][2]["l"] == "2.73"
+    assert found["ri0"][2]["l"] == "7.93"
+    assert found["ra"][1] == ["i0", "bottom", "vss"]
+    assert found["rb"][1] == ["top", "i15", "vss"]
+    assert len([name for name in found if name.startswith("ri")]) == 15
+
+
+def test_negative_end_pieces_are_refused(tmp_path, sizes):
+    sizes["interp_string"]["r_ohm"] = 7000
+    source, out = write_case(tmp_path, sizes)
+    with pytest.raises(cells.SizeError, match="interp_string.r_ohm: end pieces come out negative"):
+        netlist.write(str(source), str(out))
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("key", ["r_ohm", "path_ohm", "taps", "device"])
+def test_interp_string_entry_missing(tmp_path, sizes, key):
+    del sizes["interp_string"][key]
+    source, out = write_case(tmp_path, sizes)
+    with pytest.raises(cells.SizeError, match=f"interp_string.{key}"):
+        netlist.write(str(source), str(out))
+    assert not out.exists()
+
+
+def test_negative_tree_path_is_refused(tmp_path, sizes):
+    sizes["interp_string"]["path_ohm"] = -100
+    source, out = write_case(tmp_path, sizes)
+    with pytest.raises(cells.SizeError, match="interp_string.path_ohm: must be positive"):
+        netlist.write(str(source), str(out))
