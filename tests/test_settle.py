@@ -1,0 +1,186 @@
+import math
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+LSB = 1.2 / 256
+HOLD = 1e-6
+EDGE = 100e-12
+SAMPLE = 0.5e-9
+
+
+def sequence():
+    """The codes of benches/settle.sp, one a 1 us slot."""
+    codes = [0, 255, 0]
+    for k in range(16):
+        codes += [16 * k + 8, 0]
+    codes[-1] = 255
+    for k in range(16):
+        codes += [16 * k + 8, 255]
+    return codes[:-1]
+
+
+def final(code):
+    return 0.0017 + code * LSB
+
+
+def response(tau=20e-9, taus=None, shapes=None):
+    """Time and output: each slot settles from where the last one ended towards its code's final value.
+
+    taus gives a time constant by (from, to) step; shapes gives a function of the time since the edge
+    that replaces the exponential for a step.
+    """
+    codes = sequence()
+    per_slot = int(round(HOLD / SAMPLE))
+    # the transient stops at the end of the last slot, as the bench's does
+    time = numpy.arange(len(codes) * per_slot + 1) * SAMPLE
+    vout = numpy.empty_like(time)
+    vout[:per_slot] = final(codes[0])
+    for s in range(1, len(codes)):
+        step = (codes[s - 1], codes[s])
+        slot = slice(s * per_slot, (s + 1) * per_slot + (s == len(codes) - 1))
+        since = time[slot] - (s * HOLD + EDGE / 2)
+        start = vout[s * per_slot - 1]
+        if shapes and step in shapes:
+            vout[slot] = shapes[step](since, start, final(codes[s]))
+        else:
+            t = (taus or {}).get(step, tau)
+            vout[slot] = final(codes[s]) + (start - final(codes[s])) * numpy.exp(-numpy.maximum(since, 0) / t)
+    return time, vout
+
+
+def write(folder, time, vout, drop_step=None, final_header="final_codes             final_v"):
+    codes = sequence()
+    lines = [" time  v(vout)"] + [f" {t:.12e}  {v:.12e}" for t, v in zip(time, vout)]
+    (folder / "settle_wave.dat").write_text("\n".join(lines) + "\n")
+    finals = [0, 255] + [16 * k + 8 for k in range(16)]
+    lines = [f" {final_header}"] + [f" {code:.6e}  {final(code):.12e}" for code in finals]
+    (folder / "settle_final.dat").write_text("\n".join(lines) + "\n")
+    lines = [" edge_s  end_s  from_code  to_code"]
+    for s in range(1, len(codes)):
+        if (codes[s - 1], codes[s]) != drop_step:
+            lines.append(f" {s * HOLD + EDGE / 2:.12e}  {(s + 1) * HOLD:.12e}  {codes[s - 1]:.6e}  {codes[s]:.6e}")
+    (folder / "settle_steps.dat").write_text("\n".join(lines) + "\n")
+
+
+def run(folder, root):
+    return subprocess.run([sys.executable, "-m", "prista.settle"], cwd=root, capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+
+
+def figures(folder, root):
+    done = run(folder, root)
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
+def fails(folder, root, words):
+    done = run(folder, root)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert words in done.stderr, done.stderr
+
+
+def test_single_rc_by_hand(tmp_path, root):
+    # one RC of tau = 20 ns: a full-scale step of 255 LSB leaves the band of 0.5 LSB when
+    # 255 * exp(-t / tau) = 0.5, so t = tau * ln(510) = 20 ns * 6.2344 = 124.69 ns, and
+    # tau * ln(512) = 124.77 ns is within 0.1 % of it
+    write(tmp_path, *response(tau=20e-9))
+    found = figures(tmp_path, root)
+    assert found["fs_settle_ns"] == pytest.approx(20 * math.log(510), rel=1e-3)
+    assert found["fs_settle_ns"] == pytest.approx(20 * math.log(512), rel=2e-3)
+    # into code 248 from code 0: 248 LSB, so 20 ns * ln(496) = 124.13 ns, the slowest of the 32
+    assert found["worst_settle_ns"] == pytest.approx(20 * math.log(496), rel=1e-3)
+    assert (found["worst_settle_from_code"], found["worst_settle_to_code"]) == (0, 248)
+    # into code 8 from code 0: 8 LSB, so 20 ns * ln(16) = 55.45 ns
+    assert found["settle_0_to_8_ns"] == pytest.approx(20 * math.log(16), rel=1e-3)
+    assert len([name for name in found if name.startswith("settle_")]) == 34
+
+
+def late_excursion(seconds):
+    """Settled at once, then outside the band from 50 ns until the given time after the edge."""
+    def shape(since, start, end):
+        away = (since > 50e-9) & (since < seconds)
+        return numpy.where(since < 0, start, end + numpy.where(away, 0.8 * LSB, 0.0))
+    return shape
+
+
+@pytest.mark.parametrize("seconds", [199.9e-9, 200.1e-9])
+def test_band_exit_near_limit(tmp_path, root, seconds):
+    write(tmp_path, *response(shapes={(255, 0): late_excursion(seconds)}))
+    found = figures(tmp_path, root)
+    # the last exit is the end of the excursion, within one sample of 0.5 ns
+    assert found["fs_settle_ns"] == pytest.approx(seconds * 1e9, abs=0.5)
+    assert (found["fs_settle_ns"] > 200) == (seconds > 200e-9)
+
+
+@pytest.mark.parametrize("taus, worst", [({(0, 255): 30e-9, (255, 0): 25e-9}, 30 * math.log(510)),
+                                         ({(0, 255): 25e-9, (255, 0): 30e-9}, 30 * math.log(510))])
+def test_worse_full_scale_step(tmp_path, root, taus, worst):
+    write(tmp_path, *response(taus=taus))
+    assert figures(tmp_path, root)["fs_settle_ns"] == pytest.approx(worst, rel=1e-3)
+
+
+@pytest.mark.parametrize("taus, step", [({(0, 72): 40e-9, (255, 184): 35e-9}, (0, 72)),
+                                        ({(0, 72): 35e-9, (255, 184): 40e-9}, (255, 184))])
+def test_slowest_step(tmp_path, root, taus, step):
+    # both steps are 72 LSB or 71 LSB; 40 ns * ln(144) = 198.8 ns, against 124 ns for the rest
+    write(tmp_path, *response(taus=taus))
+    found = figures(tmp_path, root)
+    assert (found["worst_settle_from_code"], found["worst_settle_to_code"]) == step
+    size = abs(final(step[1]) - final(step[0])) / LSB
+    assert found["worst_settle_ns"] == pytest.approx(40 * math.log(2 * size), rel=1e-3)
+
+
+def test_unsettled_step(tmp_path, root):
+    write(tmp_path, *response(taus={(0, 120): 400e-9}))
+    fails(tmp_path, root, "step 0 to 120 is")
+
+
+def test_step_not_run(tmp_path, root):
+    write(tmp_path, *response(), drop_step=(255, 40))
+    fails(tmp_path, root, "steps not run: 255 to 40")
+
+
+@pytest.mark.parametrize("name", ["settle_wave.dat", "settle_final.dat", "settle_steps.dat"])
+def test_missing_file(tmp_path, root, name):
+    write(tmp_path, *response())
+    (tmp_path / name).unlink()
+    fails(tmp_path, root, "no such file")
+
+
+@pytest.mark.parametrize("name", ["settle_wave.dat", "settle_final.dat", "settle_steps.dat"])
+def test_empty_file(tmp_path, root, name):
+    write(tmp_path, *response())
+    (tmp_path / name).write_text("")
+    fails(tmp_path, root, "empty")
+
+
+@pytest.mark.parametrize("line", [" 1.0e-09", " 1.0e-09  nan", " 1.0e-09  1.2e-0x", " 1.0e-09  0.1  0.2"])
+def test_garbled_row(tmp_path, root, line):
+    write(tmp_path, *response())
+    lines = (tmp_path / "settle_wave.dat").read_text().splitlines()
+    lines[3] = line
+    (tmp_path / "settle_wave.dat").write_text("\n".join(lines) + "\n")
+    fails(tmp_path, root, "row 4")
+
+
+def test_garbled_header(tmp_path, root):
+    write(tmp_path, *response(), final_header="codes final")
+    fails(tmp_path, root, "header")
+
+
+def test_time_going_back(tmp_path, root):
+    time, vout = response()
+    time[1000], time[1001] = time[1001], time[1000]
+    write(tmp_path, time, vout)
+    fails(tmp_path, root, "time does not rise")
+
+
+def test_no_folder(root):
+    done = subprocess.run([sys.executable, "-m", "prista.settle"], cwd=root, capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "SIGNOFF_DIR" in done.stderr
