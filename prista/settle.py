@@ -1,3 +1,20 @@
+"""Settling figures of dac8 from the transient that benches/settle.sp writes.
+
+The bench writes three tables into $SIGNOFF_DIR:
+
+    settle_wave.dat   time and v(vout) of the whole transient
+    settle_final.dat  the operating point of each code that a step ends in
+    settle_steps.dat  each step's edge (the 50 % point of its 100 ps code edge), the end of its
+                      window (the next edge) and its start and final codes
+
+A step's settling time runs from its edge to the last exit from its final value ± 0.5 LSB
+(LSB = 1.2 V / 256), with the crossing placed by linear interpolation between samples.
+fs_settle_ns is the worse of the steps 0 to 255 and 255 to 0, worst_settle_ns the slowest of the
+32 steps from codes 0 and 255 into each code 16k+8, and settle_A_to_B_ns each step by name. A step
+still outside its band at the end of its window, a step not run, or a table that is missing,
+empty or not all finite numbers fails the run and prints no figure.
+"""
+
 import math
 import os
 import pathlib
