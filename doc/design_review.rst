@@ -19,12 +19,12 @@ First review
      - Boundary DNL at step 207 to 208 (tap 13, 0.975 V), where both devices of a tree gate run near threshold. With 10/40 µm gates and end pieces sized at tt, DNL reached 0.67 LSB at ss with low resistors and 2.4 to 3.1 LSB at ss and −40 °C.
      - blocks DNL at a crossing
      - ss_rlow (ss transistors, low resistors) is a corner of the specification. The trees and r are sized together on it, with the boundary error budgeted at every tap.
-     - On-resistance probe of both gate sizes at every corner (*Transmission gate and segment probes*, this step). Static bench at ss_rlow in CI and the model's boundary-DNL test (dac8 schematic and sizing model steps). The ss and −40 °C crossing is listed as ``todo:crossing:ss_m40``.
+     - On-resistance probe of both gate sizes at every corner (*Transmission gate and segment probes*). The static bench (``benches/static.sp``) runs at all four corners with 40 mismatch samples each in every ``signoff run``. On the schematic the worst step at ss_rlow is the one into 208, at 0.262 LSB (*dac8 on the schematic*, static figures). The model's boundary-DNL test belongs to the sizing model step. The ss and −40 °C crossing is listed as ``todo:crossing:ss_m40``.
    * - R2
      - The settling bench stepped only into end taps of the interpolating string, where R_out is a few kΩ, so the model check failed on the clean model and passed the halved RC.
      - blocks the model test and its fault
      - The model predicts each step from R_out at its final code, and the settling bench adds the 32 steps into codes 16k+8.
-     - Settling bench and the model compared step by step, with the ``halved_settling_rc`` fault (dac8 schematic and sizing model steps, listed as ``todo:bench:settle`` and ``todo:fault:halved_settling_rc``).
+     - The settling bench (``benches/settle.sp``) runs the two full-scale steps and the 32 steps into codes 16k+8 and prints each step under its own name. ``tests/test_settle.py`` places a band exit just before and just after 200 ns and checks a single RC against τ·ln 512. The model's step-by-step comparison and the ``halved_settling_rc`` fault belong to the sizing model step (``todo:fault:halved_settling_rc``).
    * - R3
      - ngspice does not apply res_xhigh_po's temperature coefficients, so a string that draws 50 µA in simulation draws about 63 µA at 125 °C with low resistors.
      - margin risk, seen only in silicon
@@ -34,7 +34,7 @@ First review
      - The output tree with 2/8 µm gates reached 42 kΩ a gate at 1.0 V at ss and −40 °C, which leaves 3 to 8 LSB of a large FFT step unsettled.
      - likely miss at a crossing
      - The output tree is sized on its resistance at 1.0 V at the worst corner. ``tgate_out`` starts at 5/20 µm.
-     - On-resistance probe of ``tgate_out`` (*Transmission gate and segment probes*, this step). Settling and FFT benches at every corner (later steps, ``todo:bench:settle`` and ``todo:bench:fft``).
+     - On-resistance probe of ``tgate_out`` (*Transmission gate and segment probes*). The settling bench runs at all four corners in every ``signoff run``. With 5/20 µm gates the full-scale steps settle in 120.8 to 170.6 ns, and the slowest step into a code 16k+8 takes 482.5 to 676.2 ns (*dac8 on the schematic*, settling). The FFT bench is still listed (``todo:bench:fft``).
    * - R5
      - A main segment 0 drawn 10 % long moves INL to about 1.5 LSB but leaves the largest DNL near 0.25 LSB, so spec:dnl cannot catch it.
      - blocks every release
@@ -44,12 +44,12 @@ First review
      - The static bench with ``alterparam`` and reset took about 41 s a run, and a ``.dc`` code ramp returned a false point.
      - margin risk on CI time
      - ``alter`` on the bit sources without reset, one operating point a code.
-     - Timed static run and the timed ``.ci/run`` in ``README.md`` (dac8 schematic step).
+     - ``benches/static.sp`` steps the bit sources with ``alter`` and no reset. One run of it took 14.45 s of wall time with ngspice alone, 16.9 s through ``signoff sim`` (*dac8 on the schematic*, timing of one static run). ``prista.static`` refuses a curve with a point outside the references or with current out of vrefp, and ``tests/test_static.py`` plants such points.
    * - R7
      - BSIM4 evaluation ran on several threads with OMP_NUM_THREADS=1.
      - margin risk on CPU sharing
      - ``set num_threads=1`` in the spice init of ``signoff/dac8.toml``.
-     - CPU time against wall time of a timed bench run (dac8 schematic step).
+     - Timed static run with and without the setting: 13.94 s of user time in 14.45 s of wall time with it, 25.10 s in 13.53 s without (*dac8 on the schematic*, timing of one static run).
 
 Second review
 -------------
@@ -66,9 +66,9 @@ The second review found its cases by reading the plan and the specification. Eac
      - action
    * - S1
      - Low supply is simulated only with fast transistors. At ss and vdd 1.62 V the two gate drives of a tree gate lose 180 mV between them at every tap, so a slow die at 1.62 V may miss 0.5 LSB DNL while every corner passes.
-     - Held. At ss_rlow and vdd 1.62 V the worst ``tgate`` moves from tap 13 to tap 11 and rises from 1.36 kΩ to 5.00 kΩ at 27 °C, and to 50.3 kΩ (tap 12) at −40 °C, against 8.93 kΩ at 1.8 V and −40 °C (*Transmission gate and segment probes*, on-resistance). A four-gate path at 27 °C is then about 20 kΩ, more than r. Still open: the top cell is not built, so DNL at this crossing is not measured yet.
-     - The crossings ss with low resistors at 1.62 V, at 27 °C and at −40 °C, join the crossings run before the corners are closed (``todo:crossing:ss_rlow_1v62_27`` and ``todo:crossing:ss_rlow_1v62_m40``). The trees and r are sized on their result, or the miss is listed.
+     - Held. At ss_rlow and vdd 1.62 V the worst ``tgate`` moves from tap 13 to tap 11 and rises from 1.36 kΩ to 5.00 kΩ at 27 °C, and to 50.3 kΩ (tap 12) at −40 °C, against 8.93 kΩ at 1.8 V and −40 °C (*Transmission gate and segment probes*, on-resistance). A four-gate path at 27 °C is then about 20 kΩ, close to r. The static bench on the schematic at this crossing gave 1.46 LSB DNL at the step into 176 at 27 °C, against 0.262 LSB at ss_rlow and 1.8 V. At −40 °C ngspice stopped on a false operating point at code 250, so that run has no figure (*dac8 on the schematic*, low supply).
+     - The crossing is the row ``dnl_low_supply`` of ``signoff/dac8.toml``, the project's own, run in every ``signoff run`` at ss_rlow with vdd 1.62 V at 27 °C and −40 °C. It misses and stands in ``signoff/pending``. The trees and r are to be sized on it by the sizing model.
    * - S2
      - Only the complement of each code bit is made inside the block, so the true phase reaching the tree gates is the user's logic high. A valid high of 1.62 V weakens the selected nfets, and pin d[4] drives 800 µm of gate (two trees of eight 2-to-1 stages, each loading the pin with one 10 µm nfet and one 40 µm pfet), about 1 pF.
-     - Held. With vdd at 1.8 V and ``en`` at 1.62 V, the worst ``tgate`` at ss_rlow rises from 1.36 kΩ to 5.61 kΩ, at tap 11 (*Transmission gate and segment probes*, gate driven from a code pin). The gate load of 800 µm was counted from the plan's tree and not simulated. Not built yet.
-     - Each bit gets a second inverter, so that both phases reaching the trees are driven from vdd. The first inverter is a small input load, and the datasheet states each code pin's input capacitance. Both wait for the top cell (``todo:cell:input_inverter`` and ``todo:datasheet:input_capacitance``).
+     - Held. With vdd at 1.8 V and ``en`` at 1.62 V, the worst ``tgate`` at ss_rlow rises from 1.36 kΩ to 5.61 kΩ, at tap 11 (*Transmission gate and segment probes*, gate driven from a code pin). The gate load of 800 µm was counted from the plan's tree and not simulated.
+     - Fixed in the schematic. Each bit passes ``input_inverter`` (1/2.5 µm) and then ``inverter`` (4/10 µm), so both phases reaching the trees swing from vss to vdd, and a code pin sees only the small first gate. Every bench drives the pins through these buffers. The input capacitance of a code pin is not measured or stated yet (``todo:datasheet:input_capacitance``).

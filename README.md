@@ -31,13 +31,15 @@ The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 |---|---|---|
 | `tgate` | transmission gate of the lower and upper trees, nfet 10 µm in 4 fingers, pfet 40 µm in 8 fingers, L 0.15 µm | drawn; drc, lvs and pex pass in CI |
 | `tgate_out` | transmission gate of the output tree, nfet 5 µm in 2 fingers, pfet 20 µm in 4 fingers | drawn; drc, lvs and pex pass in CI |
-| `inverter` | complement of one code bit, nfet 4 µm, pfet 10 µm | drawn; drc, lvs and pex pass in CI |
+| `inverter` | drives both phases of one code bit into the trees, nfet 4 µm, pfet 10 µm | drawn; drc, lvs and pex pass in CI |
+| `input_inverter` | first inverter of each code bit, a small load on the pin, nfet 1 µm, pfet 2.5 µm | drawn; drc, lvs and pex pass in CI |
 | `main_string` | 16 segments of res_xhigh_po_5p73, L 5.6 µm, taps t0 to t16, four dummies | drawn; drc, lvs and pex pass in CI |
-| `dac8` | the whole DAC | not built yet |
+| `interp_string` | 15 units of res_xhigh_po_0p69 of 25 kΩ between two end pieces | schematic only |
+| `dac8` | the whole DAC: both strings, three trees of 16 inputs and a buffer on every bit | schematic only; its rows run on the schematic in CI |
 
 ## Pending
 
-Every specification row is still open, because the top cell `dac8` and its static, settling and FFT benches are not built yet. `signoff/pending` lists each open row with its reason, and also every part of the first release that is not built yet (the top cell, the benches, the sizing model, the three faults and the crossing runs). `.ci/run` prints the list at its end.
+`dac8` has no layout yet, so every row of the specification is still open, although the schematic meets every binding row but sfdr at the four corners (*dac8 on the schematic*). sfdr waits for the FFT bench. The project's own row `dnl_low_supply` (ss transistors, low resistors, vdd 1.62 V) misses on the schematic at 1.46 LSB. `signoff/pending` lists each open row with its reason and schematic figure, and every part of the first release not built yet (the layout of dac8, the FFT bench, the sizing model, the three faults and the crossing runs). `.ci/run` prints the list at its end.
 
 ## CI
 
@@ -49,3 +51,4 @@ Every specification row is still open, because the top cell `dac8` and its stati
 |---|---|
 | `doc/design_review.rst` | findings of the plan's review and the second review, with the fix and the test of each |
 | `doc/probes.rst` | on-resistance of both transmission gates and the temperature behaviour of one main segment |
+| `doc/schematic_results.rst` | static and settling figures of the dac8 schematic at every corner, and the time of one static run |
