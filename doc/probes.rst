@@ -6,11 +6,16 @@ The trees of ``dac8`` are built from two transmission gates. ``tgate`` (nfet
 and upper trees, and ``tgate_out`` (nfet 5 µm in 2 fingers, pfet 20 µm in 4
 fingers) in the output tree. The main string is made of
 ``sky130_fd_pr__res_xhigh_po_5p73`` segments, l 5.6 µm, of about 2.0 kΩ each.
-This page gives the on-resistance of both gates against tap voltage and the
-resistance of one segment against temperature, as measured by
-``benches/ron.sp`` and ``benches/rtemp.sp`` on the schematic netlists.
+This page gives the on-resistance and capacitance of both gates against tap
+voltage and the resistance of one segment against temperature, as measured by
+``benches/ron.sp``, ``benches/cap.sp`` and ``benches/rtemp.sp`` on the
+schematic netlists.
 
-Both benches are listed in ``signoff/probes.toml``, which takes its corners
+These are the sizes of the plan's first design point, on which every probe
+below was run. The sizing model reads the tables of this page and scales them
+by width for the gates it chooses, which keep the same finger widths.
+
+The benches are listed in ``signoff/probes.toml``, which takes its corners
 from the specification. Every run uses ``set num_threads=1``. All runs were
 made on 2026-12-24 with ngspice 45 and the combined sky130A library.
 
@@ -28,6 +33,9 @@ the current. The sources are stepped with ``alter``, without a ``.dc`` sweep.
    signoff sim signoff/probes.toml ron --corner tt,ss,ss_rlow,ff --schematic -j 2 --out build/wip/probes/ron_corners
    signoff sim signoff/probes.toml ron --corner ss_rlow --schematic -j 2 --at vdd=1.62 --at temp=27,-40 --out build/wip/probes/ron_at
    signoff sim signoff/probes.toml ron --corner ss_rlow --schematic -j 2 --at temp=-40 --out build/wip/probes/ron_cold
+
+These three runs were repeated on 2026-12-24 in a new build folder and gave
+the figures below to every printed digit.
 
 The resistor corner does not reach the gates, so ss and ss_rlow gave the same
 figures to every printed digit and share a column below. The last three
@@ -182,6 +190,108 @@ with vdd still at 1.8 V. This is worse than lowering vdd itself to 1.62 V
 level can therefore spoil the boundary DNL at taps 10 to 12, so both phases of
 every bit must come from inverters on vdd.
 
+Capacitance
+-----------
+
+``benches/cap.sp`` solves one small-signal ``ac`` point at 1 MHz for each of
+the 17 main string taps, with both terminals of the gate biased at the tap
+voltage. C is Im(I) / (2π · 1 MHz · 1 V), where I is the current delivered by
+the source that carries the 1 V ac part. Each gate is placed twice. One is held
+off with ``en`` at vss and ``enb`` at vdd, ``a`` is driven by the tap voltage
+with the ac part and ``b`` by the tap voltage alone, so ``c_off`` is the
+capacitance of one terminal of an open gate. The other is held on with ``en``
+at vdd and ``enb`` at vss, and ``a`` and ``b`` are joined and driven together,
+so ``c_on`` is the capacitance of both terminals with the channel. The sources
+are stepped with ``alter``. The figures are named ``wide_coff_tap5``,
+``narrow_con_tap5`` and so on, where ``wide`` is ``tgate`` and ``narrow`` is
+``tgate_out``.
+
+.. code-block:: sh
+
+   signoff sim signoff/probes.toml cap --corner tt,ss,ss_rlow,ff --schematic -j 2 --out build/wip/probes/cap_corners
+
+The run was made on 2026-12-24. ss_rlow gave the same figures as ss to every
+printed digit. Every figure of ``ron`` and ``cap`` is also a stretch row of
+``signoff/probes.toml``, which gates nothing but makes each run write the
+figure to ``spec/values.csv``. The tables of the sizing model,
+``specs/gates.json``, are written from those files by the command below, which
+stops and writes nothing when a folder, a run or a tap is missing or a value
+is not a positive finite number.
+
+.. code-block:: sh
+
+   .venv/bin/python -m prista.devices specs/gates.json build/wip/probes/ron_corners build/wip/probes/ron_at build/wip/probes/ron_cold build/wip/probes/cap_corners
+
+Capacitance of ``tgate`` (10/40 µm), in fF:
+
+=====  =======  ==========  ==========  =========  =========
+tap    V        c_off, tt   c_off, ss   c_on, tt   c_on, ss
+=====  =======  ==========  ==========  =========  =========
+0      0.000    16.9        17.8        49.2       51.5
+8      0.600    17.0        17.8        53.7       53.6
+13     0.975    17.7        18.5        85.6       83.0
+16     1.200    18.3        19.2        92.9       93.7
+=====  =======  ==========  ==========  =========  =========
+
+Capacitance of ``tgate_out`` (5/20 µm), in fF:
+
+=====  =======  ==========  ==========  =========  =========
+tap    V        c_off, tt   c_off, ss   c_on, tt   c_on, ss
+=====  =======  ==========  ==========  =========  =========
+0      0.000    8.4         8.9         25.9       27.2
+8      0.600    8.5         8.9         28.1       28.1
+13     0.975    8.8         9.3         44.0       42.8
+16     1.200    9.2         9.6         47.8       48.3
+=====  =======  ==========  ==========  =========  =========
+
+``c_off`` of ``tgate_out`` is half that of ``tgate`` at every tap, and
+``c_on`` is 0.51 to 0.53 times. ``c_off`` spans 9 to 10 % over the taps. It is
+lowest near 0.3 V and rises above, because the drain junction of the 40 µm
+pfet, whose reverse bias falls, outweighs that of the nfet. ``c_on`` of
+``tgate`` rises by 44 fF from 0.3 V to 1.2 V, most of it above 0.6 V, which is
+of the size of the pfet's gate area times C_ox (40 µm · 0.15 µm · 8.16 mF/m²,
+49 fF). At ff ``c_off`` is 5 to 6 % below tt at every tap, and ``c_on`` is
+within 6 % of tt, below it at the low taps and above it from 0.6 to 1.05 V.
+
+Hand check at tap 0
+~~~~~~~~~~~~~~~~~~~
+
+At tap 0 ``c_off`` of ``tgate`` is 16.87 fF at tt. ``a`` is at 0 V, so the nfet
+drain junction is at zero bias and the pfet drain junction is reverse biased
+by 1.8 V. ``showmod``, run from ``build/wip/probes/cap_split/check.sp``,
+confirmed the kit's bins for L 0.15 to 0.18 µm with 1 to 3 µm a finger for the
+nfet and 3 to 5 µm a finger for the pfet. AD and PD are those of the netlist,
+1.45 µm² and 11.16 µm for the nfet and 5.80 µm² and 42.32 µm for the pfet, and
+the gate edge of the drain is the whole width W. The terms are those of BSIM4
+with perMod 1 and capMod 2, with tcj and tpb taken from tnom 30 °C to 27 °C.
+The deck prints ``capbd`` of both devices.
+
+=====================  =====================================================  ========
+quantity               source or arithmetic                                   value
+=====================  =====================================================  ========
+nfet drain junction    cjs · AD + cjswgs · W + cjsws · (PD − W)               4.378 fF
+                       = 1.953 + 2.382 + 0.043
+nfet ``capbd``         ``wide_off_nfet_capbd``                                4.378 fF
+pfet drain junction    the same terms, each times (1 + 1.8 V / pb)^−mj        7.395 fF
+                       with pb and mj of each term, = 2.719 + 4.516 + 0.160
+pfet ``capbd``         ``wide_off_pfet_capbd``                                7.395 fF
+nfet overlap           (cgdo + cf) · W = (2.449e-10 + 1.41e-12) F/m · 10 µm   2.463 fF
+pfet overlap           (cgdo + cf) · W = (5.249e-11 + 1.2e-11) F/m · 40 µm    2.580 fF
+pfet overlap, bias     cgdl · W · 0.283, the capMod 2 factor at 1.8 V across  0.108 fF
+                       the overlap with ckappad 0.6, cgdl 9.55e-12 F/m
+hand total             4.378 + 7.395 + 2.463 + 2.580 + 0.108                  16.92 fF
+ngspice, bench         ``wide_coff_tap0`` at tt                               16.87 fF
+=====================  =====================================================  ========
+
+The hand figure is 0.3 % above the simulated one, and the sign is right.
+Junctions make up 70 % of ``c_off`` and overlap the rest. To place the
+difference, each device was run alone with the same bias in a plain ngspice
+deck, ``build/wip/probes/cap_split/split.sp``, made of the tt header of the
+signoff run, ``set ngbehavior=hsa`` and ``set num_threads=1``. The pfet alone
+gave 10.083 fF, equal to its three hand terms to every digit, and the nfet
+alone 6.787 fF, 0.054 fF below its two. The off channel of the nfet is left out
+of the hand figure, and the remainder was not traced further.
+
 Segment resistance against temperature
 --------------------------------------
 
@@ -249,5 +359,5 @@ Not run
 
 Every figure is from the schematic netlists, without extracted parasitics. Only the 17 main string taps were solved, so a peak
 between taps (such as 1.0 V, where the design review quotes the output tree)
-is not resolved. The gates were not run at ff and 125 °C or with mismatch. The segment was run at the tt, ss_rlow and ss resistor corners
+is not resolved. The gates were not run at ff and 125 °C or with mismatch. Capacitance was solved at 1 MHz, 1.8 V and 27 °C only. The segment was run at the tt, ss_rlow and ss resistor corners
 only. ff uses the same low resistors as ss_rlow.
