@@ -8,7 +8,7 @@ CELLS := tgate tgate_out inverter input_inverter main_string
 NETLISTS := $(CELLS:%=netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv netlist rebuilt layout test pytest signoff lock clean
+.PHONY: all venv size netlist rebuilt layout test pytest signoff model-check lock clean
 
 all: netlist layout
 
@@ -18,6 +18,10 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
+
+# sizes from the specification; run by hand, then make
+size: $(VENV)/.done
+	$(PY) -m prista size specs/dac8.toml
 
 netlist: $(NETLISTS)
 
@@ -49,6 +53,10 @@ build/gds/%.gds: $(SIZES)
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q tests
+
+# the sizing model against ngspice at tt on the committed netlists
+model-check: $(VENV)/.done
+	$(PY) -m prista.check specs/dac8.toml
 
 signoff: rebuilt layout
 	signoff run signoff/dac8.toml
