@@ -19,13 +19,20 @@ def devices(text):
     return found
 
 
+# the generators are tested on the plan's first design point, which prista size no longer writes
+@pytest.fixture
+def sizes(root):
+    return json.loads((root / "tests" / "cases" / "dac8_first_point.json").read_text())
+
+
 @pytest.fixture
 def rendered(sizes):
     return netlist.render(sizes, "specs/dac8_sizes.json")
 
 
-def test_committed_netlists_match_the_sizes_file(rendered, root):
-    for name, text in rendered.items():
+def test_committed_netlists_match_the_sizes_file(root):
+    committed = netlist.render(json.loads((root / "specs" / "dac8_sizes.json").read_text()), "specs/dac8_sizes.json")
+    for name, text in committed.items():
         assert (root / "netlist" / f"{name}.spice").read_text() == text, name
 
 
