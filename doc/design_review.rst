@@ -19,17 +19,17 @@ First review
      - Boundary DNL at step 207 to 208 (tap 13, 0.975 V), where both devices of a tree gate run near threshold. With 10/40 µm gates and end pieces sized at tt, DNL reached 0.67 LSB at ss with low resistors and 2.4 to 3.1 LSB at ss and −40 °C.
      - blocks DNL at a crossing
      - ss_rlow (ss transistors, low resistors) is a corner of the specification. The trees and r are sized together on it, with the boundary error budgeted at every tap.
-     - On-resistance probe of both gate sizes at every corner (*Transmission gate and segment probes*). The static bench (``benches/static.sp``) runs at all four corners with 40 mismatch samples each in every ``signoff run``. On the schematic the worst step at ss_rlow is the one into 208, at 0.262 LSB (*dac8 on the schematic*, static figures). The model's boundary-DNL test belongs to the sizing model step. The ss and −40 °C crossing is listed as ``todo:crossing:ss_m40``.
+     - On-resistance probe of both gate sizes at every corner (*Transmission gate and segment probes*). The static bench (``benches/static.sp``) runs at all four corners with 40 mismatch samples each in every ``signoff run``. On the first design point the worst step at ss_rlow was the one into 208, at 0.262 LSB (*dac8 on the schematic*, static figures). ``prista size`` computes the boundary DNL from the tree path at every tap, at every corner and at the 1.62 V crossing, and sizes the trees, r and the end pieces on it (*Sizing model*, search). ``tests/test_model.py`` checks the boundary DNL against a hand calculation and the judging of DNL just past 0.5 LSB. The ss and −40 °C crossing is listed as ``todo:crossing:ss_m40``.
    * - R2
      - The settling bench stepped only into end taps of the interpolating string, where R_out is a few kΩ, so the model check failed on the clean model and passed the halved RC.
      - blocks the model test and its fault
      - The model predicts each step from R_out at its final code, and the settling bench adds the 32 steps into codes 16k+8.
-     - The settling bench (``benches/settle.sp``) runs the two full-scale steps and the 32 steps into codes 16k+8 and prints each step under its own name. ``tests/test_settle.py`` places a band exit just before and just after 200 ns and checks a single RC against τ·ln 512. The model's step-by-step comparison and the ``halved_settling_rc`` fault belong to the sizing model step (``todo:fault:halved_settling_rc``).
+     - The settling bench (``benches/settle.sp``) runs the two full-scale steps and the 32 steps into codes 16k+8 and prints each step under its own name. ``tests/test_settle.py`` places a band exit just before and just after 200 ns and checks a single RC against τ·ln 512. ``make model-check`` compares the model with ngspice at tt on both full-scale steps and on the slowest step into a code 16k+8, and runs in pytest. The fault ``halved_settling_rc`` of ``signoff/dac8.toml`` plants a model with half the capacitance and must make it fail (*Sizing model*, model against ngspice).
    * - R3
      - ngspice does not apply res_xhigh_po's temperature coefficients, so a string that draws 50 µA in simulation draws about 63 µA at 125 °C with low resistors.
      - margin risk, seen only in silicon
-     - R_m of about 2.0 kΩ (W 5.73 µm, L 5.6 µm in ``specs/dac8_sizes.json``). The sizing model applies the stated coefficients.
-     - Temperature probe of one main segment (*Transmission gate and segment probes*, this step). Model unit test at 125 °C with low resistors (sizing model step).
+     - The sizing model applies the stated coefficients and chooses the shortest main segment that keeps 57 µA (60 µA with margin) at 125 °C with low resistors: L 5.4 µm, 1.94 kΩ, 56.90 µA by the model (*Sizing model*). This figure comes from the model, not from a simulation.
+     - Temperature probe of one main segment (*Transmission gate and segment probes*). ``tests/test_model.py`` works the body factor at 125 °C with low resistors by hand and judges a hot current of 60.1 and 59.9 µA.
    * - R4
      - The output tree with 2/8 µm gates reached 42 kΩ a gate at 1.0 V at ss and −40 °C, which leaves 3 to 8 LSB of a large FFT step unsettled.
      - likely miss at a crossing
@@ -67,7 +67,7 @@ The second review found its cases by reading the plan and the specification. Eac
    * - S1
      - Low supply is simulated only with fast transistors. At ss and vdd 1.62 V the two gate drives of a tree gate lose 180 mV between them at every tap, so a slow die at 1.62 V may miss 0.5 LSB DNL while every corner passes.
      - Held. At ss_rlow and vdd 1.62 V the worst ``tgate`` moves from tap 13 to tap 11 and rises from 1.36 kΩ to 5.00 kΩ at 27 °C, and to 50.3 kΩ (tap 12) at −40 °C, against 8.93 kΩ at 1.8 V and −40 °C (*Transmission gate and segment probes*, on-resistance). A four-gate path at 27 °C is then about 20 kΩ, close to r. The static bench on the schematic at this crossing gave 1.46 LSB DNL at the step into 176 at 27 °C, against 0.262 LSB at ss_rlow and 1.8 V. At −40 °C ngspice stopped on a false operating point at code 250, so that run has no figure (*dac8 on the schematic*, low supply).
-     - The crossing is the row ``dnl_low_supply`` of ``signoff/dac8.toml``, the project's own, run in every ``signoff run`` at ss_rlow with vdd 1.62 V at 27 °C and −40 °C. It misses and stands in ``signoff/pending``. The trees and r are to be sized on it by the sizing model.
+     - The crossing is the row ``dnl_low_supply`` of ``signoff/dac8.toml``, the project's own, run in every ``signoff run`` at ss_rlow with vdd 1.62 V at 27 °C and −40 °C. ``prista size`` binds on it at 27 °C and widened the tree gates to 20/80 µm with r of 35 kΩ, after which the schematic gave 0.312 LSB at 27 °C. At −40 °C the row is still open and listed: ngspice stops on a false operating point, and the rest of the curve reaches +4.78 LSB, because the gates are 13 to 25 kΩ near 0.9 V (*dac8 on the schematic*, after sizing).
    * - S2
      - Only the complement of each code bit is made inside the block, so the true phase reaching the tree gates is the user's logic high. A valid high of 1.62 V weakens the selected nfets, and pin d[4] drives 800 µm of gate (two trees of eight 2-to-1 stages, each loading the pin with one 10 µm nfet and one 40 µm pfet), about 1 pF.
      - Held. With vdd at 1.8 V and ``en`` at 1.62 V, the worst ``tgate`` at ss_rlow rises from 1.36 kΩ to 5.61 kΩ, at tap 11 (*Transmission gate and segment probes*, gate driven from a code pin). The gate load of 800 µm was counted from the plan's tree and not simulated.

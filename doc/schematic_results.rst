@@ -144,3 +144,37 @@ CPU time, against about 41 s a run in the plan's review for ``alterparam`` with
 a reset (R6). The command for each row of the table was
 ``/usr/bin/time ngspice -b run.sp`` in a copy of the run folder, with
 ``SPICE_USERINIT_DIR`` set to a folder holding the start-up file.
+
+After sizing
+------------
+
+``prista size specs/dac8.toml`` then chose main segments of l 5.4 µm, r of
+35 kΩ, end pieces sized for a 5.95 kΩ path, 20/80 µm tree gates and 2.5/10 µm
+output gates (*Sizing model*). The whole ``signoff run signoff/dac8.toml`` of
+2026-12-24 on that schematic gave, with the 40 mismatch samples at tt:
+
+========  ==========  ========  ==========  ========  ==============  ==============  ===================
+corner    DNL (LSB)   at code   INL (LSB)   iref      0 to 255 (ns)   255 to 0 (ns)   worst_settle_ns
+                                            (µA)                                      (step 0 to 216)
+========  ==========  ========  ==========  ========  ==============  ==============  ===================
+tt        0.315       16        0.301       38.77     112.8           91.8            636.7
+ss        0.316       16        0.301       33.73     133.3           109.9           752.5
+ss_rlow   0.312       16        0.298       45.57     101.9           82.3            569.6
+ff        0.314       16        0.300       45.57     93.2            74.9            531.5
+========  ==========  ========  ==========  ========  ==============  ==============  ===================
+
+Over the 40 samples at tt, DNL reached 0.345 LSB and INL 0.738 LSB, and every
+sample had \|INL\| at most 1 LSB. Every binding row with a bench is met on the
+schematic, settling with 67 ns to spare at ss. The boundary error is now
+centred: the worst step is the first boundary near the rails at every corner.
+The stretch rows settling_fast and worst_settling are still missed, the
+slowest step into a code 16k+8 being 10 % slower than on the first design
+point, because r rose from 25 to 35 kΩ.
+
+At ss_rlow and 1.62 V the row ``dnl_low_supply`` gave 0.312 LSB at the step
+into 176 at 27 °C, down from 1.46 LSB. At −40 °C ngspice again stopped on a
+false operating point, at code 114, so the row has no figure there. The rest of
+that curve has boundary steps of +2.42 and +4.78 LSB into 176 and 192, where
+the 20/80 µm gates are 13 and 25 kΩ (half the 10/40 µm figures of the
+on-resistance probe), so the crossing at −40 °C misses however the false point
+is resolved.

@@ -239,3 +239,23 @@ def test_committed_sizes_come_from_the_spec(root, spec):
     design = size.search(spec)
     sizes = json.loads((root / "specs" / "dac8_sizes.json").read_text())
     assert sizes == json.loads(json.dumps(size.sizes_of(design)))
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda table: table["gates"]["tgate"]["ron_ohm"]["tt"].pop(), "tgate.ron_ohm.tt is not 17 positive numbers"),
+    (lambda table: table["gates"]["tgate_out"]["c_on_f"]["ss"].__setitem__(3, -1e-15), "tgate_out.c_on_f.ss is not 17"),
+    (lambda table: table["gates"].pop("tgate_out"), "not a gate table"),
+])
+def test_garbled_gate_table(root, change, words):
+    table = json.loads((root / "specs" / "gates.json").read_text())
+    change(table)
+    with pytest.raises(model.ModelError, match=words):
+        model.Gates(table)
+
+
+def test_gate_of_other_proportions_refused(root):
+    gates = model.Gates(json.loads((root / "specs" / "gates.json").read_text()))
+    sizes = json.loads((root / "specs" / "dac8_sizes.json").read_text())
+    sizes["tgate"]["nfp"] = 12
+    with pytest.raises(model.ModelError, match="tgate: widths and fingers must keep the measured gate's proportions"):
+        model.design_of(sizes, gates)

@@ -1,0 +1,151 @@
+Sizing model
+============
+
+``prista size specs/dac8.toml`` turns the specification of ``dac8`` into the
+sizes file ``specs/dac8_sizes.json`` that the generators read, and writes the
+sizing report ``specs/dac8_sizing.md`` beside it. The model behind it is
+``prista/model.py``. It follows EE247 Lecture 13 (sections "R-String DAC",
+"R-String DAC Including Interpolation" and "Relationship INL & SFDR/SNDR"),
+extended to two strings and to the resistance and capacitance of the
+transmission-gate trees. B is the number of bits (8), M the main bits (4) and
+L the interpolating bits (4).
+
+Inputs
+------
+
+The specification gives the bits, vref (1.2 V), vdd, the load (0.5 pF) and
+the paths of the limits file, the gate tables, the sizes file and the report.
+Rows, limits and corners are read from the locked limits file. The
+specification adds the reference-current check at 125 °C with low resistors,
+the crossings, and the margin that each prediction must keep:
+
+==================  ==============================================================
+row                 a prediction holds when
+==================  ==============================================================
+dnl, dnl_mismatch   at most 0.8 × 0.5 LSB
+inl                 at most 0.8 × 1 LSB
+inl_yield           the share of samples with \|INL\| at most 0.8 LSB is at least 0.95
+reference_current   at most 0.95 × 60 µA, at every corner and at 125 °C
+settling            at most 0.8 × 200 ns
+sfdr                at least 45 + 3 dB
+==================  ==============================================================
+
+The gate tables ``specs/gates.json`` hold the on-resistance and the
+capacitances of both transmission gates at the 17 main string taps, as
+measured by the probes (*Transmission gate and segment probes*). A gate of k
+times the measured width, with the same finger widths, has 1/k of the
+resistance and k times the capacitance.
+
+Equations
+---------
+
+==========================  ===========================================================================
+quantity                    model
+==========================  ===========================================================================
+resistors                   R = slope·l·f + heads, from the length fits of the kit module, with the
+                            body factor f = (R_sheet / 2000 Ω)·(1 + tc1·ΔT + tc2·ΔT²), R_sheet 1700,
+                            2000 or 2300 Ω/sq at the resistor corners, tc1 = −1.47e-3 − 5e-7·R_sheet,
+                            tc2 = 2.7e-6, ΔT from 25 °C
+transfer curve              segment k loaded by R_F = P_lower + R_a + 15·r + R_b + P_upper, where each
+                            path P is four gates at the tap's voltage; I = V_ref / (15·R_m + R_m‖R_F),
+                            v(16k + s) = I·k·R_m + I·(R_m‖R_F)/R_F·(P_lower + R_a + s·r)
+reference current           the largest I over the codes, which is the lecture's power rule for the
+                            segmented string, V_ref / (2^M·R_m − R_m²/(2^L·r)) when P meets its design
+end pieces                  R_a = R_b = (r − R_m − 2·P_design)/2, the loading correction R_F = 16·r − R_m
+DNL, INL                    endpoint fit of the curve, as the static bench's post script computes it
+matching                    σ(ΔR/R) = A_R/√(W·L), A_R = 4.64 %·µm; σ_INL = 2^L·σ_m·√(2^M)/2 LSB;
+                            a boundary step adds both end pieces and one unit r
+mismatch rows               dnl_mismatch = DNL + 3·σ_DNL; inl_yield from a normal spread of σ_INL
+                            about the systematic INL
+SFDR                        20·log10(2^B / (INL + 1.96·σ_INL))
+τ_max                       0.25·2^M·R_m·C_load and 0.25·2^L·r·C_load, the lecture's figure for each string
+settling                    the RC network of the whole block at the final code (below)
+==========================  ===========================================================================
+
+The ngspice figures are at 27 °C, where the body factor is 0.997 of its value
+at 25 °C, so the model reads 0.3 % high on current against ngspice there.
+
+Settling
+--------
+
+The plan's first-order step time, R_out(final code)·(C_load + C_tree)·ln(2^(B+1)·ΔV/V_FS),
+misses the recharge of the interpolating string. After a step that changes
+the main segment, every tap of the string (with the output tree's gates hanging
+on it) must move, and near its ends the string's own time constant, not
+R_out, sets the last exit from the band. The model therefore builds the linear
+RC network of the whole block at the final code: the main string between the
+references, both trees and the output tree with every gate of them (on gates as
+their resistance at the node's voltage with half their on capacitance at each
+side, off gates as their off capacitance at both sides), the interpolating
+string and the load. The initial node voltages are the operating point of the
+same network at the starting code. The step response follows from the
+eigenvectors of C^−½·G·C^−½, and the settling time is the last time at which
+vout lies outside ±0.5 LSB of its final value, found on a 0.25 ns grid and then
+by bisection. The plan's figure is still printed in the sizing report, for
+comparison.
+
+Search
+------
+
+The main segment is the shortest on a 0.1 µm grid whose current at 125 °C with
+low resistors holds with margin. r is tried from 10 kΩ to 40 kΩ in steps of
+2.5 kΩ, the tree gates at 1 to 6 times 10/40 µm and the output gates at 0.5 to
+2 times 5/20 µm. For each r and tree width, P_design is chosen by a ternary
+search to minimise the largest \|DNL\| over the corners and the binding
+crossing, which centres the boundary error between the strong gates near the
+rails and the weak ones near 0.9 V. Of the candidates whose every row holds,
+the one of least estimated area is written. A specification that no candidate
+meets is refused, and the message names each row that no candidate met, with
+its best figure. A wrong kit (nokit), a missing field, a non-number or a limits
+row that the model has no figure for is refused before the search, and nothing
+is written.
+
+The sizes written on 2026-12-24 are main segments of l 5.4 µm (1936 Ω), r of
+35 kΩ (l 11.1 µm) with end pieces of l 3.36 µm sized for a 5.95 kΩ path, tree
+gates of 20/80 µm and output gates of 2.5/10 µm. The sizing report gives every
+predicted figure at every corner.
+
+Model against ngspice
+---------------------
+
+``make model-check`` runs the static and settling benches on the committed
+netlist at tt through ``signoff sim`` and compares the model with them. Each
+ratio must lie within 1/1.5 and 1.5. The run of 2026-12-24 on the sizes above
+gave:
+
+=============================================  =========  =========  =======
+figure                                         model      ngspice    ratio
+=============================================  =========  =========  =======
+reference current (µA)                         38.95      38.77      1.005
+step 0 to 255 (ns)                             108.2      112.8      0.959
+step 255 to 0 (ns)                             73.8       91.8       0.804
+slowest step into a code 16k+8, 0 to 216 (ns)  625.8      636.7      0.983
+=============================================  =========  =========  =======
+
+Both picked 0 to 216 as the slowest step. The same check ran clean inside the
+whole ``signoff run signoff/dac8.toml`` of 2026-12-24, which also planted the
+fault ``halved_settling_rc`` (``tests/faults/halved_settling_rc.patch``, every
+capacitance of the settling model halved) in a copy of the project. With it the
+settling ratios fell to 0.480, 0.402 and 0.491, the current stayed at 1.005,
+and the check failed with "model and ngspice disagree", so the fault was
+caught.
+
+On the plan's first design point (r 25 kΩ, 10/40 µm and 5/20 µm gates), the
+same model against the settling runs of *dac8 on the schematic* gave ratios of
+0.87 to 1.06 on the full-scale steps and 0.93 to 1.20 on the steps from 0 and
+from 255 into the codes 16k+8 with k = 0, 3, 6, 9, 12 and 15, at tt, ss and ff.
+That comparison was made by a short script of the session against the post
+logs of those runs, and is not kept. The plan's first-order formula gave 78.4,
+54.9 and 763.0 ns for the three steps of the table above, ratios of 0.695,
+0.598 and 1.198 to ngspice, so it would fail the check on the step 255 to 0.
+
+Not modelled
+------------
+
+The model leaves out the bit buffers and the charge that the switching gates
+inject, the coupling capacitance across an off gate, and the resistance of
+res_xhigh_po against its voltage. The temperature coefficients are applied by
+hand, so every figure away from 27 °C is the model's own and was never
+compared with a simulation. The −40 °C crossings are printed but do not bind:
+at 1.62 V and −40 °C the tree gates reach 26 to 50 kΩ a gate at 0.825 to
+0.9 V, and the model predicts 4.3 LSB of DNL with the written sizes.

@@ -9,7 +9,9 @@ On a fresh machine, from the project's root:
     make
     make test
 
-`make` creates the virtual environment `.venv`, writes every netlist under `netlist/` from `specs/dac8_sizes.json` and draws every layout into `build/gds/`. `make test` runs the unit tests and then `signoff run signoff/dac8.toml`, and fails when either fails.
+`make` creates the virtual environment `.venv`, writes every netlist under `netlist/` from `specs/dac8_sizes.json` and draws every layout into `build/gds/`. `make test` runs the unit tests, among them the sizing model against ngspice, and then `signoff run signoff/dac8.toml`, and fails when either fails.
+
+The sizes file comes from the sizing model. `make size` (which runs `prista size specs/dac8.toml`) writes `specs/dac8_sizes.json` and the sizing report `specs/dac8_sizing.md` from the specification `specs/dac8.toml`, or refuses the specification with the rows that bind and writes nothing; a following `make` rebuilds the netlists and layouts from the new sizes. `make model-check` compares the model's settling and reference current with ngspice at tt.
 
 ## Tools
 
@@ -29,17 +31,17 @@ The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 
 | cell | function | state |
 |---|---|---|
-| `tgate` | transmission gate of the lower and upper trees, nfet 10 µm in 4 fingers, pfet 40 µm in 8 fingers, L 0.15 µm | drawn; drc, lvs and pex pass in CI |
-| `tgate_out` | transmission gate of the output tree, nfet 5 µm in 2 fingers, pfet 20 µm in 4 fingers | drawn; drc, lvs and pex pass in CI |
-| `inverter` | drives both phases of one code bit into the trees, nfet 4 µm, pfet 10 µm | drawn; drc, lvs and pex pass in CI |
+| `tgate` | transmission gate of the lower and upper trees, nfet 20 µm in 8 fingers, pfet 80 µm in 16 fingers, L 0.15 µm | drawn; drc, lvs and pex pass in CI |
+| `tgate_out` | transmission gate of the output tree, nfet 2.5 µm in 1 finger, pfet 10 µm in 2 fingers | drawn; drc, lvs and pex pass in CI |
+| `inverter` | drives both phases of one code bit into the trees, nfet 8 µm, pfet 20 µm | drawn; drc, lvs and pex pass in CI |
 | `input_inverter` | first inverter of each code bit, a small load on the pin, nfet 1 µm, pfet 2.5 µm | drawn; drc, lvs and pex pass in CI |
-| `main_string` | 16 segments of res_xhigh_po_5p73, L 5.6 µm, taps t0 to t16, four dummies | drawn; drc, lvs and pex pass in CI |
-| `interp_string` | 15 units of res_xhigh_po_0p69 of 25 kΩ between two end pieces | schematic only |
+| `main_string` | 16 segments of res_xhigh_po_5p73, L 5.4 µm, taps t0 to t16, four dummies | drawn; drc, lvs and pex pass in CI |
+| `interp_string` | 15 units of res_xhigh_po_0p69 of 35 kΩ between two end pieces | schematic only |
 | `dac8` | the whole DAC: both strings, three trees of 16 inputs and a buffer on every bit | schematic only; its rows run on the schematic in CI |
 
 ## Pending
 
-`dac8` has no layout yet, so every row of the specification is still open, although the schematic meets every binding row but sfdr at the four corners (*dac8 on the schematic*). sfdr waits for the FFT bench. The project's own row `dnl_low_supply` (ss transistors, low resistors, vdd 1.62 V) misses on the schematic at 1.46 LSB. `signoff/pending` lists each open row with its reason and schematic figure, and every part of the first release not built yet (the layout of dac8, the FFT bench, the sizing model, the three faults and the crossing runs). `.ci/run` prints the list at its end.
+`dac8` has no layout yet, so every row of the specification is still open. The schematic, sized by `prista size`, meets every binding row that has a bench at the four corners (*dac8 on the schematic*, after sizing); sfdr waits for the FFT bench. The project's own row `dnl_low_supply` (ss transistors, low resistors, vdd 1.62 V) is met on the schematic at 27 °C, 0.312 LSB, and has no figure at −40 °C, where ngspice stops on a false operating point and the rest of the curve misses by far. `signoff/pending` lists each open row with its reason and schematic figure, and every part of the first release not built yet (the layout of dac8, the FFT bench, two faults and the crossing runs). `.ci/run` prints the list at its end.
 
 ## CI
 
@@ -51,4 +53,6 @@ The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 |---|---|
 | `doc/design_review.rst` | findings of the plan's review and the second review, with the fix and the test of each |
 | `doc/probes.rst` | on-resistance of both transmission gates and the temperature behaviour of one main segment |
+| `doc/model.rst` | the sizing model, its search, and its figures against ngspice |
+| `specs/dac8_sizing.md` | the sizing report, each predicted figure against its limit at every corner |
 | `doc/schematic_results.rst` | static and settling figures of the dac8 schematic at every corner, and the time of one static run |
