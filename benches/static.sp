@@ -32,6 +32,17 @@ while code < 256
     let bit = bit + 1
   end
   op
+
+  * gmin stepping can end on a false point with nodes beyond the rails; solve such a code
+  * once more with gmin raised to 1e-10, and leave any point still false to the post script
+  let false = v(vout) gt 1.201 or v(vout) lt -0.001 or i(vrefp) ge 0
+  if false
+    echo "code $&code: false operating point, vout $&v(vout), solved again with gmin 1e-10"
+    destroy
+    option gmin=1e-10
+    op
+    option gmin=1e-12
+  end
   if code = 0
     let high[0] = v(vdd)
   end

@@ -67,7 +67,7 @@ The second review found its cases by reading the plan and the specification. Eac
    * - S1
      - Low supply is simulated only with fast transistors. At ss and vdd 1.62 V the two gate drives of a tree gate lose 180 mV between them at every tap, so a slow die at 1.62 V may miss 0.5 LSB DNL while every corner passes.
      - Held. At ss_rlow and vdd 1.62 V the worst ``tgate`` moves from tap 13 to tap 11 and rises from 1.36 kΩ to 5.00 kΩ at 27 °C, and to 50.3 kΩ (tap 12) at −40 °C, against 8.93 kΩ at 1.8 V and −40 °C (*Transmission gate and segment probes*, on-resistance). A four-gate path at 27 °C is then about 20 kΩ, close to r. The static bench on the schematic at this crossing gave 1.46 LSB DNL at the step into 176 at 27 °C, against 0.262 LSB at ss_rlow and 1.8 V. At −40 °C ngspice stopped on a false operating point at code 250, so that run has no figure (*dac8 on the schematic*, low supply).
-     - The crossing is the row ``dnl_low_supply`` of ``signoff/dac8.toml``, the project's own, run in every ``signoff run`` at ss_rlow with vdd 1.62 V at 27 °C and −40 °C. ``prista size`` binds on it at 27 °C and widened the tree gates to 20/80 µm with r of 35 kΩ, after which the schematic gave 0.312 LSB at 27 °C. At −40 °C the row is still open and listed: ngspice stops on a false operating point, and the rest of the curve reaches +4.78 LSB, because the gates are 13 to 25 kΩ near 0.9 V (*dac8 on the schematic*, after sizing).
+     - The crossing is the row ``dnl_low_supply`` of ``signoff/dac8.toml``, the project's own, run in every ``signoff run`` at ss_rlow with vdd 1.62 V at 27 °C and −40 °C. ``prista size`` binds on it at 27 °C and widened the tree gates to 20/80 µm with r of 35 kΩ, after which the schematic gave 0.312 LSB at 27 °C. At −40 °C the row is still open and listed, at 4.78 LSB, because the gates are 13 to 25 kΩ near 0.9 V; the static bench re-solves the false operating point that ngspice first gave there (*dac8 on the schematic*, after sizing).
    * - S2
      - Only the complement of each code bit is made inside the block, so the true phase reaching the tree gates is the user's logic high. A valid high of 1.62 V weakens the selected nfets, and pin d[4] drives 800 µm of gate (two trees of eight 2-to-1 stages, each loading the pin with one 10 µm nfet and one 40 µm pfet), about 1 pF.
      - Held. With vdd at 1.8 V and ``en`` at 1.62 V, the worst ``tgate`` at ss_rlow rises from 1.36 kΩ to 5.61 kΩ, at tap 11 (*Transmission gate and segment probes*, gate driven from a code pin). The gate load of 800 µm was counted from the plan's tree and not simulated.

@@ -173,8 +173,27 @@ point, because r rose from 25 to 35 kΩ.
 
 At ss_rlow and 1.62 V the row ``dnl_low_supply`` gave 0.312 LSB at the step
 into 176 at 27 °C, down from 1.46 LSB. At −40 °C ngspice again stopped on a
-false operating point, at code 114, so the row has no figure there. The rest of
-that curve has boundary steps of +2.42 and +4.78 LSB into 176 and 192, where
-the 20/80 µm gates are 13 and 25 kΩ (half the 10/40 µm figures of the
-on-resistance probe), so the crossing at −40 °C misses however the false point
-is resolved.
+false operating point, at code 114 (1.169 V out, current out of vrefp), so that
+run had no figure. Its boundary steps elsewhere were +2.42 and +4.78 LSB into
+176 and 192, where the 20/80 µm gates are 13 and 25 kΩ (half the 10/40 µm
+figures of the on-resistance probe).
+
+The static bench now solves a code whose operating point lies outside the rails
+or returns current into vrefp once more, with gmin raised from 1e-12 to
+1e-10, and says so in its log. ``prista.static`` still refuses a point that is
+false after that. No run at the four corners had a false point, so the figures
+above stand. With it, the command
+
+.. code-block:: sh
+
+   signoff sim signoff/dac8.toml static --corner ss_rlow --schematic --samples 0 --at vdd=1.62 --at temp=27,-40 --out build/wip/cross2/ss_rlow_1v62
+
+gave on 2026-12-24 0.312 LSB at 27 °C as before, and 4.78 LSB at −40 °C at the
+step into 192, with INL 2.55 LSB, after re-solving code 114 (0.536 V, between
+its neighbours at 0.532 and 0.541 V). The row misses at −40 °C and stays
+listed. The step into 192 carries both paths at tap 12, eight gates in all,
+so with the present r and end pieces it holds 0.5 LSB only with gates of at
+most about (0.5 · 35 kΩ + 2 · 5.95 kΩ) / 8 = 3.7 kΩ there, some seven times
+the width of the present 20/80 µm gates. That, or one of the two ways to a
+shorter path that the plan leaves open (a radix-4 tree, or pfet wells tied to
+the tree nodes), is what the crossing needs; none is built.

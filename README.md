@@ -41,7 +41,7 @@ The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 
 ## Pending
 
-`dac8` has no layout yet, so every row of the specification is still open. The schematic, sized by `prista size`, meets every binding row that has a bench at the four corners (*dac8 on the schematic*, after sizing); sfdr waits for the FFT bench. The project's own row `dnl_low_supply` (ss transistors, low resistors, vdd 1.62 V) is met on the schematic at 27 °C, 0.312 LSB, and has no figure at −40 °C, where ngspice stops on a false operating point and the rest of the curve misses by far. `signoff/pending` lists each open row with its reason and schematic figure, and every part of the first release not built yet (the layout of dac8, the FFT bench, two faults and the crossing runs). `.ci/run` prints the list at its end.
+`dac8` has no layout yet, so every row of the specification is still open. The schematic, sized by `prista size`, meets every binding row that has a bench at the four corners (*dac8 on the schematic*, after sizing); sfdr waits for the FFT bench. The project's own row `dnl_low_supply` (ss transistors, low resistors, vdd 1.62 V) is met on the schematic at 27 °C, 0.312 LSB, and missed at −40 °C, 4.78 LSB. `signoff/pending` lists each open row with its reason and schematic figure, and every part of the first release not built yet (the layout of dac8, the FFT bench, two faults and the crossing runs). `.ci/run` prints the list at its end.
 
 ## CI
 
