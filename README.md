@@ -45,7 +45,7 @@ The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test` and prints `signoff/pending` and its own run time. On a clean clone with an empty HOME it took 40 s on 8 cores on 2026-12-24, ending in `SIGNOFF OPEN` with only the rows of `signoff/pending` open.
+`.ci/run` installs what it uses, runs `make test` and prints `signoff/pending` and its own run time. On a clean clone of commit 9a9f3eb with an empty HOME it took 644 s on 8 cores on 2026-12-24 (pytest 154 passed in 241 s, then the whole `signoff run` with the halved-RC fault in 202 s and the spec benches in 167 s), exit 0, ending in `SIGNOFF OPEN` with only the rows of `signoff/pending` open.
 
 ## Documents
 
