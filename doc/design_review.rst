@@ -71,4 +71,4 @@ The second review found its cases by reading the plan and the specification. Eac
    * - S2
      - Only the complement of each code bit is made inside the block, so the true phase reaching the tree gates is the user's logic high. A valid high of 1.62 V weakens the selected nfets, and pin d[4] drives 800 µm of gate (two trees of eight 2-to-1 stages, each loading the pin with one 10 µm nfet and one 40 µm pfet), about 1 pF.
      - Held. With vdd at 1.8 V and ``en`` at 1.62 V, the worst ``tgate`` at ss_rlow rises from 1.36 kΩ to 5.61 kΩ, at tap 11 (*Transmission gate and segment probes*, gate driven from a code pin). The gate load of 800 µm was counted from the plan's tree and not simulated.
-     - Fixed in the schematic. Each bit passes ``input_inverter`` (1/2.5 µm) and then ``inverter`` (4/10 µm), so both phases reaching the trees swing from vss to vdd, and a code pin sees only the small first gate. Every bench drives the pins through these buffers. The input capacitance of a code pin is not measured or stated yet (``todo:datasheet:input_capacitance``).
+     - Fixed in the schematic. Each bit passes ``input_inverter`` (1/2.5 µm) and then ``inverter`` (8/20 µm in the sizes that ``prista size`` wrote), so both phases reaching the trees swing from vss to vdd, and a code pin sees only the small first gate. Every bench drives the pins through these buffers. The input capacitance of a code pin is not measured or stated yet (``todo:datasheet:input_capacitance``).
