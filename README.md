@@ -52,7 +52,7 @@ The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 | document | contents |
 |---|---|
 | `doc/design_review.rst` | findings of the plan's review and the second review, with the fix and the test of each |
-| `doc/probes.rst` | on-resistance of both transmission gates and the temperature behaviour of one main segment |
+| `doc/probes.rst` | on-resistance and capacitance of both transmission gates, and the temperature behaviour of one main segment |
 | `doc/model.rst` | the sizing model, its search, and its figures against ngspice |
 | `specs/dac8_sizing.md` | the sizing report, each predicted figure against its limit at every corner |
 | `doc/schematic_results.rst` | static and settling figures of the dac8 schematic at every corner, and the time of one static run |
