@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``dac8`` was reviewed before any design work, and a second review read the plan and the specification again. This page keeps each finding with its severity, the fix taken and the test or run that covers it. Where that test belongs to a later step, the step is named, and the item stands in ``signoff/pending`` until it exists.
+This page takes the findings of *Design review of the dac8 plan*, which was written before any design work, and the cases of a second review of the plan, which read the plan and the specification and simulated nothing. It keeps each finding with its severity, the fix taken and the test or run that covers it. Where that test belongs to a later step, the step is named, and the item stands in ``signoff/pending`` until it exists.
 
 First review
 ------------

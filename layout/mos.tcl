@@ -159,6 +159,23 @@ proc ring_pin {name mos side} {
     pin $name metal1 [expr {$ring_center - 0.115}] [expr {$y - 0.3}] [expr {$ring_center + 0.115}] [expr {$y + 0.3}]
 }
 
+# an nfet on the left and a pfet on the right, both centred on y = 0, and the
+# height of the two straps that run across both; returns nfet, pfet and strap_y
+proc place_pair {sizes} {
+    global finger_pitch_extra ring_inset
+    set length [size_of $sizes l]
+    set nfet [place_mos mn n [dict get $sizes nfet] [size_of $sizes wn] $length [size_of $sizes nfn] 0 0 left]
+    set spacing [expr {[dict get $nfet ring_x] + 0.21 + 0.6 + 0.265}]
+    set pfet_fingers [size_of $sizes nfp]
+    set pfet_ring [expr {$pfet_fingers * ($length + $finger_pitch_extra) / 2.0 + $ring_inset}]
+    set pfet_x [expr {round(($spacing + $pfet_ring) / 0.01) * 0.01}]
+    set pfet [place_mos mp p [dict get $sizes pfet] [size_of $sizes wp] $length $pfet_fingers $pfet_x 0 right]
+
+    set strap_y [expr {min([dict get $nfet half], [dict get $pfet half]) / 2.0}]
+    if {$strap_y < 0.2} {fail "fingers too narrow for two straps"}
+    return [list $nfet $pfet $strap_y]
+}
+
 proc start_cell {cell} {
     drc off
     snap internal

@@ -56,6 +56,17 @@ def check_kit(kit):
         raise SizeError(f"kit: unknown kit {kit!r}, only {KIT!r} is supported")
 
 
+def res_device(sizes, where):
+    """The res_xhigh_po named in sizes and its Hdl21 primitive; a width, if given, must be the device's."""
+    device = sizes.get("device", "")
+    if device not in RES:
+        raise SizeError(f"{where}.device: unknown device {device!r}")
+    width, resistor = RES[device]
+    if "w" in sizes and abs(number(sizes, "w", where) - width) > 1e-9:
+        raise SizeError(f"{where}.w: {device} is {width} um wide, got {sizes['w']}")
+    return device, resistor
+
+
 def mos_device(name, kind, where):
     if name not in MOS:
         raise SizeError(f"{where}: unknown device {name!r}")
@@ -107,12 +118,7 @@ def inverter(sizes, name="inverter"):
 def main_string(sizes, name="main_string"):
     """Segments from t0 (vrefn) up to t16 (vrefp), dummies shorted to vss."""
     where = name
-    device = sizes.get("device", "")
-    if device not in RES:
-        raise SizeError(f"{where}.device: unknown device {device!r}")
-    width, resistor = RES[device]
-    if "w" in sizes and abs(number(sizes, "w", where) - width) > 1e-9:
-        raise SizeError(f"{where}.w: {device} is {width} um wide, got {sizes['w']}")
+    _, resistor = res_device(sizes, where)
     length = number(sizes, "l", where)
     if length < MIN_RES_L:
         raise SizeError(f"{where}.l: {length} um is under the {MIN_RES_L} um minimum")
@@ -136,12 +142,7 @@ def main_string(sizes, name="main_string"):
 def interp_string(sizes, main_ohm, name="interp_string"):
     """Taps i0 (bottom) to i15 (top) between end pieces ra and rb."""
     where = name
-    device = sizes.get("device", "")
-    if device not in RES:
-        raise SizeError(f"{where}.device: unknown device {device!r}")
-    width, resistor = RES[device]
-    if "w" in sizes and abs(number(sizes, "w", where) - width) > 1e-9:
-        raise SizeError(f"{where}.w: {device} is {width} um wide, got {sizes['w']}")
+    device, resistor = res_device(sizes, where)
     taps = count(sizes, "taps", where, least=2)
     unit_ohm = number(sizes, "r_ohm", where)
     path_ohm = number(sizes, "path_ohm", where)

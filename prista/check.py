@@ -59,7 +59,7 @@ def predict(root, spec_path, steps):
 def compare(simulated, predicted):
     """Rows of (figure, model, ngspice, ratio), for the current, both full-scale steps and the slowest step."""
     slowest = (int(simulated["worst_settle_from_code"]), int(simulated["worst_settle_to_code"]))
-    model_slowest = max(size.middle_steps(), key=lambda step: predicted[step])
+    model_slowest = max(settle.INTO_MIDDLE, key=lambda step: predicted[step])
     rows = [("iref_ua", predicted["iref_ua"], simulated["iref_ua"])]
     for step in ((0, 255), (255, 0)):
         rows.append((f"settle_{step[0]}_to_{step[1]}_ns", predicted[step], simulated[f"settle_{step[0]}_to_{step[1]}_ns"]))
@@ -78,7 +78,7 @@ def main(argv=None):
     try:
         simulated, steps = simulate(root, folder)
         simulated.update(steps)
-        predicted = predict(root, spec_path, [(0, 255), (255, 0)] + size.middle_steps())
+        predicted = predict(root, spec_path, settle.FULL_SCALE + settle.INTO_MIDDLE)
     except (CheckError, size.SpecError, model.ModelError) as error:
         print(f"model-check: cannot run: {error}", file=sys.stderr)
         return 1

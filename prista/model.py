@@ -6,12 +6,11 @@ resistance of the trees. doc/model.rst gives the equations.
 """
 
 import math
-import tomllib
 from dataclasses import dataclass
 
 import numpy
 
-from . import kit, static
+from . import kit
 
 KIT = "sky130"
 

@@ -22,6 +22,8 @@ import sys
 
 import numpy
 
+from . import tables
+
 LSB = 1.2 / 256
 BAND = LSB / 2
 FULL_SCALE = [(0, 255), (255, 0)]
@@ -39,26 +41,10 @@ class SettleError(Exception):
 def read_table(folder, table):
     name, header = table
     path = pathlib.Path(folder) / name
-    if not path.is_file():
-        raise SettleError(f"{path}: no such file")
-    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not rows:
-        raise SettleError(f"{path}: empty")
-    if rows[0] != header:
-        raise SettleError(f"{path}: first line is not the header {' '.join(header)}")
-    if len(rows) < 2:
+    values = tables.read(path, header, SettleError)
+    if not len(values):
         raise SettleError(f"{path}: header only")
-
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        try:
-            parsed = [float(word) for word in row]
-        except ValueError:
-            parsed = []
-        if len(parsed) != len(header) or not all(map(math.isfinite, parsed)):
-            raise SettleError(f"{path}: row {number} is not {len(header)} finite numbers: {' '.join(row)[:80]}")
-        values.append(parsed)
-    return path, numpy.array(values)
+    return path, values
 
 
 def whole_codes(path, column, label):

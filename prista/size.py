@@ -5,7 +5,7 @@ import math
 import pathlib
 import tomllib
 
-from . import kit, model, static
+from . import kit, model, settle, static
 
 ROWS = {
     "dnl": "static.dnl_lsb",
@@ -436,10 +436,6 @@ def report(spec, source, design, statics, settles, middles):
     return "\n".join(lines)
 
 
-def middle_steps():
-    return [(start, 16 * k + 8) for start in (0, 255) for k in range(16)]
-
-
 def run(source, root="."):
     """Size the block and write the sizes file and the report; raise SpecError and write nothing on failure."""
     root = pathlib.Path(root)
@@ -447,7 +443,7 @@ def run(source, root="."):
     design = search(spec)
     statics = predict_static(spec, design)
     settles = predict_settling(spec, design)
-    middles = predict_settling(spec, design, middle_steps())
+    middles = predict_settling(spec, design, settle.INTO_MIDDLE)
     text = report(spec, source, design, statics, settles, middles)
     sizes = sizes_of(design, source)
     (root / spec["sizes"]).write_text(json.dumps(sizes, indent=2) + "\n")

@@ -17,12 +17,13 @@ iref_ua is the largest current into vrefp in uA. An output more than 1 mV outsid
 1.2 V, or a current that is not into vrefp, fails the run like a garbled file.
 """
 
-import math
 import os
 import pathlib
 import sys
 
 import numpy
+
+from . import tables
 
 CODES = 256
 VREF = 1.2
@@ -36,28 +37,12 @@ class CurveError(Exception):
 
 def read_curve(path):
     """Output and reference current by code, or CurveError for a file that is not one whole curve."""
-    if not path.is_file():
-        raise CurveError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").split("\n")
-    rows = [line.split() for line in lines if line.strip()]
-    if not rows:
-        raise CurveError(f"{path}: empty")
-    if rows[0] != HEADER:
-        raise CurveError(f"{path}: first line is not the header {' '.join(HEADER)}")
+    values = tables.read(path, HEADER, CurveError)
+    for number, (code, _, _) in enumerate(values, start=2):
+        if code != round(code) or not 0 <= code < CODES:
+            raise CurveError(f"{path}: row {number} has no code from 0 to {CODES - 1}: {code:g}")
 
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        try:
-            parsed = [float(word) for word in row]
-        except ValueError:
-            parsed = []
-        if len(parsed) != len(HEADER) or not all(map(math.isfinite, parsed)):
-            raise CurveError(f"{path}: row {number} is not three finite numbers: {' '.join(row)[:80]}")
-        if parsed[0] != round(parsed[0]) or not 0 <= parsed[0] < CODES:
-            raise CurveError(f"{path}: row {number} has no code from 0 to {CODES - 1}: {row[0]}")
-        values.append(parsed)
-
-    codes = [int(code) for code, _, _ in values]
+    codes = [int(code) for code in values[:, 0]]
     if len(set(codes)) != len(codes):
         repeated = sorted({code for code in codes if codes.count(code) > 1})
         raise CurveError(f"{path}: codes given twice: {repeated[:8]}")
@@ -65,7 +50,7 @@ def read_curve(path):
         missing = sorted(set(range(CODES)) - set(codes))
         raise CurveError(f"{path}: {len(codes)} codes, not {CODES}; missing {missing[:8]}")
 
-    curve = numpy.array(sorted(values))
+    curve = values[numpy.argsort(values[:, 0])]
     return curve[:, 1], curve[:, 2]
 
 

@@ -5,6 +5,8 @@ import sys
 import numpy
 import pytest
 
+import post
+
 LSB = 1.2 / 256
 HOLD = 1e-6
 EDGE = 100e-12
@@ -65,22 +67,12 @@ def write(folder, time, vout, drop_step=None, final_header="final_codes         
     (folder / "settle_steps.dat").write_text("\n".join(lines) + "\n")
 
 
-def run(folder, root):
-    return subprocess.run([sys.executable, "-m", "prista.settle"], cwd=root, capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
-
-
 def figures(folder, root):
-    done = run(folder, root)
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    return post.figures("prista.settle", folder, root)
 
 
 def fails(folder, root, words):
-    done = run(folder, root)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert words in done.stderr, done.stderr
+    post.fails("prista.settle", folder, root, words)
 
 
 def test_single_rc_by_hand(tmp_path, root):

@@ -4,6 +4,8 @@ import sys
 import numpy
 import pytest
 
+import post
+
 LSB = 0.0046
 CURRENT = 37e-6
 
@@ -32,22 +34,12 @@ def write(folder, rows, header="codes             vout_v            iref_a"):
     (folder / "static.dat").write_text("\n".join(lines) + "\n")
 
 
-def run(folder, root):
-    return subprocess.run([sys.executable, "-m", "prista.static"], cwd=root, capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
-
-
 def figures(folder, root):
-    done = run(folder, root)
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    return post.figures("prista.static", folder, root)
 
 
 def fails(folder, root, words):
-    done = run(folder, root)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert words in done.stderr
+    post.fails("prista.static", folder, root, words)
 
 
 # hand-worked curve
