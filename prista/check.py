@@ -32,6 +32,11 @@ def simulate(root, folder):
         log.close()
         if "Not a sign-off" not in pathlib.Path(log.name).read_text():
             raise CheckError(f"signoff sim of {bench} exited with {process.returncode}; see {log.name}")
+    return read_results(folder)
+
+
+def read_results(folder):
+    """Static and settling figures from the folders that simulate wrote, or CheckError."""
     try:
         curve = static.figures(*static.read_curve(folder / "static" / "spec" / "static" / CORNER / "static.dat"))
         steps = settle.figures(*settle.read_run(folder / "settle" / "spec" / "settle" / CORNER))
@@ -61,12 +66,17 @@ def compare(simulated, predicted):
     slowest = (int(simulated["worst_settle_from_code"]), int(simulated["worst_settle_to_code"]))
     model_slowest = max(settle.INTO_MIDDLE, key=lambda step: predicted[step])
     rows = [("iref_ua", predicted["iref_ua"], simulated["iref_ua"])]
-    for step in ((0, 255), (255, 0)):
+    for step in settle.FULL_SCALE:
         rows.append((f"settle_{step[0]}_to_{step[1]}_ns", predicted[step], simulated[f"settle_{step[0]}_to_{step[1]}_ns"]))
     rows.append((f"slowest 16k+8, ngspice's {slowest[0]} to {slowest[1]} against the model's "
                  f"{model_slowest[0]} to {model_slowest[1]} (ns)", predicted[model_slowest], simulated["worst_settle_ns"]))
     rows.append((f"settle_{slowest[0]}_to_{slowest[1]}_ns", predicted[slowest], simulated[f"settle_{slowest[0]}_to_{slowest[1]}_ns"]))
     return [(name, value, measured, value / measured) for name, value, measured in rows]
+
+
+def disagreements(rows):
+    """The rows of compare whose ratio lies outside 1/LIMIT to LIMIT, as 'figure ratio'."""
+    return [f"{name} {ratio:.3f}" for name, _, _, ratio in rows if not 1 / LIMIT <= ratio <= LIMIT]
 
 
 def main(argv=None):
@@ -83,12 +93,11 @@ def main(argv=None):
         print(f"model-check: cannot run: {error}", file=sys.stderr)
         return 1
 
-    failed = []
+    rows = compare(simulated, predicted)
     print(f"{'figure':70s} {'model':>10s} {'ngspice':>10s} {'ratio':>7s}")
-    for name, value, measured, ratio in compare(simulated, predicted):
+    for name, value, measured, ratio in rows:
         print(f"{name:70s} {value:10.4g} {measured:10.4g} {ratio:7.3f}")
-        if not 1 / LIMIT <= ratio <= LIMIT:
-            failed.append(f"{name} {ratio:.3f}")
+    failed = disagreements(rows)
     if failed:
         print(f"model-check: model and ngspice disagree by more than {LIMIT}: {', '.join(failed)}", file=sys.stderr)
         return 1

@@ -199,3 +199,24 @@ def test_four_code_curve():
     assert found["inl_lsb"] == pytest.approx(0.1, abs=1e-9)
     assert found["inl_code"] == 1
     assert found["iref_ua"] == pytest.approx(40, abs=1e-9)
+
+
+# the bound of a false operating point: 1 mV outside 0 to 1.2 V, or no current out of vrefp
+@pytest.mark.parametrize("code, output, current, false", [
+    (3, -0.0009, 37e-6, False), (3, -0.0011, 37e-6, True),
+    (255, 1.2009, 37e-6, False), (255, 1.2011, 37e-6, True),
+    (9, None, 1e-9, False), (9, None, 0.0, True),
+])
+def test_false_point_near_limit(code, output, current, false):
+    from prista import static
+
+    vout = numpy.linspace(0.0, 1.2, 256)
+    iref = numpy.full(256, 37e-6)
+    if output is not None:
+        vout[code] = output
+    iref[code] = current
+    if false:
+        with pytest.raises(static.CurveError, match=rf"at codes \[{code}\]"):
+            static.figures(vout, iref)
+    else:
+        static.figures(vout, iref)
