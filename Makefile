@@ -25,7 +25,7 @@ size: $(VENV)/.done
 
 netlist: $(NETLISTS)
 
-$(NETLISTS) &: $(SIZES) prista/cells.py prista/netlist.py $(VENV)/.done
+$(NETLISTS) &: $(SIZES) prista/cells.py prista/kit.py prista/netlist.py $(VENV)/.done
 	$(PY) -m prista netlist $(SIZES)
 
 # a second copy for signoff's rebuilt check against the committed netlists
