@@ -158,12 +158,58 @@ def subckt(text, name):
     return devices(body)
 
 
+def ports(text, name):
+    return text.split(f".SUBCKT {name}\n")[1].splitlines()[0].lstrip("+ ").split()
+
+
+LEAVES = ("tgate", "tgate_out", "inverter", "input_inverter", "nand2", "nor2")
+
+
+def flatten(text, name="dac8", nets=None, prefix=""):
+    """Leaf cells of a subcircuit as (model, nets), with inner nets named by their path."""
+    pins = ports(text, name)
+    nets = nets or {pin: pin for pin in pins}
+    found = []
+    for instance, (model, nodes, _) in subckt(text, name).items():
+        mapped = [nets.get(node, prefix + node) for node in nodes]
+        if model in LEAVES:
+            found.append((model, mapped))
+        elif model.startswith("sky130_fd_pr__"):
+            continue
+        else:
+            found += flatten(text, model, dict(zip(ports(text, model), mapped)), f"{prefix}{instance}.")
+    return found
+
+
+def evaluate(leaves, code, bits=8):
+    """Logic level of every driven net at a code, the inputs being d0 to d7."""
+    level = {f"d{bit}": (code >> bit) & 1 for bit in range(bits)}
+    level.update(vdd=1, vss=0)
+    logic = [(model, nodes) for model, nodes in leaves if model not in ("tgate", "tgate_out")]
+    for _ in range(len(logic)):
+        changed = False
+        for model, nodes in logic:
+            if model in ("inverter", "input_inverter"):
+                inputs, out = nodes[:1], nodes[1]
+            else:
+                inputs, out = nodes[:2], nodes[2]
+            if any(net not in level for net in inputs):
+                continue
+            values = [level[net] for net in inputs]
+            value = {"nand2": 1 - min(values), "nor2": 1 - max(values)}.get(model, 1 - values[0])
+            if level.get(out) != value:
+                assert out not in level, f"{out} driven twice"
+                level[out] = value
+                changed = True
+        if not changed:
+            break
+    return level
+
+
 def selected(text, code):
     """Nets joined to bottom, top and vout through conducting gates at one code."""
-    level = {}
-    for bit in range(8):
-        value = (code >> bit) & 1
-        level[f"dp{bit}"], level[f"dn{bit}"] = value, 1 - value
+    leaves = flatten(text)
+    level = evaluate(leaves, code)
     parent = {}
 
     def find(net):
@@ -171,13 +217,12 @@ def selected(text, code):
             net = parent[net]
         return net
 
-    for name, (model, nodes, params) in subckt(text, "dac8").items():
+    for model, nodes in leaves:
         if model in ("tgate", "tgate_out"):
             a, b, en, enb = nodes[:4]
-            if level[en] == 1 and level[enb] == 0:
+            assert level[en] != level[enb], f"{en} and {enb} equal at code {code}"
+            if level[en] == 1:
                 parent[find(a)] = find(b)
-            else:
-                assert level[en] == 0 and level[enb] == 1, name
     taps = ["vrefn"] + [f"t{index}" for index in range(1, 16)] + ["vrefp"]
     inner = [f"i{index}" for index in range(16)]
 
@@ -187,10 +232,20 @@ def selected(text, code):
     return joined("bottom", taps), joined("top", taps), joined("vout", inner)
 
 
+RADICES = [(16, 2), (16, 4), (16, 16), (4, 4), (2, 2), (4, 16)]
+
+
+@pytest.fixture(params=RADICES, ids=lambda pair: f"select{pair[0]}_output{pair[1]}")
+def each_radix(request, sizes):
+    sizes["select_tree"]["radix"], sizes["output_tree"]["radix"] = request.param
+    return request.param, netlist.render(sizes, "specs/dac8_sizes.json")["dac8"]
+
+
 @pytest.mark.parametrize("code", [0, 1, 15, 16, 127, 128, 207, 208, 254, 255])
-def test_trees_select_the_segment_and_tap(rendered, code):
+def test_trees_select_the_segment_and_tap(each_radix, code):
+    _, text = each_radix
     taps = ["vrefn"] + [f"t{index}" for index in range(1, 16)] + ["vrefp"]
-    bottom, top, vout = selected(rendered["dac8"], code)
+    bottom, top, vout = selected(text, code)
     assert bottom == [taps[code >> 4]]
     assert top == [taps[(code >> 4) + 1]]
     assert vout == [f"i{code & 15}"]
@@ -202,16 +257,79 @@ def test_every_code_selects_exactly_one_path(rendered):
         assert len(bottom) == len(top) == len(vout) == 1, code
 
 
+def tree_gates(radix):
+    total, nodes = 0, 16
+    while nodes > 1:
+        total += nodes
+        nodes //= radix
+    return total
+
+
+def test_gate_count_for_each_radix(each_radix):
+    (select, output), text = each_radix
+    models = [model for model, _ in flatten(text)]
+    assert models.count("tgate") == 2 * tree_gates(select)
+    assert models.count("tgate_out") == tree_gates(output)
+    decoders = {2: 0, 4: 8 * 2, 16: 48}
+    assert models.count("nand2") + models.count("nor2") == decoders[select] + decoders[output]
+    assert models.count("inverter") == models.count("input_inverter") == 8
+
+
+def test_single_level_selection_has_one_gate_in_each_path(rendered):
+    found = subckt(rendered["lower_tree"], "lower_tree")
+    assert len(found) == 16
+    for index in range(16):
+        model, nodes, _ = found[f"g1_0_{index}"]
+        assert model == "tgate"
+        assert nodes[:4] == [f"in{index}", "out", f"s0_{index}", f"sb0_{index}"]
+
+
+def test_select_lines_have_paths_of_their_own(rendered):
+    # a true line comes from a NOR2 and its complement from a NAND2, never one from the other
+    found = subckt(rendered["decoder16"], "decoder16")
+    for index in range(16):
+        on, off = found[f"on{index}"], found[f"off{index}"]
+        assert on[0] == "nor2" and on[1][2] == f"s{index}"
+        assert off[0] == "nand2" and off[1][2] == f"sb{index}"
+        assert not set(on[1][:2]) & set(off[1][:2])
+
+
+def test_nand2_and_nor2(rendered):
+    nand = devices(rendered["nand2"])
+    assert nand["mna"][1] == ["y", "a", "x", "vss"] and nand["mnb"][1] == ["x", "b", "vss", "vss"]
+    assert nand["mpa"][1] == ["y", "a", "vdd", "vdd"] and nand["mpb"][1] == ["y", "b", "vdd", "vdd"]
+    nor = devices(rendered["nor2"])
+    assert nor["mpa"][1] == ["x", "a", "vdd", "vdd"] and nor["mpb"][1] == ["y", "b", "x", "vdd"]
+    assert nor["mna"][1] == ["y", "a", "vss", "vss"] and nor["mnb"][1] == ["y", "b", "vss", "vss"]
+
+
+def test_bit_buffers(rendered):
+    found = subckt(rendered["bit_buffers"], "bit_buffers")
+    for index in range(8):
+        assert found[f"buf{index}_0"][:2] == ("input_inverter", [f"d{index}", f"dn{index}", "vdd", "vss"])
+        assert found[f"buf{index}_1"][:2] == ("inverter", [f"dn{index}", f"dp{index}", "vdd", "vss"])
+
+
 def test_dac8_parts(rendered):
     found = subckt(rendered["dac8"], "dac8")
-    models = [model for model, nodes, params in found.values()]
-    assert models.count("tgate") == 60
-    assert models.count("tgate_out") == 30
-    assert models.count("inverter") == 8 and models.count("input_inverter") == 8
-    assert models.count("main_string") == 1 and models.count("interp_string") == 1
-    for index in range(8):
-        assert found[f"buf{index}_0"][1] == [f"d{index}", f"dn{index}", "vdd", "vss"]
-        assert found[f"buf{index}_1"][1] == [f"dn{index}", f"dp{index}", "vdd", "vss"]
+    assert sorted(model for model, _, _ in found.values()) == [
+        "bit_buffers", "interp_string", "main_string", "output", "selection"]
+
+
+@pytest.mark.parametrize("radix", [3, 8, 0])
+def test_bad_radix_is_refused(tmp_path, sizes, radix):
+    sizes["select_tree"]["radix"] = radix
+    source, out = write_case(tmp_path, sizes)
+    with pytest.raises(cells.SizeError, match="select_tree.radix"):
+        netlist.write(str(source), str(out))
+    assert not out.exists()
+
+
+def test_missing_radix_is_named(tmp_path, sizes):
+    del sizes["output_tree"]["radix"]
+    source, out = write_case(tmp_path, sizes)
+    with pytest.raises(cells.SizeError, match="output_tree.radix: missing"):
+        netlist.write(str(source), str(out))
 
 
 def test_end_pieces_follow_the_loading_correction(rendered):
