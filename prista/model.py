@@ -26,7 +26,7 @@ MATCH_UM = 0.0464
 
 MAIN_DEVICE = "sky130_fd_pr__res_xhigh_po_5p73"
 UNIT_DEVICE = "sky130_fd_pr__res_xhigh_po_0p69"
-LEVELS = 4
+RADICES = (2, 4, 16)
 
 
 class ModelError(ValueError):
@@ -50,6 +50,8 @@ class Design:
     path_ohm: float
     tree_scale: float
     out_scale: float
+    select_radix: int = 16
+    out_radix: int = 2
 
     def main_ohm(self, factor=1.0):
         return resistor(MAIN_DEVICE, self.main_l, factor)
@@ -70,8 +72,11 @@ def resistor(device, length, factor):
     return slope * length * factor + intercept
 
 
-def body_factor(res, temp):
+def body_factor(res, temp, coefficients=True):
+    """Body resistance against typical at 25 C; without coefficients, as ngspice 45 simulates it."""
     sheet = SHEET[res]
+    if not coefficients:
+        return sheet / SHEET["typical"]
     rise = temp - TNOM
     return sheet / SHEET["typical"] * (1 + (TC1[0] + TC1[1] * sheet) * rise + TC2 * rise**2)
 
@@ -117,6 +122,14 @@ class Gates:
         return self.lookup(name, "c_on_f", corner, volts) * scale
 
 
+def depth(radix, bits):
+    """Levels of a radix tree over bits select bits."""
+    per_level = int(math.log2(radix))
+    if radix not in RADICES or bits % per_level:
+        raise ModelError(f"radix {radix} does not make whole levels of {bits} bits")
+    return bits // per_level
+
+
 def scale_of(sizes, gates, name):
     """Width of a gate against the measured one, with the same finger widths."""
     try:
@@ -136,7 +149,8 @@ def design_of(sizes, gates):
         main = sizes["main_string"]
         interp = sizes["interp_string"]
         design = Design(main["l"], interp["r_ohm"], interp["path_ohm"],
-                        scale_of(sizes, gates, "tgate"), scale_of(sizes, gates, "tgate_out"))
+                        scale_of(sizes, gates, "tgate"), scale_of(sizes, gates, "tgate_out"),
+                        sizes["select_tree"]["radix"], sizes["output_tree"]["radix"])
     except (KeyError, TypeError) as error:
         raise ModelError(f"sizes: missing {error}")
     if main.get("device") != MAIN_DEVICE or interp.get("device") != UNIT_DEVICE:
@@ -145,20 +159,21 @@ def design_of(sizes, gates):
 
 
 # static
-def curve(design, gates, condition, vref, bits=8, main_bits=4):
+def curve(design, gates, condition, vref, bits=8, main_bits=4, coefficients=True):
     """Output and reference current at every code, from the loaded main string and the tree paths."""
     segments = 2**main_bits
     taps = 2 ** (bits - main_bits)
-    factor = body_factor(condition.res, condition.temp)
+    factor = body_factor(condition.res, condition.temp, coefficients)
     main = design.main_ohm(factor)
     unit = resistor(UNIT_DEVICE, design.unit_l(), factor)
     end = resistor(UNIT_DEVICE, design.end_l(), factor)
 
+    gates_in_path = depth(design.select_radix, main_bits)
     vout = numpy.empty(2**bits)
     iref = numpy.empty(2**bits)
     for k in range(segments):
-        lower = LEVELS * gates.ron("tgate", condition.gates, vref * k / segments, design.tree_scale)
-        upper = LEVELS * gates.ron("tgate", condition.gates, vref * (k + 1) / segments, design.tree_scale)
+        lower = gates_in_path * gates.ron("tgate", condition.gates, vref * k / segments, design.tree_scale)
+        upper = gates_in_path * gates.ron("tgate", condition.gates, vref * (k + 1) / segments, design.tree_scale)
         branch = lower + 2 * end + (taps - 1) * unit + upper
         loaded = main * branch / (main + branch)
         current = vref / ((segments - 1) * main + loaded)
@@ -264,21 +279,26 @@ def block(design, gates, condition, code, vref, load, guess, bits=8, main_bits=4
     segment = code >> interp_bits
     tap = code & (taps - 1)
     trees = [
-        ("lower", "tgate", [f"t{index}" for index in range(segments)], "bottom", segment, design.tree_scale),
-        ("upper", "tgate", [f"t{index + 1}" for index in range(segments)], "top", segment, design.tree_scale),
-        ("out", "tgate_out", [f"i{index}" for index in range(taps)], "vout", tap, design.out_scale),
+        ("lower", "tgate", [f"t{index}" for index in range(segments)], "bottom", segment, design.tree_scale,
+         design.select_radix),
+        ("upper", "tgate", [f"t{index + 1}" for index in range(segments)], "top", segment, design.tree_scale,
+         design.select_radix),
+        ("out", "tgate_out", [f"i{index}" for index in range(taps)], "vout", tap, design.out_scale,
+         design.out_radix),
     ]
-    for prefix, gate, inputs, output, select, scale in trees:
+    for prefix, gate, inputs, output, select, scale, radix in trees:
         nodes = inputs
-        for level in range(LEVELS):
-            bit = (select >> level) & 1
+        count = depth(radix, int(math.log2(len(inputs))))
+        per_level = int(math.log2(radix))
+        for level in range(count):
+            chosen = (select >> (per_level * level)) & (radix - 1)
             outputs = []
-            for pair in range(len(nodes) // 2):
-                out = output if level == LEVELS - 1 else f"{prefix}{level + 1}_{pair}"
-                for side in (0, 1):
-                    a = nodes[2 * pair + side]
+            for group in range(len(nodes) // radix):
+                out = output if level == count - 1 else f"{prefix}{level + 1}_{group}"
+                for side in range(radix):
+                    a = nodes[radix * group + side]
                     volts = net.fixed.get(a, guess.get(a, 0.0))
-                    if side == bit:
+                    if side == chosen:
                         net.resistor(a, out, gates.ron(gate, condition.gates, volts, scale))
                         half = gates.c_on(gate, condition.caps, volts, scale) / 2
                         net.capacitor(a, half)

@@ -19,8 +19,11 @@ ROWS = {
 STRETCH = {"settling_fast": "settle.fs_settle_ns", "worst_settling": "settle.worst_settle_ns", "area": "dac8.area_um2"}
 
 UNITS = range(10000, 40001, 2500)
-TREE_SCALES = (1, 1.5, 2, 2.5, 3, 4, 5, 6)
+TREE_SCALES = (2, 3, 4, 5, 6, 8)
 OUT_SCALES = (0.5, 1, 1.5, 2)
+SELECT_RADIX = 16
+AREA_SLACK = 0.05
+OUT_RADICES = (4, 2)
 LENGTH_STEP = 0.1
 END_MIN_UM = 1.0
 
@@ -147,8 +150,17 @@ def crossings(tables):
 
 # predictions
 def static_figures(spec, design, condition):
-    vout, iref = model.curve(design, spec["gate_table"], condition, spec["vref"])
-    return static.figures(vout, iref)
+    """Static figures with the resistors' temperature coefficients, as in silicon, and without them,
+    as ngspice gives them; each figure is the worse of the two."""
+    both = []
+    for coefficients in (True, False):
+        vout, iref = model.curve(design, spec["gate_table"], condition, spec["vref"], coefficients=coefficients)
+        both.append(static.figures(vout, iref))
+    found = dict(max(both, key=lambda figures: figures["dnl_lsb"]))
+    for name in ("inl_lsb", "iref_ua"):
+        found[name] = max(figures[name] for figures in both)
+    found["inl_ok"] = int(found["inl_lsb"] <= 1.0)
+    return found
 
 
 def yield_of(inl, sigma, limit):
@@ -264,7 +276,7 @@ def centred_path(spec, length, unit, scale):
     conditions = list(spec["corners"]) + [condition for condition, binds in spec["crossings"] if binds]
 
     def worst(path):
-        design = model.Design(length, unit, path, scale, 1)
+        design = model.Design(length, unit, path, scale, 1, SELECT_RADIX)
         return max(static_figures(spec, design, condition)["dnl_lsb"] for condition in conditions)
 
     low, high = 0.0, top
@@ -277,12 +289,28 @@ def centred_path(spec, length, unit, scale):
     return round((low + high) / 2, -1)
 
 
+def tree_gates(radix, inputs=16):
+    """Transmission gates in a tree of radix-to-1 levels."""
+    total, nodes = 0, inputs
+    while nodes > 1:
+        total += nodes
+        nodes //= radix
+    return total
+
+
+def decoder_gates(radix, bits=4):
+    """NAND2 and NOR2 gates that make the select lines of a tree."""
+    return {2: 0, 4: 8 * (bits // 2), 16: 48}[radix]
+
+
 def area(design):
     """Rough drawn area in um2, only to rank candidates."""
-    gates = (60 * design.tree_scale * 50 + 30 * design.out_scale * 25) * 1.5
+    select = 2 * tree_gates(design.select_radix) * design.tree_scale * 50
+    out = tree_gates(design.out_radix) * design.out_scale * 25
+    decoders = (decoder_gates(design.select_radix) + decoder_gates(design.out_radix)) * design.tree_scale * 6
     main = 16 * 5.73 * design.main_l * 3
     interp = (15 * design.unit_l() + 2 * design.end_l()) * 0.69 * 4
-    return gates + main + interp
+    return (select + out + decoders) * 1.5 + main + interp
 
 
 def search(spec):
@@ -306,31 +334,46 @@ def search(spec):
             path = centred_path(spec, length, unit, scale)
             if path is None:
                 continue
-            design = model.Design(length, unit, path, scale, 1)
+            design = model.Design(length, unit, path, scale, 1, SELECT_RADIX)
             statics = predict_static(spec, design)
             if not note(judge(spec, statics, None)):
                 continue
-            for out in OUT_SCALES:
-                design = model.Design(length, unit, path, scale, out)
-                if note(judge(spec, statics, predict_settling(spec, design))):
-                    feasible.append((area(design), design))
-                    break
+            for radix in OUT_RADICES:
+                for out in OUT_SCALES:
+                    design = model.Design(length, unit, path, scale, out, SELECT_RADIX, radix)
+                    settles = predict_settling(spec, design)
+                    if note(judge(spec, statics, settles)):
+                        slowest = max(fs_settle(times) for times in settles.values())
+                        feasible.append((area(design), slowest, design))
     if not feasible:
         never = [name for name in nearest if name not in met] or sorted(nearest)
         failing = [f"{name} binds: best {nearest[name][1]:.4g} at {nearest[name][2]} against {nearest[name][3]:.4g} with margin"
                    for name in never]
         raise SpecError("no sizes meet the specification; " + "; ".join(failing))
-    return min(feasible, key=lambda item: item[0])[1]
+    # the smallest design, unless one within AREA_SLACK of it settles faster
+    least = min(item[0] for item in feasible)
+    close = [item for item in feasible if item[0] <= least * (1 + AREA_SLACK)]
+    return min(close, key=lambda item: (item[1], item[0]))[2]
 
 
 # output
+def logic(wn, wp, finger=2.0):
+    """A logic gate's devices, in fingers of at most finger um; the layouts need 1 um fingers or more."""
+    wn, wp = round(wn, 2), round(wp, 2)
+    return {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
+            "wn": wn, "nfn": math.ceil(wn / finger - 1e-9), "wp": wp, "nfp": math.ceil(wp / finger - 1e-9), "l": 0.15}
+
+
 def sizes_of(design, source="specs/dac8.toml"):
     scale, out = design.tree_scale, design.out_scale
-    buffer = max(1, math.ceil(scale))
+    buffer = max(1, math.ceil(out)) if design.out_radix == 2 else 1
 
     def gate(wn, nfn, wp, nfp, factor):
         return {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
                 "wn": wn * factor, "nfn": int(nfn * factor), "wp": wp * factor, "nfp": int(nfp * factor), "l": 0.15}
+
+    # Both decoder stages turn a line on through series devices and off through a single one at
+    # least twice as strong, so that the old selection opens before the new one closes.
 
     return {
         "generator": f"prista size {source}; do not edit",
@@ -342,6 +385,10 @@ def sizes_of(design, source="specs/dac8.toml"):
         "tgate_out": gate(5, 2, 20, 4, out),
         "inverter": gate(4, 2, 10, 4, buffer),
         "input_inverter": gate(1, 1, 2.5, 1, 1),
+        "nand2": logic(max(1, 0.4 * scale), 1.6 * scale),
+        "nor2": logic(max(1, 0.4 * scale), max(1, 0.4 * scale)),
+        "select_tree": {"radix": design.select_radix},
+        "output_tree": {"radix": design.out_radix},
     }
 
 
@@ -363,8 +410,8 @@ def report(spec, source, design, statics, settles, middles):
         f"| main segment, res_xhigh_po_5p73 | l {design.main_l} um, {design.main_ohm():.0f} ohm |",
         f"| interpolating unit r, res_xhigh_po_0p69 | l {design.unit_l()} um, {design.unit_ohm:.0f} ohm |",
         f"| end pieces R_a and R_b | l {design.end_l()} um each, sized for a tree path of {design.path_ohm:.0f} ohm |",
-        f"| lower and upper tree gates | {10 * design.tree_scale:g}/{40 * design.tree_scale:g} um |",
-        f"| output tree gates | {5 * design.out_scale:g}/{20 * design.out_scale:g} um |",
+        f"| lower and upper selection | radix {design.select_radix}, gates {10 * design.tree_scale:g}/{40 * design.tree_scale:g} um |",
+        f"| output tree | radix {design.out_radix}, gates {5 * design.out_scale:g}/{20 * design.out_scale:g} um |",
         "",
         "## Rows at each corner",
         "",

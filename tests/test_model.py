@@ -21,8 +21,9 @@ def flat_gates(ron=1000.0, c_off=10e-15, c_on=30e-15):
     return model.Gates({"taps_v": taps, "gates": {"tgate": gate(10, 4, 40, 8), "tgate_out": gate(5, 2, 20, 4)}})
 
 
-# the first design point: R_m of l 5.6 um, r 25 kohm, end pieces for a 2.9 kohm path
-FIRST = model.Design(main_l=5.6, unit_ohm=25000, path_ohm=2900, tree_scale=1, out_scale=1)
+# the first design point: R_m of l 5.6 um, r 25 kohm, end pieces for a 2.9 kohm path, binary trees
+FIRST = model.Design(main_l=5.6, unit_ohm=25000, path_ohm=2900, tree_scale=1, out_scale=1, select_radix=2, out_radix=2)
+SINGLE = model.Design(main_l=5.6, unit_ohm=25000, path_ohm=2900, tree_scale=1, out_scale=1, select_radix=16, out_radix=4)
 
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -57,6 +58,43 @@ def test_boundary_dnl_by_hand():
     assert dnl[15] == pytest.approx(0.08276, abs=1e-4)
     assert dnl[16 * 13 - 1] == pytest.approx(0.08276, abs=1e-4)
     assert dnl[16] == pytest.approx(-15 * 0.08839 / (255 + 15 * 0.08839), abs=1e-4)
+
+
+def test_single_level_boundary_dnl_by_hand():
+    # one gate of 1 kohm a path, 1900 ohm short of the 2900 ohm the end pieces assume:
+    # R_F = 2 * 1000 + 2 * 8608.60 + 15 * 25012.52 = 394404.97 ohm, a boundary step is
+    # x = (2006.06 + 394404.97) / 25012.52 - 15 = 0.84850 interior steps, and
+    # DNL = 255 * x / (240 + 15 * x) - 1 = -0.14387 LSB at every boundary
+    vout, _ = model.curve(SINGLE, flat_gates(1000.0), TYPICAL, 1.2)
+    dnl = numpy.diff(vout) / ((vout[-1] - vout[0]) / 255) - 1
+    assert dnl[15] == pytest.approx(-0.14387, abs=1e-4)
+    assert dnl[16 * 9 - 1] == pytest.approx(-0.14387, abs=1e-4)
+
+
+@pytest.mark.parametrize("radix, levels", [(2, 4), (4, 2), (16, 1)])
+def test_path_has_one_gate_a_level(radix, levels):
+    # the interpolating current crosses one gate a level on each side; with gates of 1 kohm
+    # and no end pieces, vout at code 0 is I_F * levels * 1 kohm above vrefn
+    design = model.Design(5.6, 25000, 0.0, 1, 1, radix, 2)
+    gates = flat_gates(1000.0)
+    net, volts = model.solve(design, gates, TYPICAL, 0, 1.2, 0.5e-12)
+    current = (volts["bottom"] - volts["i0"]) / -model.resistor(model.UNIT_DEVICE, design.end_l(), 1.0)
+    assert volts["bottom"] == pytest.approx(current * levels * 1000.0, rel=1e-6)
+
+
+def test_ngspice_case_is_worse_when_cold(spec):
+    # ngspice leaves the resistors at their 27 C value, so at -40 C the gates weigh more against r
+    # than in silicon; at 125 C it is the other way round
+    gates = flat_gates(6000.0)
+    spec = dict(spec, gate_table=gates)
+    for temp, coefficients in ((-40, False), (125, True)):
+        condition = model.Condition("tt", "tt", "tt", "typical", temp, 1.8)
+        vout, iref = model.curve(SINGLE, gates, condition, 1.2, coefficients=coefficients)
+        expected = size.static.figures(vout, iref)["dnl_lsb"]
+        vout, iref = model.curve(SINGLE, gates, condition, 1.2, coefficients=not coefficients)
+        other = size.static.figures(vout, iref)["dnl_lsb"]
+        assert expected > other
+        assert size.static_figures(spec, SINGLE, condition)["dnl_lsb"] == expected
 
 
 def test_settling_of_one_rc_by_hand():
@@ -162,8 +200,9 @@ def test_crossing_binds_dnl(plain):
     found = verdict(plain, statics_for(plain, {("ss_rlow_1v62_27", "dnl"): 0.51}), settles_for(plain), "dnl")
     assert found[1:3] == (0.51, "ss_rlow_1v62_27")
     assert not found[4]
-    found = verdict(plain, statics_for(plain, {("ss_rlow_1v62_m40", "dnl"): 4.0}), settles_for(plain), "dnl")
-    assert found[4]
+    found = verdict(plain, statics_for(plain, {("ss_m40", "dnl"): 0.51}), settles_for(plain), "dnl")
+    assert found[1:3] == (0.51, "ss_m40")
+    assert not found[4]
 
 
 # worst of unequal values, both orders

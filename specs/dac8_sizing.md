@@ -7,9 +7,9 @@ prediction of the model, not a simulation.
 |---|---|
 | main segment, res_xhigh_po_5p73 | l 5.4 um, 1936 ohm |
 | interpolating unit r, res_xhigh_po_0p69 | l 11.1 um, 35000 ohm |
-| end pieces R_a and R_b | l 3.36 um each, sized for a tree path of 5950 ohm |
-| lower and upper tree gates | 20/80 um |
-| output tree gates | 2.5/10 um |
+| end pieces R_a and R_b | l 3.37 um each, sized for a tree path of 5920 ohm |
+| lower and upper selection | radix 16, gates 50/200 um |
+| output tree | radix 4, gates 2.5/10 um |
 
 ## Rows at each corner
 
@@ -17,13 +17,13 @@ A row holds when its prediction is within the limit scaled by the margin of the 
 
 | row | limit | tt | ss | ss_rlow | ff | holds |
 |---|---|---|---|---|---|---|
-| dnl (LSB) | at most 0.5, allowed 0.400 | 0.315 | 0.316 | 0.312 | 0.314 | yes, worst at ss_rlow_1v62_27 |
-| dnl_mismatch (LSB, DNL + 3 sigma) | at most 0.5, allowed 0.400 | 0.384 | 0.384 | 0.380 | 0.383 | yes, worst at ss |
-| inl (LSB) | at most 1, allowed 0.800 | 0.296 | 0.297 | 0.294 | 0.295 | yes, worst at ss |
-| inl_yield (share) | at least 0.95, allowed 0.9500 | 0.9704 | 0.9703 | 0.9711 | 0.9707 | yes, worst at ss |
+| dnl (LSB) | at most 0.5, allowed 0.400 | 0.323 | 0.323 | 0.323 | 0.323 | yes, worst at ss_rlow_1v62_m40 |
+| dnl_mismatch (LSB, DNL + 3 sigma) | at most 0.5, allowed 0.400 | 0.392 | 0.392 | 0.391 | 0.391 | yes, worst at ss |
+| inl (LSB) | at most 1, allowed 0.800 | 0.303 | 0.303 | 0.303 | 0.303 | yes, worst at ss |
+| inl_yield (share) | at least 0.95, allowed 0.9500 | 0.9687 | 0.9686 | 0.9688 | 0.9687 | yes, worst at ss |
 | reference_current (uA) | at most 60, allowed 57.00 | 38.95 | 33.95 | 45.67 | 45.67 | yes, worst at hot |
-| sfdr (dB, from INL + 1.96 sigma) | at least 45, allowed 48.0 | 49.9 | 49.9 | 49.9 | 49.9 | yes, worst at ss |
-| settling (ns) | at most 200, allowed 160.0 | 108.2 | 126.9 | 95.9 | 89.9 | yes, worst at ss |
+| sfdr (dB, from INL + 1.96 sigma) | at least 45, allowed 48.0 | 49.8 | 49.8 | 49.8 | 49.8 | yes, worst at ss |
+| settling (ns) | at most 200, allowed 160.0 | 61.5 | 72.4 | 54.7 | 50.9 | yes, worst at ss |
 
 At 125 C with low resistors, by the stated temperature coefficients, the reference current is 56.90 uA against 60 uA.
 
@@ -31,9 +31,10 @@ At 125 C with low resistors, by the stated temperature coefficients, the referen
 
 | crossing | vdd (V) | temp (C) | binds | DNL (LSB) | at code | INL (LSB) |
 |---|---|---|---|---|---|---|
-| ss_rlow_1v62_27 | 1.62 | 27 | yes | 0.320 | 176 | 0.292 |
-| ss_rlow_1v62_m40 | 1.62 | -40 | no | 4.267 | 192 | 2.144 |
-| ss_rlow_m40 | 1.8 | -40 | no | 0.654 | 208 | 0.411 |
+| ss_rlow_1v62_27 | 1.62 | 27 | yes | 0.323 | 16 | 0.302 |
+| ss_rlow_1v62_m40 | 1.62 | -40 | yes | 0.326 | 192 | 0.303 |
+| ss_rlow_m40 | 1.8 | -40 | yes | 0.323 | 16 | 0.303 |
+| ss_m40 | 1.8 | -40 | yes | 0.324 | 16 | 0.304 |
 
 ## Settling
 
@@ -41,10 +42,10 @@ Each step by the RC network of the block, and the plan's first-order R_out(final
 
 | corner | 0 to 255 (ns) | 255 to 0 (ns) | slowest into 16k+8 (ns) | step | first order, 0 to 255 (ns) | τ_max main, interpolating (ns) |
 |---|---|---|---|---|---|---|
-| tt | 108.2 | 73.8 | 625.8 | 0 to 216 | 78.4 | 3.85, 69.7 |
-| ss | 126.9 | 88.0 | 738.9 | 0 to 200 | 93.3 | 4.42, 80.1 |
-| ss_rlow | 95.9 | 65.8 | 563.9 | 0 to 200 | 76.5 | 3.29, 59.2 |
-| ff | 89.9 | 60.1 | 523.7 | 0 to 216 | 65.0 | 3.29, 59.2 |
+| tt | 61.5 | 50.5 | 551.9 | 0 to 200 | 50.2 | 3.85, 69.7 |
+| ss | 72.4 | 59.6 | 648.2 | 0 to 200 | 58.9 | 4.42, 80.1 |
+| ss_rlow | 54.7 | 44.5 | 487.8 | 0 to 200 | 46.2 | 3.29, 59.2 |
+| ff | 50.9 | 41.7 | 462.3 | 0 to 200 | 42.0 | 3.29, 59.2 |
 
 ## Matching
 
