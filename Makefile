@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SIZES := specs/dac8_sizes.json
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := tgate tgate_out inverter input_inverter main_string
+CELLS := tgate tgate_out inverter input_inverter nand2 nor2 main_string
 NETLISTS := $(CELLS:%=netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -37,9 +37,13 @@ layout: $(GDS)
 build/gds/tgate.gds build/gds/tgate_out.gds: SCRIPT = layout/tgate.tcl
 build/gds/inverter.gds build/gds/input_inverter.gds: SCRIPT = layout/inverter.tcl
 build/gds/main_string.gds: SCRIPT = layout/main_string.tcl
+build/gds/nand2.gds: SCRIPT = layout/nand2.tcl
+build/gds/nor2.gds: SCRIPT = layout/nor2.tcl
 build/gds/tgate.gds build/gds/tgate_out.gds: layout/mos.tcl layout/tgate.tcl
 build/gds/inverter.gds build/gds/input_inverter.gds: layout/mos.tcl layout/inverter.tcl
 build/gds/main_string.gds: layout/main_string.tcl
+build/gds/nand2.gds: layout/mos.tcl layout/nand2.tcl
+build/gds/nor2.gds: layout/mos.tcl layout/nor2.tcl
 
 # one Magic run a cell, in a folder of its own
 build/gds/%.gds: $(SIZES)

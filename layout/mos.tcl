@@ -190,3 +190,103 @@ proc finish_cell {cell} {
     gds write $::env(PRISTA_GDS)
     quit -noprompt
 }
+
+proc device_of {sizes key} {
+    if {![dict exists $sizes $key]} {fail "size $key missing"}
+    return [dict get $sizes $key]
+}
+
+proc fingers_of {sizes key} {
+    set value [size_of $sizes $key]
+    if {$value != round($value)} {fail "size $key is not a whole number"}
+    return [expr {int(round($value))}]
+}
+
+# a single finger has its contacts 0.145 um from the gate, closer than the
+# fingers of a row, which place_mos assumes
+proc single_finger {mos length} {
+    if {[dict get $mos fingers] > 1} {return $mos}
+    set pitch [expr {$length + 0.29}]
+    set x [dict get $mos x]
+    dict set mos pitch $pitch
+    dict set mos strips [list [expr {$x - $pitch / 2.0}] [expr {$x + $pitch / 2.0}]]
+    dict set mos ring_x [expr {$pitch / 2.0 + $::ring_inset}]
+    return $mos
+}
+
+proc bounds_of {name} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $::grid}}]
+}
+
+# two rows of an nfet and a pfet, columns as in place_pair: row a at y = 0,
+# row b under it. Returns the four devices and the strap heights, inner
+# being the side that faces the other row.
+proc place_rows {sizes} {
+    global finger_pitch_extra ring_inset
+    set length [size_of $sizes l]
+    set nfet_device [device_of $sizes nfet]
+    set pfet_device [device_of $sizes pfet]
+    set nfet_width [size_of $sizes wn]
+    set pfet_width [size_of $sizes wp]
+    set nfet_fingers [fingers_of $sizes nfn]
+    set pfet_fingers [fingers_of $sizes nfp]
+
+    set nfet_a [single_finger [place_mos mna n $nfet_device $nfet_width $length $nfet_fingers 0 0 left] $length]
+    set spacing [expr {[dict get $nfet_a ring_x] + 0.21 + 0.6 + 0.265}]
+    set pfet_ring [expr {$pfet_fingers * ($length + $finger_pitch_extra) / 2.0 + $ring_inset}]
+    set pfet_x [expr {round(($spacing + $pfet_ring) / 0.01) * 0.01}]
+    set pfet_a [single_finger [place_mos mpa p $pfet_device $pfet_width $length $pfet_fingers $pfet_x 0 right] $length]
+
+    # taps of two nfet rings need 0.27 between them; their implants grow
+    # 0.125 past the tap
+    lassign [bounds_of mna] - nfet_low - nfet_high
+    lassign [bounds_of mpa] - pfet_low - pfet_high
+    set pitch [expr {max($nfet_high - $nfet_low + 0.03, $pfet_high - $pfet_low)}]
+    set row_b [expr {-ceil($pitch / 0.01) * 0.01}]
+    set nfet_b [single_finger [place_mos mnb n $nfet_device $nfet_width $length $nfet_fingers 0 $row_b left] $length]
+    set pfet_b [single_finger [place_mos mpb p $pfet_device $pfet_width $length $pfet_fingers $pfet_x $row_b right] $length]
+
+    # one well for both pfets
+    lassign [bounds_of mpa] well_x1 well_bottom well_x2
+    lassign [bounds_of mpb] - - - well_top
+    if {$well_top < $well_bottom} {rect nwell $well_x1 $well_top $well_x2 $well_bottom}
+
+    # a via's 0.32 um pad on one strap keeps 0.14 um from the other strap
+    set strap_y [expr {floor(min([dict get $nfet_a half], [dict get $pfet_a half]) / 2.0 / $::grid) * $::grid}]
+    if {$strap_y < 0.215} {fail "fingers too narrow for two straps"}
+    return [list $nfet_a $pfet_a $nfet_b $pfet_b \
+        [expr {-$strap_y}] $strap_y [expr {$row_b + $strap_y}] [expr {$row_b - $strap_y}]]
+}
+
+# vertical metal2 from one strap height to another
+proc riser {x y1 y2} {
+    set half [expr {$::via_pad_width / 2.0}]
+    set reach [expr {$::strap_width / 2.0}]
+    set low [expr {min($y1, $y2) - $reach}]
+    set high [expr {max($y1, $y2) + $reach}]
+    rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    return [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+}
+
+# metal1 between the via sides of two rings of one column, centre to centre
+proc join_rings {upper lower side} {
+    set ring [dict get $upper ring_x]
+    set x [dict get $upper x]
+    set ring_center [expr {$side eq "left" ? $x - $ring : $x + $ring}]
+    set rail [list [expr {$ring_center - 0.115}] [dict get $lower y] [expr {$ring_center + 0.115}] [dict get $upper y]]
+    rect metal1 {*}$rail
+    return $rail
+}
+
+# gates of a row joined between the devices, as in the inverter
+proc gate_row {nfet pfet} {
+    set n_bus [gate_bus $nfet right]
+    set p_bus [gate_bus $pfet left]
+    set y [dict get $nfet y]
+    set bar [list [lindex $n_bus 0] [expr {$y - 0.115}] [lindex $p_bus 2] [expr {$y + 0.115}]]
+    rect metal1 {*}$bar
+    return $bar
+}
