@@ -24,8 +24,9 @@ let edge = 100p
 let high = @vdd[dc]
 
 * code sequence
-* 0, 255, 0, then each 16k+8 from 0 and back, 255, then each 16k+8 from 255 and back
-let slots = 66
+* 0, 255, 0, then each 16k+8 from 0 and back, 255, then each 16k+8 from 255 and back,
+* then 127, 128 and 127 for the mid-scale carry
+let slots = 69
 let codes = vector(slots) * 0
 let codes[1] = 255
 let k = 0
@@ -35,21 +36,26 @@ while k < 16
   let codes[35 + 2*k] = 16*k + 8
   let k = k + 1
 end
+let codes[66] = 127
+let codes[67] = 128
+let codes[68] = 127
 
 * final values, one operating point a code, alter without reset
 * skip the direct newton solve and go by gmin stepping: on dac8 the direct solve
 * stops on false points with nodes beyond the rails (vout 1.44 V at code 255)
 option noopiter
-let final_codes = vector(18) * 0
-let final_v = vector(18) * 0
+let final_codes = vector(20) * 0
+let final_v = vector(20) * 0
 let final_codes[1] = 255
 let k = 0
 while k < 16
   let final_codes[2 + k] = 16*k + 8
   let k = k + 1
 end
+let final_codes[18] = 127
+let final_codes[19] = 128
 let n = 0
-while n < 18
+while n < 20
   let code = final_codes[n]
   let bit = 0
   while bit < 8
@@ -100,7 +106,7 @@ let stop = slots*hold
 tran 0.5n $&stop 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata settle_wave.dat v(vout)
+wrdata settle_wave.dat v(vout) i(vrefp)
 
 setplot const
 setscale final_codes

@@ -1,18 +1,8 @@
 """Settling figures of dac8 from the transient that benches/settle.sp writes.
 
-The bench writes three tables into $SIGNOFF_DIR:
-
-    settle_wave.dat   time and v(vout) of the whole transient
-    settle_final.dat  the operating point of each code that a step ends in
-    settle_steps.dat  each step's edge (the 50 % point of its 100 ps code edge), the end of its
-                      window (the next edge) and its start and final codes
-
-A step's settling time runs from its edge to the last exit from its final value ± 0.5 LSB
-(LSB = 1.2 V / 256), with the crossing placed by linear interpolation between samples.
-fs_settle_ns is the worse of the steps 0 to 255 and 255 to 0, worst_settle_ns the slowest of the
-32 steps from codes 0 and 255 into each code 16k+8, and settle_A_to_B_ns each step by name. A step
-still outside its band at the end of its window, a step not run, or a table that is missing,
-empty or not all finite numbers fails the run and prints no figure.
+A step's settling time runs from the 50 % point of its code edge to the last exit from its
+final value ± 0.5 LSB, the final value being that code's operating point. The current out of
+vrefp and the excursion of vout are taken over the same window.
 """
 
 import math
@@ -28,8 +18,12 @@ LSB = 1.2 / 256
 BAND = LSB / 2
 FULL_SCALE = [(0, 255), (255, 0)]
 INTO_MIDDLE = [(start, 16 * k + 8) for start in (0, 255) for k in range(16)]
+MID_SCALE = [(127, 128), (128, 127)]
+STEPS_RUN = FULL_SCALE + INTO_MIDDLE + MID_SCALE
+TRANSITIONS = FULL_SCALE + MID_SCALE
+GUARD = 10e-9
 
-WAVE = ("settle_wave.dat", ["time", "v(vout)"])
+WAVE = ("settle_wave.dat", ["time", "v(vout)", "i(vrefp)"])
 FINAL = ("settle_final.dat", ["final_codes", "final_v"])
 STEPS = ("settle_steps.dat", ["edge_s", "end_s", "from_code", "to_code"])
 
@@ -56,7 +50,7 @@ def whole_codes(path, column, label):
 def read_run(folder):
     """Waveform, final value by code, and edge and window end by step, from one run's folder."""
     path, wave = read_table(folder, WAVE)
-    time, vout = wave[:, 0], wave[:, 1]
+    time, vout, iref = wave[:, 0], wave[:, 1], -wave[:, 2]
     if not numpy.all(numpy.diff(time) > 0):
         raise SettleError(f"{path}: time does not rise on every row")
 
@@ -65,7 +59,7 @@ def read_run(folder):
     if len(set(codes)) != len(codes):
         raise SettleError(f"{path}: a code is given twice")
     final = dict(zip(codes, table[:, 1]))
-    needed = sorted({code for step in FULL_SCALE + INTO_MIDDLE for code in step} - set(final))
+    needed = sorted({code for step in STEPS_RUN for code in step} - set(final))
     if needed:
         raise SettleError(f"{path}: no final value for codes {needed}")
 
@@ -74,16 +68,16 @@ def read_run(folder):
     ends = whole_codes(path, table[:, 3], "final code")
     steps = {}
     for (edge, end), step in zip(table[:, :2], zip(starts, ends)):
-        if step in FULL_SCALE + INTO_MIDDLE:
+        if step in STEPS_RUN:
             if step in steps:
                 raise SettleError(f"{path}: step {step[0]} to {step[1]} is run twice")
             if not time[0] <= edge < end <= time[-1]:
                 raise SettleError(f"{path}: the window of step {step[0]} to {step[1]} is not inside the waveform")
             steps[step] = (edge, end)
-    missing = [f"{start} to {code}" for start, code in FULL_SCALE + INTO_MIDDLE if (start, code) not in steps]
+    missing = [f"{start} to {code}" for start, code in STEPS_RUN if (start, code) not in steps]
     if missing:
         raise SettleError(f"{path}: steps not run: {', '.join(missing[:6])}")
-    return time, vout, final, steps
+    return time, vout, iref, final, steps
 
 
 def settling_time(time, vout, edge, end, final):
@@ -106,10 +100,30 @@ def settling_time(time, vout, edge, end, final):
     return t[last] - edge + fraction * (t[last + 1] - t[last])
 
 
-def figures(time, vout, final, steps):
+def transition(time, vout, iref, edge, end, start, final):
+    """Peak current out of vrefp, the charge it gives beyond its final current, and how far vout
+    strays outside the span from its start to its final value, over one step's window.
+
+    The window stops short of its end by GUARD, because the next code edge starts there and its
+    gate charge shows in the current.
+    """
+    stop = end - GUARD
+    inside = (time >= edge) & (time <= stop)
+    t, v, i = time[inside], vout[inside], iref[inside]
+    if t.size < 2:
+        raise SettleError(f"fewer than two samples in the window at {edge * 1e6:.6g} us")
+    settled = numpy.interp(stop, time, iref)
+    excess = i - settled
+    charge = float(numpy.sum((excess[1:] + excess[:-1]) / 2 * numpy.diff(t)))
+    low, high = min(start, final), max(start, final)
+    excursion = max(float(v.max()) - high, low - float(v.min()), 0.0)
+    return float(i.max()), charge, excursion
+
+
+def figures(time, vout, iref, final, steps):
     times = {}
     unsettled = []
-    for step in FULL_SCALE + INTO_MIDDLE:
+    for step in FULL_SCALE + INTO_MIDDLE + MID_SCALE:
         edge, end = steps[step]
         found = settling_time(time, vout, edge, end, final[step[1]])
         if found is None:
@@ -127,8 +141,16 @@ def figures(time, vout, final, steps):
         "worst_settle_from_code": worst[0],
         "worst_settle_to_code": worst[1],
     }
-    for step in FULL_SCALE + INTO_MIDDLE:
+    for step in STEPS_RUN:
         found[f"settle_{step[0]}_to_{step[1]}_ns"] = times[step] * 1e9
+    for step in TRANSITIONS:
+        edge, end = steps[step]
+        start = numpy.interp(edge, time, vout)
+        peak, charge, excursion = transition(time, vout, iref, edge, end, start, final[step[1]])
+        name = f"{step[0]}_to_{step[1]}"
+        found[f"vrefp_peak_{name}_ua"] = peak * 1e6
+        found[f"vrefp_charge_{name}_pc"] = charge * 1e12
+        found[f"excursion_{name}_lsb"] = excursion / LSB
     return found
 
 

@@ -4,9 +4,12 @@ import subprocess
 import sys
 
 
+def subprocess_run(module, root, env):
+    return subprocess.run([sys.executable, "-m", module], cwd=root, capture_output=True, text=True, env=env)
+
+
 def run(module, folder, root):
-    return subprocess.run([sys.executable, "-m", module], cwd=root, capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+    return subprocess_run(module, root, {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
 
 
 def figures(module, folder, root):

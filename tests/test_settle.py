@@ -13,6 +13,9 @@ EDGE = 100e-12
 SAMPLE = 0.5e-9
 
 
+IREF = 40e-6
+
+
 def sequence():
     """The codes of benches/settle.sp, one a 1 us slot."""
     codes = [0, 255, 0]
@@ -21,7 +24,7 @@ def sequence():
     codes[-1] = 255
     for k in range(16):
         codes += [16 * k + 8, 255]
-    return codes[:-1]
+    return codes[:-1] + [127, 128, 127]
 
 
 def final(code):
@@ -53,11 +56,14 @@ def response(tau=20e-9, taus=None, shapes=None):
     return time, vout
 
 
-def write(folder, time, vout, drop_step=None, final_header="final_codes             final_v"):
+def write(folder, time, vout, drop_step=None, final_header="final_codes             final_v", iref=None):
+    """The bench's three tables; iref is the current out of vrefp, 40 uA throughout unless given."""
     codes = sequence()
-    lines = [" time  v(vout)"] + [f" {t:.12e}  {v:.12e}" for t, v in zip(time, vout)]
+    iref = numpy.full_like(time, IREF) if iref is None else iref
+    # the bench writes i(vrefp), the current into the source, which is minus the current it gives
+    lines = [" time  v(vout)  i(vrefp)"] + [f" {t:.12e}  {v:.12e}  {-i:.12e}" for t, v, i in zip(time, vout, iref)]
     (folder / "settle_wave.dat").write_text("\n".join(lines) + "\n")
-    finals = [0, 255] + [16 * k + 8 for k in range(16)]
+    finals = [0, 255] + [16 * k + 8 for k in range(16)] + [127, 128]
     lines = [f" {final_header}"] + [f" {code:.6e}  {final(code):.12e}" for code in finals]
     (folder / "settle_final.dat").write_text("\n".join(lines) + "\n")
     lines = [" edge_s  end_s  from_code  to_code"]
@@ -88,7 +94,7 @@ def test_single_rc_by_hand(tmp_path, root):
     assert (found["worst_settle_from_code"], found["worst_settle_to_code"]) == (0, 248)
     # into code 8 from code 0: 8 LSB, so 20 ns * ln(16) = 55.45 ns
     assert found["settle_0_to_8_ns"] == pytest.approx(20 * math.log(16), rel=1e-3)
-    assert len([name for name in found if name.startswith("settle_")]) == 34
+    assert len([name for name in found if name.startswith("settle_")]) == 36
 
 
 def late_excursion(seconds):
@@ -150,7 +156,7 @@ def test_empty_file(tmp_path, root, name):
     fails(tmp_path, root, "empty")
 
 
-@pytest.mark.parametrize("line", [" 1.0e-09", " 1.0e-09  nan", " 1.0e-09  1.2e-0x", " 1.0e-09  0.1  0.2"])
+@pytest.mark.parametrize("line", [" 1.0e-09  0.1", " 1.0e-09  nan  0", " 1.0e-09  1.2e-0x  0", " 1.0e-09  0.1  0.2  0.3"])
 def test_garbled_row(tmp_path, root, line):
     write(tmp_path, *response())
     lines = (tmp_path / "settle_wave.dat").read_text().splitlines()
@@ -169,6 +175,53 @@ def test_time_going_back(tmp_path, root):
     time[1000], time[1001] = time[1001], time[1000]
     write(tmp_path, time, vout)
     fails(tmp_path, root, "time does not rise")
+
+
+def slot_start(step):
+    codes = sequence()
+    index = next(s for s in range(1, len(codes)) if (codes[s - 1], codes[s]) == step)
+    return index * HOLD + EDGE / 2
+
+
+def test_vrefp_current_by_hand(tmp_path, root):
+    # on the step 0 to 255 the current jumps to 40 uA + 2 mA at the first sample after the edge and
+    # decays with 5 ns: the peak is 2040 uA and the charge beyond the final 40 uA is 2 mA * 5 ns = 10 pC
+    time, vout = response()
+    iref = numpy.full_like(time, IREF)
+    since = time - slot_start((0, 255))
+    first = since[since >= 0].min()
+    pulse = (since >= first) & (since < HOLD)
+    iref += numpy.where(pulse, 2e-3 * numpy.exp(-numpy.maximum(since - first, 0) / 5e-9), 0)
+    write(tmp_path, time, vout, iref=iref)
+    found = figures(tmp_path, root)
+    assert found["vrefp_peak_0_to_255_ua"] == pytest.approx(2040, rel=2e-3)
+    assert found["vrefp_charge_0_to_255_pc"] == pytest.approx(10.0, rel=0.02)
+    assert found["vrefp_peak_255_to_0_ua"] == pytest.approx(40)
+    assert found["vrefp_charge_255_to_0_pc"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, 1e-3), (1e-3, 3e-3)])
+def test_vrefp_peak_either_order(tmp_path, root, first, second):
+    # two pulses in the window of the step 127 to 128; the peak is the larger, whichever comes first
+    time, vout = response()
+    iref = numpy.full_like(time, IREF)
+    since = time - slot_start((127, 128))
+    iref[numpy.argmin(abs(since - 10e-9))] += first
+    iref[numpy.argmin(abs(since - 30e-9))] += second
+    write(tmp_path, time, vout, iref=iref)
+    assert figures(tmp_path, root)["vrefp_peak_127_to_128_ua"] == pytest.approx(3040)
+
+
+def test_excursion_outside_the_step(tmp_path, root):
+    # 127 to 128 dips 3 LSB below its start before it settles; 128 to 127 stays inside its span
+    def dip(since, start, end):
+        away = (since > 5e-9) & (since < 20e-9)
+        return numpy.where(since < 5e-9, start, numpy.where(away, start - 3 * LSB, end))
+    write(tmp_path, *response(shapes={(127, 128): dip}))
+    found = figures(tmp_path, root)
+    assert found["excursion_127_to_128_lsb"] == pytest.approx(3.0, abs=0.01)
+    assert found["excursion_128_to_127_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert found["excursion_0_to_255_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_no_folder(root):
