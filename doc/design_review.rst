@@ -72,3 +72,43 @@ The second review found its cases by reading the plan and the specification. Eac
      - Only the complement of each code bit is made inside the block, so the true phase reaching the tree gates is the user's logic high. A valid high of 1.62 V weakens the selected nfets, and pin d[4] drives 800 µm of gate (two trees of eight 2-to-1 stages, each loading the pin with one 10 µm nfet and one 40 µm pfet), about 1 pF.
      - Held. With vdd at 1.8 V and ``en`` at 1.62 V, the worst ``tgate`` at ss_rlow rises from 1.36 kΩ to 5.61 kΩ, at tap 11 (*Transmission gate and segment probes*, gate driven from a code pin). The gate load of 800 µm was counted from the plan's tree and not simulated.
      - Fixed in the schematic. Each bit passes ``input_inverter`` (1/2.5 µm) and then ``inverter`` (8/20 µm in the sizes that ``prista size`` wrote), so both phases reaching the trees swing from vss to vdd, and a code pin sees only the small first gate. Every bench drives the pins through these buffers. The input capacitance of a code pin is not measured or stated yet (``todo:datasheet:input_capacitance``).
+
+Third round: the tap selection
+------------------------------
+
+The sized schematic with binary four-level lower and upper trees missed DNL at the slow-cold crossing at the nominal supply (0.513 LSB at ss and 0.795 LSB at ss_rlow, −40 °C, 1.8 V, both at the step into 208), because four gates sat in each DC path of the interpolating string. The lower and upper trees were replaced by single-level 16:1 selections driven by a 4-to-16 decoder. The third round took the revised structure and found five margin risks, T1 to T5, none of which blocks a row. The figures below are from *dac8 on the schematic*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 26 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A segment change is rarely to the adjacent segment. On a step from 255 to 0 an overlap of the old and new selection gates joins tap 0 to tap 15 and tap 1 to vrefp, which draws about 1.24 mA from vrefp at tt and inverts the interpolating string for the overlap. Every bench uses an ideal vrefp, so no row sees it.
+     - margin risk for the user's reference
+     - The decoder's true line of each selection gate comes from a NAND2 predecoder and a NOR2, its complement from a NOR2 predecoder and a NAND2, so neither is made from the other. In both stages a line is turned on through series devices and turned off through a single device at least twice as strong, so every gate releases before the next one closes.
+     - ``benches/decoder.sp`` steps d[7:4] through 15 to 0, 0 to 15, 7 to 8 and 8 to 7 and ``prista.decoder`` measures how long the old and the new gate conduct together: no overlap at tt, ss or ff, with 0.10 to 0.20 ns in which neither conducts (*dac8 on the schematic*, transitions). The settle bench prints the peak and the charge of the current out of vrefp and the excursion of vout on the full-scale steps and on 127 to 128 and back. These figures gate nothing.
+   * - T2
+     - With vdd at 0 and vrefp at 1.2 V every selection pfet conducts and its junctions forward-bias into the well: vrefp sources about 16 mA, 12 mA of it into vdd.
+     - margin risk at power-up
+     - The README's pin table states that vrefp must not exceed vdd by more than 0.3 V. The design is not changed.
+     - ``benches/unpowered.sp`` ramps vdd from 0 to 1.8 V with vrefp at 1.2 V: 15.9 mA out of vrefp and 11.9 mA into vdd at vdd = 0 (tt), and 43.1 µA at vdd = 0.9 V against 38.8 µA powered (*dac8 on the schematic*, pins and power-up).
+   * - T3
+     - A NAND2 predecoder needs both phases of each bit. With one inverter per bit the true phase comes from the pin, which then sees three gates and leads the complement by one gate delay.
+     - margin risk (pin load and skew)
+     - Each of d[7:0] passes ``input_inverter`` and ``inverter`` in ``bit_buffers``, and the decoders take both phases from these, so a pin sees one 1/2.5 µm gate.
+     - ``benches/pins.sp`` measures the input capacitance of every code pin, about 4.3 fF. ``tests/test_decoder.py`` runs the decoder's truth table at tt in ngspice, one operating point for each value of d[7:4], and checks that exactly one select line and its complement are asserted.
+   * - T4
+     - A 50/200 µm selection gate is about 10 kΩ at ss, −40 °C and 1.62 V near tap 12, which leaves about 11.7 kΩ/r LSB at the boundary, so r below about 27 kΩ fails dnl_low_supply. With r at 27 kΩ or more the slowest step into a code 16k+8 takes at least about 330 ns at tt.
+     - a row at the low end of r; a stretch row out of reach
+     - ``prista size`` binds on dnl_low_supply and dnl_cold at 27 °C and −40 °C, judging each crossing both with the resistors' temperature coefficients and without them as ngspice runs it. It chose 50/200 µm selection gates with r of 35 kΩ, and a radix-4 output tree.
+     - The static bench runs dnl_cold and dnl_low_supply in every ``signoff run``; on the schematic the worst is 0.324 LSB. The slowest step into a code 16k+8 is the stretch row worst_settling, listed in ``signoff/pending``.
+   * - T5
+     - The CI budget counted 44 static runs, but dnl_cold and dnl_low_supply add four, and the netlist grows by the decoder.
+     - margin risk on the 60 minute CI
+     - One static run was timed on the revised schematic beside the old one.
+     - *dac8 on the schematic*, timing of one static run; the two-core CI time is written in the README.

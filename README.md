@@ -27,21 +27,41 @@ The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| d[7:0] | input | code, d[7] the MSB, 1.8 V CMOS levels; each pin drives one 1/2.5 µm inverter, about 4.3 fF |
+| vrefp | input | reference, 1.2 V; it must never exceed vdd by more than 0.3 V |
+| vrefn | input | reference return, 0 V, tied to vss in every bench |
+| vout | output | unbuffered output |
+| vdd | supply | 1.8 V, for the logic and the wells of the transmission gates |
+| vss | supply | ground and substrate |
+
+With vdd at 0 and vrefp at 1.2 V every pfet of the selection conducts and its junctions forward-bias into the well at vdd: vrefp then sources 15.9 mA, 11.9 mA of it into vdd (tt). At vdd 0.9 V it sources 43.1 µA, against 38.8 µA powered. Both figures come from `benches/unpowered.sp` (*dac8 on the schematic*, pins and power-up).
+
 ## Cells
 
 | cell | function | state |
 |---|---|---|
-| `tgate` | transmission gate of the lower and upper trees, nfet 20 µm in 8 fingers, pfet 80 µm in 16 fingers, L 0.15 µm | drawn; drc, lvs and pex pass in CI |
-| `tgate_out` | transmission gate of the output tree, nfet 2.5 µm in 1 finger, pfet 10 µm in 2 fingers | drawn; drc, lvs and pex pass in CI |
-| `inverter` | drives both phases of one code bit into the trees, nfet 8 µm, pfet 20 µm | drawn; drc, lvs and pex pass in CI |
-| `input_inverter` | first inverter of each code bit, a small load on the pin, nfet 1 µm, pfet 2.5 µm | drawn; drc, lvs and pex pass in CI |
+| `tgate` | selection gate, one on each side of the interpolating string, 50/200 µm in 20 and 40 fingers, L 0.15 µm | drawn; drc, lvs and pex pass in CI |
+| `tgate_out` | output tree gate, 2.5/10 µm | drawn; drc, lvs and pex pass in CI |
+| `inverter` | second inverter of each code bit, 4/10 µm | drawn; drc, lvs and pex pass in CI |
+| `input_inverter` | first inverter of each code bit, the only load on a pin, 1/2.5 µm | drawn; drc, lvs and pex pass in CI |
+| `nand2`, `nor2` | decoder gates, 2/8 µm and 2/2 µm (series devices) | drawn; drc, lvs and pex pass in CI |
 | `main_string` | 16 segments of res_xhigh_po_5p73, L 5.4 µm, taps t0 to t16, four dummies | drawn; drc, lvs and pex pass in CI |
 | `interp_string` | 15 units of res_xhigh_po_0p69 of 35 kΩ between two end pieces | schematic only |
-| `dac8` | the whole DAC: both strings, three trees of 16 inputs and a buffer on every bit | schematic only; its rows run on the schematic in CI |
+| `bit_buffers` | both phases of d[7:0] | schematic only |
+| `decoder16`, `decoder4` | 4-to-16 decoder of d[7:4] for the selection, 2-to-4 decoders of the output tree | schematic only |
+| `lower_tree`, `upper_tree`, `selection` | single-level 16:1 selections of the segment's lower and upper tap, with `decoder16` | schematic only |
+| `output_tree`, `output` | radix-4 output tree from the interpolating taps to vout, with two `decoder4` | schematic only |
+| `dac8` | the whole DAC | schematic only; its rows run on the schematic in CI |
+
+The radix of each tree (2, 4 or 16) is a field of the sizes file, and `prista size` chooses the output tree's.
 
 ## Pending
 
-`dac8` has no layout yet, so every row of the specification is still open. The schematic, sized by `prista size`, meets every binding row that has a bench at the four corners (*dac8 on the schematic*, after sizing); sfdr waits for the FFT bench. The project's own row `dnl_low_supply` (ss transistors, low resistors, vdd 1.62 V) is met on the schematic at 27 °C, 0.312 LSB, and missed at −40 °C, 4.78 LSB. `signoff/pending` lists each open row with its reason and schematic figure, and every part of the first release not built yet (the layout of dac8, the FFT bench, two faults and the crossing runs). `.ci/run` prints the list at its end.
+`dac8` has no layout yet, so every row of the specification is still open. The schematic sized by `prista size` meets every binding row that has a bench at the four corners, in 40 mismatch samples, and the project's own rows `dnl_cold` (ss and ss_rlow at −40 °C) and `dnl_low_supply` (ss_rlow at 1.62 V, 27 °C and −40 °C); sfdr waits for the FFT bench (*dac8 on the schematic*). `signoff/pending` lists each open row with its reason and schematic figure, and every part of the first release not built yet. `.ci/run` prints the list at its end.
 
 ## CI
 
@@ -55,4 +75,4 @@ The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 | `doc/probes.rst` | on-resistance and capacitance of both transmission gates, and the temperature behaviour of one main segment |
 | `doc/model.rst` | the sizing model, its search, and its figures against ngspice |
 | `specs/dac8_sizing.md` | the sizing report, each predicted figure against its limit at every corner |
-| `doc/schematic_results.rst` | static and settling figures of the dac8 schematic at every corner, and the time of one static run |
+| `doc/schematic_results.rst` | static, settling, transition, pin and power-up figures of the dac8 schematic at every corner and crossing, and the time of one static run |
