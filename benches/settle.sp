@@ -103,6 +103,10 @@ while s < slots
 end
 
 let stop = slots*hold
+* gear integration with a 2 ns step limit: against gear with 0.5 ns on every step of this bench
+* the settling times differ by at most 0.52 ns and the vrefp charge by 1 %, where trapezoidal
+* integration rings in i(vrefp) (dac8 on the schematic, settle bench integration)
+option method=gear
 tran 0.5n $&stop 0 2n
 set wr_singlescale
 set wr_vecnames

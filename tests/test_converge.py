@@ -1,0 +1,74 @@
+import json
+import math
+
+import pytest
+
+from prista import converge
+from test_settle import response, write
+
+
+def run_pair(tmp_path, candidate, reference):
+    folders = []
+    for name, taus in (("candidate", candidate), ("reference", reference)):
+        folder = tmp_path / name
+        folder.mkdir()
+        write(folder, *response(taus=taus))
+        folders.append(folder)
+    return folders
+
+
+def test_difference_by_hand(tmp_path):
+    # 0 to 255 with tau 20 ns against 21 ns: 20 * ln(510) = 124.69 ns against 130.93 ns
+    folders = run_pair(tmp_path, {(0, 255): 20e-9}, {(0, 255): 21e-9})
+    out = tmp_path / "out.json"
+    converge.main([str(folders[0]), str(folders[1]), "--out", str(out)])
+    found = json.loads(out.read_text())
+    assert (found["largest"]["from"], found["largest"]["to"]) == (0, 255)
+    assert found["largest"]["difference_ns"] == pytest.approx(-math.log(510), rel=2e-3)
+    assert found["final_shift_lsb"] == 0
+
+
+@pytest.mark.parametrize("first, second", [((0, 72), (255, 184)), ((255, 184), (0, 72))])
+def test_largest_difference_either_order(tmp_path, first, second):
+    # the step given 30 ns in the candidate differs more than the one given 25 ns
+    folders = run_pair(tmp_path, {first: 30e-9, second: 25e-9}, {})
+    candidate, _ = converge.step_figures(folders[0])
+    reference, _ = converge.step_figures(folders[1])
+    assert converge.compare(candidate, reference)[1] == first
+
+
+def test_unsettled_counts_as_largest(tmp_path):
+    # 0 to 120 at 400 ns leaves about 100 LSB at the end of its window in the candidate
+    folders = run_pair(tmp_path, {(0, 120): 400e-9, (0, 255): 30e-9}, {})
+    candidate, _ = converge.step_figures(folders[0])
+    reference, _ = converge.step_figures(folders[1])
+    rows, worst = converge.compare(candidate, reference)
+    assert worst == (0, 120)
+    row = next(row for row in rows if row[0] == (0, 120))
+    assert row[1] is None and row[3] is None
+    assert row[4] > 1
+
+
+def test_residual_by_hand(tmp_path):
+    # tau 100 ns on 0 to 136 (136 LSB): after 1 us less half the edge, 136 * exp(-9.9995) = 6.17e-3 LSB
+    folders = run_pair(tmp_path, {(0, 136): 100e-9}, {})
+    candidate, _ = converge.step_figures(folders[0])
+    assert candidate[(0, 136)][1] == pytest.approx(136 * math.exp(-(1e-6 - 50e-12) / 100e-9), rel=1e-2)
+
+
+def test_missing_table_fails(tmp_path):
+    folders = run_pair(tmp_path, {}, {})
+    (folders[1] / "settle_final.dat").unlink()
+    with pytest.raises(SystemExit, match="settle_final.dat"):
+        converge.main([str(folders[0]), str(folders[1])])
+
+
+def test_garbled_table_fails(tmp_path):
+    folders = run_pair(tmp_path, {}, {})
+    path = folders[0] / "settle_wave.dat"
+    lines = path.read_text().splitlines()
+    lines[5] = " 1.0e-9  nan?  4e-5"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit, match="settle_wave.dat"):
+        converge.main([str(folders[0]), str(folders[1])])
+
