@@ -19,7 +19,7 @@ First review
      - Boundary DNL at step 207 to 208 (tap 13, 0.975 V), where both devices of a tree gate run near threshold. With 10/40 µm gates and end pieces sized at tt, DNL reached 0.67 LSB at ss with low resistors and 2.4 to 3.1 LSB at ss and −40 °C.
      - blocks DNL at a crossing
      - ss_rlow (ss transistors, low resistors) is a corner of the specification. The trees and r are sized together on it, with the boundary error budgeted at every tap.
-     - On-resistance probe of both gate sizes at every corner (*Transmission gate and segment probes*). The static bench (``benches/static.sp``) runs at all four corners with 40 mismatch samples each in every ``signoff run``. On the first design point the worst step at ss_rlow was the one into 208, at 0.262 LSB (*dac8 on the schematic*, static figures). ``prista size`` computes the boundary DNL from the tree path at every tap, at every corner and at the 1.62 V crossing, and sizes the trees, r and the end pieces on it (*Sizing model*, search). ``tests/test_model.py`` checks the boundary DNL against a hand calculation and the judging of DNL just past 0.5 LSB. The ss and −40 °C crossing is listed as ``todo:crossing:ss_m40``.
+     - On-resistance probe of both gate sizes at every corner (*Transmission gate and segment probes*). The static bench (``benches/static.sp``) runs at all four corners, and with 40 mismatch samples at tt, in every ``signoff run``. On the first design point the worst step at ss_rlow was the one into 208, at 0.262 LSB (*dac8 on the schematic*, earlier design points). ``prista size`` computes the boundary DNL from the tree path at every tap, at every corner and at the 1.62 V crossing, and sizes the trees, r and the end pieces on it (*Sizing model*, search). ``tests/test_model.py`` checks the boundary DNL against a hand calculation and the judging of DNL just past 0.5 LSB. With the single-level selection of the third round the worst boundary step is 0.32 LSB at every corner, and the static bench at ss and −40 °C runs as the row ``dnl_cold`` (0.324 LSB); settle and FFT at that crossing are listed as ``todo:crossing:ss_m40``.
    * - R2
      - The settling bench stepped only into end taps of the interpolating string, where R_out is a few kΩ, so the model check failed on the clean model and passed the halved RC.
      - blocks the model test and its fault
@@ -33,8 +33,8 @@ First review
    * - R4
      - The output tree with 2/8 µm gates reached 42 kΩ a gate at 1.0 V at ss and −40 °C, which leaves 3 to 8 LSB of a large FFT step unsettled.
      - likely miss at a crossing
-     - The output tree is sized on its resistance at 1.0 V at the worst corner. ``tgate_out`` starts at 5/20 µm.
-     - On-resistance probe of ``tgate_out`` (*Transmission gate and segment probes*). The settling bench runs at all four corners in every ``signoff run``. With 5/20 µm gates the full-scale steps settle in 120.8 to 170.6 ns, and the slowest step into a code 16k+8 takes 482.5 to 676.2 ns (*dac8 on the schematic*, settling). The FFT bench is still listed (``todo:bench:fft``).
+     - The output tree is sized with the rest of the block against the settling row at every corner. ``prista size`` chose a radix-4 tree of 2.5/10 µm gates, two gates in the path to vout.
+     - On-resistance probe of ``tgate_out`` (*Transmission gate and segment probes*). The settling bench runs at all four corners in every ``signoff run``. The full-scale steps settle in 55.8 to 81.9 ns, and the slowest step into a code 16k+8 takes 474.4 to 666.7 ns (*dac8 on the schematic*, settling). The FFT bench is still listed (``todo:bench:fft``).
    * - R5
      - A main segment 0 drawn 10 % long moves INL to about 1.5 LSB but leaves the largest DNL near 0.25 LSB, so spec:dnl cannot catch it.
      - blocks every release
@@ -44,12 +44,12 @@ First review
      - The static bench with ``alterparam`` and reset took about 41 s a run, and a ``.dc`` code ramp returned a false point.
      - margin risk on CI time
      - ``alter`` on the bit sources without reset, one operating point a code.
-     - ``benches/static.sp`` steps the bit sources with ``alter`` and no reset. One run of it took 14.45 s of wall time with ngspice alone, 16.9 s through ``signoff sim`` (*dac8 on the schematic*, timing of one static run). ``prista.static`` refuses a curve with a point outside the references or with current out of vrefp, and ``tests/test_static.py`` plants such points.
+     - ``benches/static.sp`` steps the bit sources with ``alter`` and no reset. One run of it took 12.76 s of wall time with ngspice alone on the binary-tree schematic and 29.49 s on the single-level one (*dac8 on the schematic*, timing of one static run). ``prista.static`` refuses a curve with a point outside the references or with current out of vrefp, and ``tests/test_static.py`` plants such points.
    * - R7
      - BSIM4 evaluation ran on several threads with OMP_NUM_THREADS=1.
      - margin risk on CPU sharing
      - ``set num_threads=1`` in the spice init of ``signoff/dac8.toml``.
-     - Timed static run with and without the setting: 13.94 s of user time in 14.45 s of wall time with it, 25.10 s in 13.53 s without (*dac8 on the schematic*, timing of one static run).
+     - Timed static run on the first design point with and without the setting: 13.94 s of user time in 14.45 s of wall time with it, 25.10 s in 13.53 s without. Every timed run of the third round held one core (*dac8 on the schematic*, timing of one static run).
 
 Second review
 -------------
@@ -66,12 +66,12 @@ The second review found its cases by reading the plan and the specification. Eac
      - action
    * - S1
      - Low supply is simulated only with fast transistors. At ss and vdd 1.62 V the two gate drives of a tree gate lose 180 mV between them at every tap, so a slow die at 1.62 V may miss 0.5 LSB DNL while every corner passes.
-     - Held. At ss_rlow and vdd 1.62 V the worst ``tgate`` moves from tap 13 to tap 11 and rises from 1.36 kΩ to 5.00 kΩ at 27 °C, and to 50.3 kΩ (tap 12) at −40 °C, against 8.93 kΩ at 1.8 V and −40 °C (*Transmission gate and segment probes*, on-resistance). A four-gate path at 27 °C is then about 20 kΩ, close to r. The static bench on the schematic at this crossing gave 1.46 LSB DNL at the step into 176 at 27 °C, against 0.262 LSB at ss_rlow and 1.8 V. At −40 °C ngspice stopped on a false operating point at code 250, so that run has no figure (*dac8 on the schematic*, low supply).
-     - The crossing is the row ``dnl_low_supply`` of ``signoff/dac8.toml``, the project's own, run in every ``signoff run`` at ss_rlow with vdd 1.62 V at 27 °C and −40 °C. ``prista size`` binds on it at 27 °C and widened the tree gates to 20/80 µm with r of 35 kΩ, after which the schematic gave 0.312 LSB at 27 °C. At −40 °C the row is still open and listed, at 4.78 LSB, because the gates are 13 to 25 kΩ near 0.9 V; the static bench re-solves the false operating point that ngspice first gave there (*dac8 on the schematic*, after sizing).
+     - Held. At ss_rlow and vdd 1.62 V the worst ``tgate`` moves from tap 13 to tap 11 and rises from 1.36 kΩ to 5.00 kΩ at 27 °C, and to 50.3 kΩ (tap 12) at −40 °C, against 8.93 kΩ at 1.8 V and −40 °C (*Transmission gate and segment probes*, on-resistance). A four-gate path at 27 °C is then about 20 kΩ, close to r. The static bench on the schematic at this crossing gave 1.46 LSB DNL at the step into 176 at 27 °C, against 0.262 LSB at ss_rlow and 1.8 V. At −40 °C ngspice stopped on a false operating point at code 250, so that run had no figure (*dac8 on the schematic*, earlier design points).
+     - The crossing is the row ``dnl_low_supply`` of ``signoff/dac8.toml``, the project's own, run in every ``signoff run`` at ss_rlow with vdd 1.62 V at 27 °C and −40 °C. ``prista size`` first bound on it at 27 °C only, and the binary trees of 20/80 µm gates gave 0.312 LSB at 27 °C and 4.78 LSB at −40 °C. After the third round's single-level selection of 50/200 µm gates, sized on both temperatures, the row holds: 0.322 LSB at 27 °C and 0.323 LSB at −40 °C (*dac8 on the schematic*, slow-cold rows).
    * - S2
      - Only the complement of each code bit is made inside the block, so the true phase reaching the tree gates is the user's logic high. A valid high of 1.62 V weakens the selected nfets, and pin d[4] drives 800 µm of gate (two trees of eight 2-to-1 stages, each loading the pin with one 10 µm nfet and one 40 µm pfet), about 1 pF.
      - Held. With vdd at 1.8 V and ``en`` at 1.62 V, the worst ``tgate`` at ss_rlow rises from 1.36 kΩ to 5.61 kΩ, at tap 11 (*Transmission gate and segment probes*, gate driven from a code pin). The gate load of 800 µm was counted from the plan's tree and not simulated.
-     - Fixed in the schematic. Each bit passes ``input_inverter`` (1/2.5 µm) and then ``inverter`` (8/20 µm in the sizes that ``prista size`` wrote), so both phases reaching the trees swing from vss to vdd, and a code pin sees only the small first gate. Every bench drives the pins through these buffers. The input capacitance of a code pin is not measured or stated yet (``todo:datasheet:input_capacitance``).
+     - Fixed in the schematic. Each bit passes ``input_inverter`` (1/2.5 µm) and then ``inverter`` (4/10 µm in the sizes that ``prista size`` wrote), so both phases reaching the trees and the decoders swing from vss to vdd, and a code pin sees only the small first gate. Every bench drives the pins through these buffers. ``benches/pins.sp`` measures 4.27 fF with the pin low, 3.22 fF high and 4.34 fF from the charge of one edge, at tt (*dac8 on the schematic*, pins and power-up).
 
 Third round: the tap selection
 ------------------------------
@@ -110,5 +110,5 @@ The sized schematic with binary four-level lower and upper trees missed DNL at t
    * - T5
      - The CI budget counted 44 static runs, but dnl_cold and dnl_low_supply add four, and the netlist grows by the decoder.
      - margin risk on the 60 minute CI
-     - One static run was timed on the revised schematic beside the old one.
+     - One static run was timed on the revised schematic beside the old one: 29.49 s against 12.76 s of wall time, 2.3 times as long. The benches and rows are kept; the CI time is measured on two cores.
      - *dac8 on the schematic*, timing of one static run; the two-core CI time is written in the README.

@@ -47,7 +47,9 @@ resistors                   R = slope·l·f + heads, from the length fits of the
                             2000 or 2300 Ω/sq at the resistor corners, tc1 = −1.47e-3 − 5e-7·R_sheet,
                             tc2 = 2.7e-6, ΔT from 25 °C
 transfer curve              segment k loaded by R_F = P_lower + R_a + 15·r + R_b + P_upper, where each
-                            path P is four gates at the tap's voltage; I = V_ref / (15·R_m + R_m‖R_F),
+                            path P is one selection gate at the tap's voltage for the single-level
+                            selection (log2(16)/log2(radix) gates for a tree of another radix);
+                            I = V_ref / (15·R_m + R_m‖R_F),
                             v(16k + s) = I·k·R_m + I·(R_m‖R_F)/R_F·(P_lower + R_a + s·r)
 reference current           the largest I over the codes, which is the lecture's power rule for the
                             segmented string, V_ref / (2^M·R_m − R_m²/(2^L·r)) when P meets its design
@@ -65,6 +67,12 @@ settling                    the RC network of the whole block at the final code 
 The ngspice figures are at 27 °C, where the body factor is 0.997 of its value
 at 25 °C, so the model reads 0.3 % high on current against ngspice there.
 
+ngspice as the kit's library sets it up ignores the temperature coefficients of
+res_xhigh_po, so a static bench at −40 °C sees the resistors at their 27 °C
+value while the transistors are cold. Silicon sees both. ``prista size`` judges
+every static figure twice, with the coefficients and without them, and keeps the
+worse of the two, so a design holds in both.
+
 Settling
 --------
 
@@ -77,7 +85,11 @@ RC network of the whole block at the final code: the main string between the
 references, both trees and the output tree with every gate of them (on gates as
 their resistance at the node's voltage with half their on capacitance at each
 side, off gates as their off capacitance at both sides), the interpolating
-string and the load. The initial node voltages are the operating point of the
+string and the load. With the single-level selection the bottom and the top
+node of the interpolating string each carry one on gate and 15 off gates. Every
+select line sits at a rail while the network settles, so the capacitance from a
+gate to its select line is capacitance to ground, as the capacitance probe
+measures it (*Transmission gate and segment probes*). The initial node voltages are the operating point of the
 same network at the starting code. The step response follows from the
 eigenvectors of C^−½·G·C^−½, and the settling time is the last time at which
 vout lies outside ±0.5 LSB of its final value, found on a 0.25 ns grid and then
@@ -88,64 +100,71 @@ Search
 ------
 
 The main segment is the shortest on a 0.1 µm grid whose current at 125 °C with
-low resistors holds with margin. r is tried from 10 kΩ to 40 kΩ in steps of
-2.5 kΩ, the tree gates at 1 to 6 times 10/40 µm and the output gates at 0.5 to
-2 times 5/20 µm. For each r and tree width, P_design is chosen by a ternary
-search to minimise the largest \|DNL\| over the corners and the binding
-crossing, which centres the boundary error between the strong gates near the
-rails and the weak ones near 0.9 V. Of the candidates whose every row holds,
-the one of least estimated area is written. A specification that no candidate
-meets is refused, and the message names each row that no candidate met, with
-its best figure. A wrong kit (nokit), a missing field, a non-number or a limits
-row that the model has no figure for is refused before the search, and nothing
-is written.
+low resistors holds with margin. The lower and upper selections are single-level
+(radix 16). r is tried from 10 kΩ to 40 kΩ in steps of 2.5 kΩ and the selection
+gates at 2, 3, 4, 5, 6 and 8 times the measured 10/40 µm gate. For each r and
+gate width, the path that the end pieces are sized for is chosen by a ternary
+search to minimise the largest \|DNL\| over the corners and every binding
+crossing (ss_rlow at 1.62 V at 27 °C and −40 °C, ss_rlow and ss at −40 °C and
+1.8 V), which centres the boundary error between the strong gates near the
+rails and the weak ones near 0.9 V. A candidate whose static rows hold is then
+tried with a radix-4 and a binary output tree, each with output gates of 0.5 to
+2 times the measured 5/20 µm gate, against the settling row. The area estimate
+counts the gates of the three trees, the NAND2 and NOR2 gates of their
+decoders, and both strings. Of the candidates whose every row holds, the one
+that settles fastest among those within 5 % of the least area is written. A
+specification that no candidate meets is refused, and the message names each
+row that no candidate met, with its best figure. A wrong kit (nokit), a missing
+field, a non-number or a limits row that the model has no figure for is refused
+before the search, and nothing is written.
 
-The sizes written on 2026-12-24 are main segments of l 5.4 µm (1936 Ω), r of
-35 kΩ (l 11.1 µm) with end pieces of l 3.36 µm sized for a 5.95 kΩ path, tree
-gates of 20/80 µm and output gates of 2.5/10 µm. The sizing report gives every
-predicted figure at every corner.
+The sizes written on 2026-12-24 (commit f6e514e) are main segments of l 5.4 µm
+(1936 Ω), r of 35 kΩ (l 11.1 µm) with end pieces of l 3.37 µm sized for a
+5.92 kΩ path, selection gates of 50/200 µm in 20 and 40 fingers, and a radix-4
+output tree of 2.5/10 µm gates. What bound them, by the model's figures
+for neighbouring candidates (run on 2026-12-25 through ``prista.size`` in
+Python, not kept): with 40/160 µm gates and r of 35 kΩ, DNL at ss_rlow, 1.62 V
+and −40 °C is 0.408 LSB against the 0.400 LSB allowed with margin; with
+50/200 µm gates and r of 32.5 kΩ, dnl_mismatch at ss is 0.417 LSB. After the
+end pieces centre the boundary error, DNL is nearly the same at every corner and
+crossing (0.323 to 0.326 LSB), so the slow-cold crossings set the gate width
+and the spread of the boundary step sets r. The sizing report gives every predicted figure at every corner and
+crossing.
 
 Model against ngspice
 ---------------------
 
 ``make model-check`` runs the static and settling benches on the committed
 netlist at tt through ``signoff sim`` and compares the model with them. Each
-ratio must lie within 1/1.5 and 1.5. The run of 2026-12-24 on the sizes above
-gave:
+ratio must lie within 1/1.5 and 1.5. The run of 2026-12-25 on the sizes above
+(settle bench of commit 352502d, gear integration) gave:
 
 =============================================  =========  =========  =======
 figure                                         model      ngspice    ratio
 =============================================  =========  =========  =======
 reference current (µA)                         38.95      38.77      1.005
-step 0 to 255 (ns)                             108.2      112.8      0.959
-step 255 to 0 (ns)                             73.8       91.8       0.804
-slowest step into a code 16k+8, 0 to 216 (ns)  625.8      636.7      0.983
+step 0 to 255 (ns)                             61.46      68.41      0.898
+step 255 to 0 (ns)                             50.46      61.24      0.824
+slowest step into a code 16k+8, 0 to 200 (ns)  551.9      567.4      0.973
 =============================================  =========  =========  =======
 
-Both picked 0 to 216 as the slowest step. The same check ran clean inside the
-whole ``signoff run signoff/dac8.toml`` of 2026-12-24, which also planted the
-fault ``halved_settling_rc`` (``tests/faults/halved_settling_rc.patch``, every
+Both picked 0 to 200 as the slowest step. The whole ``signoff run
+signoff/dac8.toml`` of the same day also planted the fault
+``halved_settling_rc`` (``tests/faults/halved_settling_rc.patch``, every
 capacitance of the settling model halved) in a copy of the project. With it the
-settling ratios fell to 0.480, 0.402 and 0.491, the current stayed at 1.005,
+settling ratios fell to 0.449, 0.412 and 0.486, the current stayed at 1.005,
 and the check failed with "model and ngspice disagree", so the fault was
 caught.
-
-On the plan's first design point (r 25 kΩ, 10/40 µm and 5/20 µm gates), the
-same model against the settling runs of *dac8 on the schematic* gave ratios of
-0.87 to 1.06 on the full-scale steps and 0.93 to 1.20 on the steps from 0 and
-from 255 into the codes 16k+8 with k = 0, 3, 6, 9, 12 and 15, at tt, ss and ff.
-That comparison was made by a short script of the session against the post
-logs of those runs, and is not kept. The plan's first-order formula gave 78.4,
-54.9 and 763.0 ns for the three steps of the table above, ratios of 0.695,
-0.598 and 1.198 to ngspice, so it would fail the check on the step 255 to 0.
 
 Not modelled
 ------------
 
-The model leaves out the bit buffers and the charge that the switching gates
-inject, the coupling capacitance across an off gate, and the resistance of
-res_xhigh_po against its voltage. The temperature coefficients are applied by
-hand, so every figure away from 27 °C is the model's own and was never
-compared with a simulation. The −40 °C crossings are printed but do not bind:
-at 1.62 V and −40 °C the tree gates reach 26 to 50 kΩ a gate at 0.825 to
-0.9 V, and the model predicts 4.3 LSB of DNL with the written sizes.
+The model leaves out the bit buffers, the decoders' own delay and the charge
+that the switching gates inject, the coupling capacitance across an off gate,
+and the resistance of res_xhigh_po against its voltage. The temperature
+coefficients of the resistors are applied by hand. Against ngspice, which runs
+without them, the static figures at −40 °C agree: the model gives 0.323 to
+0.326 LSB at the four slow-cold crossings, and the static bench 0.322 to
+0.324 LSB (*dac8 on the schematic*, slow-cold rows). Figures with the
+coefficients at temperatures away from 27 °C were never compared with a
+simulation.

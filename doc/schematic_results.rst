@@ -1,99 +1,147 @@
 dac8 on the schematic
 =====================
 
-This page gives the figures of the static and settling benches on the
-schematic netlist ``netlist/dac8.spice`` at the four corners of the
-specification, built from ``specs/dac8_sizes.json`` as committed with the
-dac8 schematic generator: main segment res_xhigh_po_5p73 of l 5.6 µm
-(about 2.0 kΩ), interpolating unit res_xhigh_po_0p69 of l 7.93 µm (25 kΩ),
-end pieces sized for a tree path of 2.9 kΩ, ``tgate`` 10/40 µm in the lower
-and upper trees and ``tgate_out`` 5/20 µm in the output tree. No layout of
-``dac8`` exists yet, so none of these figures is signed off. Every run below
-was made on 2026-12-24 with ngspice 45, the combined sky130A library and
-``set num_threads=1``, with the benches of the commit that added them.
+This page gives the figures of the project's benches on the schematic netlist
+``netlist/dac8.spice``, built from ``specs/dac8_sizes.json`` as ``prista size
+specs/dac8.toml`` wrote it:
+
+==========================  ==================================================================
+part                        size
+==========================  ==================================================================
+main string                 16 segments of res_xhigh_po_5p73, l 5.4 µm, 1936 Ω each
+interpolating string        15 units of res_xhigh_po_0p69, l 11.1 µm, 35 kΩ, between two end
+                            pieces of l 3.37 µm sized for a selection path of 5.92 kΩ
+lower and upper selection   single level, one ``tgate`` of 50/200 µm (20 and 40 fingers) per tap,
+                            on the 16 select lines of ``decoder16``
+output tree                 radix 4, two levels of ``tgate_out`` 2.5/10 µm on two ``decoder4``
+bit buffers                 ``input_inverter`` 1/2.5 µm then ``inverter`` 4/10 µm on each of d[7:0]
+decoder gates               ``nand2`` 2/8 µm, ``nor2`` 2/2 µm, L 0.15 µm throughout
+==========================  ==================================================================
+
+No layout of ``dac8`` exists yet, so none of these figures is signed off. Every
+run below was made on 2026-12-25 with ngspice 45, the combined sky130A library
+and signoff's start-up file (``set num_threads=1``), with the benches of commit
+352502d, unless a section says otherwise.
 
 Commands
 --------
 
+The whole sign-off run made the figures of the first four sections:
+
 .. code-block:: sh
 
-   signoff sim signoff/dac8.toml static --corner tt --schematic --out build/wip/static/tt
-   signoff sim signoff/dac8.toml static --corner ss,ss_rlow,ff --schematic --out build/wip/static/corners
-   signoff sim signoff/dac8.toml settle --corner tt --schematic --samples 0 --out build/wip/settle/tt
-   signoff sim signoff/dac8.toml settle --corner ss,ss_rlow,ff --schematic --samples 0 --out build/wip/settle/corners
-   signoff sim signoff/dac8.toml static --corner ss_rlow --schematic --samples 0 --at vdd=1.62 --at temp=27,-40 --out build/wip/cross/ss_rlow_1v62
+   make signoff        # make rebuilt layout, then signoff run signoff/dac8.toml
 
-The two static commands without ``--samples 0`` also ran the 40 mismatch
-samples of the rows dnl_mismatch and inl_yield at each corner.
+It ran the static bench at the four corners, at the 40 mismatch samples of tt
+and at the crossings of the rows dnl_cold and dnl_low_supply, and the settle
+bench at the four corners. The figures below come from the post logs in
+``build/signoff/dac8/spec``. Each row can be run alone while designing, for
+example:
+
+.. code-block:: sh
+
+   signoff sim signoff/dac8.toml static --corner tt,ss,ss_rlow,ff --schematic --samples 0 --out build/wip/static
+   signoff sim signoff/dac8.toml static --corner ss,ss_rlow --schematic --samples 0 --at temp=-40 --out build/wip/cold
+   signoff sim signoff/dac8.toml static --corner ss_rlow --schematic --samples 0 --at vdd=1.62 --at temp=27,-40 --out build/wip/low
+   signoff sim signoff/dac8.toml settle --corner tt,ss,ss_rlow,ff --schematic --out build/wip/settle
 
 Static figures
 --------------
 
-DNL and INL use the endpoint fit, in LSB of the measured full scale.
-iref is the largest current into vrefp over the 256 codes. The mismatch
-columns give the largest figure over 40 samples.
+DNL and INL use the endpoint fit, in LSB of the measured full scale. iref is
+the largest current into vrefp over the 256 codes. Offset and gain error are
+in LSB of 1.2 V / 256.
 
-========  ==========  =========  ==========  ==========  ========  ==========  ========  =========
-corner    DNL (LSB)   at code    DNL, 40     INL (LSB)   at code   INL, 40     iref      offset,
-                                 samples                           samples     (µA)      gain (LSB)
-========  ==========  =========  ==========  ==========  ========  ==========  ========  =========
-tt        0.191       16         0.228       0.186       15        0.651       37.41     0.36, 0.25
-ss        0.193       16         0.229       0.187       15        0.653       32.55     0.36, 0.25
-ss_rlow   0.262       208        0.294       0.178       15        0.648       43.98     0.37, 0.23
-ff        0.188       16         0.225       0.183       15        0.649       43.98     0.37, 0.25
-========  ==========  =========  ==========  ==========  ========  ==========  ========  =========
+========  ==========  ========  ==========  ========  ========  ==========  ==========
+corner    DNL (LSB)   at code   INL (LSB)   at code   iref      offset      gain error
+                                                      (µA)      (LSB)       (LSB)
+========  ==========  ========  ==========  ========  ========  ==========  ==========
+tt        0.3230      32        0.3076      15        38.77     0.311       0.378
+ss        0.3232      32        0.3078      15        33.73     0.311       0.378
+ss_rlow   0.3224      32        0.3071      15        45.57     0.311       0.377
+ff        0.3227      48        0.3073      15        45.57     0.311       0.377
+========  ==========  ========  ==========  ========  ========  ==========  ==========
 
-Limits: DNL at most 0.5 LSB, INL at most 1 LSB with a yield of at least 0.95,
-iref at most 60 µA. Every static row is met on the schematic at every corner,
-and every one of the 160 mismatch samples has |INL| at most 1 LSB.
+Over the 40 mismatch samples at tt (seeds 1 to 40 of the run), DNL lies
+between 0.307 and 0.348 LSB (sample 8) and INL reaches 0.827 LSB, so every
+sample has \|INL\| at most 1 LSB and the yield is 1.0. Limits: DNL at most
+0.5 LSB in every sample, INL at most 1 LSB with a yield of at least 0.95, iref
+at most 60 µA. Every static row is met on the schematic.
 
 The DNL comes from the boundaries between main segments. Inside a segment no
-step is off by more than 0.016 LSB at any corner. The signed DNL of the step
-into each code 16k, k = 1 to 15:
+step is off by more than 0.021 LSB at any corner or crossing. The signed DNL of
+the step into each code 16k, k = 1 to 15, computed from each run's
+``static.dat``:
 
-=======  =========================================================================================
-corner   DNL at the steps into 16, 32, ... 240 (LSB)
-=======  =========================================================================================
-tt       −0.19 −0.19 −0.19 −0.19 −0.18 −0.18 −0.17 −0.17 −0.15 −0.13 −0.09 −0.01 −0.00 −0.08 −0.12
-ss       −0.19 −0.19 −0.19 −0.19 −0.18 −0.18 −0.17 −0.16 −0.15 −0.12 −0.06 +0.10 +0.14 −0.03 −0.11
-ss_rlow  −0.18 −0.18 −0.18 −0.17 −0.17 −0.16 −0.16 −0.14 −0.12 −0.09 +0.00 +0.21 +0.26 +0.04 −0.07
-ff       −0.19 −0.19 −0.19 −0.18 −0.18 −0.18 −0.17 −0.16 −0.15 −0.14 −0.11 −0.08 −0.08 −0.11 −0.13
-=======  =========================================================================================
+============================  ==========================================================================================
+run                           DNL at the steps into 16, 32, ... 240 (LSB)
+============================  ==========================================================================================
+tt                            −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32
+ss                            −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.31 −0.31 −0.32 −0.32
+ss_rlow                       −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.31 −0.31 −0.31 −0.32
+ff                            −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32
+ss, −40 °C                    −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.30 −0.24 −0.29 −0.32
+ss_rlow, −40 °C               −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.31 −0.29 −0.21 −0.28 −0.31
+ss_rlow, 1.62 V, 27 °C        −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.31 −0.30 −0.26 −0.28 −0.31 −0.32 −0.32
+ss_rlow, 1.62 V, −40 °C       −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.32 −0.31 −0.28 +0.00 +0.32 −0.18 −0.29 −0.31
+============================  ==========================================================================================
 
-A boundary step is short by δ/r, δ being how far the two tree paths in series
-with the interpolating string fall below the 2 × 2.9 kΩ that the end pieces
-were sized for. Near the rails the gates are a few hundred ohms, so the low
-boundaries sit near −0.19 LSB at every corner. Around taps 12 and 13 (0.9 to
-0.975 V) both devices of each gate are weakest, the paths exceed 2.9 kΩ at ss
-and the step grows. At ss_rlow the worst step is the one into code 208, at
-+0.26 LSB, where the plan's review (R1) predicted it. The end pieces were sized
-on the worst path at tt, not on the middle of the spread, which is why every
-low boundary leans to one side; the sizing step is to centre them.
+A boundary step is short by δ/r LSB, δ being how far the two selection paths
+in series with the interpolating string fall below the 2 × 5.92 kΩ that the end
+pieces were sized for. With one gate in each path, the gates near the rails
+are a few hundred ohms at every corner, which puts the low boundaries at
+−0.32 LSB. The weakest case, ss_rlow at 1.62 V and −40 °C, lifts the step into
+192 to +0.32 LSB. ``prista size`` sized the end pieces to centre the boundary
+error between these two, so the nominal corners carry the same 0.32 LSB as the
+slow-cold low-supply crossing.
 
-Low supply, second review case 1
---------------------------------
+Slow-cold rows
+--------------
 
-At ss_rlow with vdd 1.62 V (and the code high levels with it, since every bit
-is buffered from vdd) the boundary steps were:
+The project's own rows run on the same static bench (``signoff/dac8.toml``):
 
-===============  ============================================================================================
-run              DNL at the steps into 16, 32, ... 240 (LSB)
-===============  ============================================================================================
-1.62 V, 27 °C    −0.18 −0.17 −0.17 −0.16 −0.16 −0.14 −0.12 −0.08 +0.03 +0.39 +1.46 +1.00 +0.25 +0.00 −0.08
-===============  ============================================================================================
+=================  ==========================  ==========  ========  ==========  =========
+row                run                         DNL (LSB)   at code   INL (LSB)   iref (µA)
+=================  ==========================  ==========  ========  ==========  =========
+dnl_cold           ss, 1.8 V, −40 °C           0.3236      32        0.3082      33.75
+dnl_cold           ss_rlow, 1.8 V, −40 °C      0.3228      32        0.3076      45.61
+dnl_low_supply     ss_rlow, 1.62 V, 27 °C      0.3222      16        0.3068      45.57
+dnl_low_supply     ss_rlow, 1.62 V, −40 °C     0.3227      16        0.3073      45.61
+=================  ==========================  ==========  ========  ==========  =========
 
-DNL is 1.46 LSB at the step into code 176, INL 0.73 LSB, iref 43.98 µA. The
-row ``dnl_low_supply`` of ``signoff/dac8.toml`` (the project's own) misses,
-and stands in ``signoff/pending``. This agrees with the on-resistance probe,
-where the 10/40 µm gate rose to 5.00 kΩ at tap 11 at this crossing, so each
-tree path near taps 10 to 12 is about 20 kΩ against the 2.9 kΩ budgeted.
+Both rows hold at both temperatures, at most 0.5 LSB. The design before this
+one, with binary four-level lower and upper trees of 20/80 µm gates, gave
+0.513 LSB at ss and 0.795 LSB at ss_rlow at −40 °C and 1.8 V, and 4.78 LSB at
+1.62 V and −40 °C. ngspice runs res_xhigh_po without its temperature
+coefficients, so at −40 °C only the transistors are cold here; the sizing model
+judged each crossing both with and without the coefficients (*Sizing model*,
+equations), and predicts 0.323 to 0.326 LSB at the four crossings.
 
-At 1.62 V and −40 °C the run gave a false operating point at code 250
-(2.46 V out, 3.3 mA into vrefp), which ``prista.static`` refuses, so this
-crossing has no figure. The boundary steps of the other codes of that run
-reached +9.6 LSB at the step into 192, because the gate is 26 to 50 kΩ at
-taps 11 and 12 there. That figure is read off a curve with a false point in it
-and is given only for its size.
+**Solver settings.** The static bench solves each code by gmin stepping
+(``option noopiter``) at ngspice's default reltol of 1e-3, with gmin raised to
+1e-10 once for a point outside the rails. To see how far the −40 °C points move
+with the tolerance, the three −40 °C decks of the sign-off run were copied and
+run again with ``.option reltol=1e-5`` added (``ngspice -b run.sp`` in each copy,
+with signoff's start-up file beside it):
+
+==========================  ===========================  =====================  ==================
+run                         DNL (LSB), reltol 1e-3       largest shift of a     DNL moves by (LSB)
+                            against 1e-5                 code's output (LSB)
+==========================  ===========================  =====================  ==================
+ss, 1.8 V, −40 °C           0.323588, 0.323588           4.3e-9                 below 1e-6
+ss_rlow, 1.8 V, −40 °C      0.322846, 0.322846           2.1e-8                 below 1e-6
+ss_rlow, 1.62 V, −40 °C     0.322701, 0.322701           4.3e-9                 below 1e-6
+==========================  ===========================  =====================  ==================
+
+So the default reltol of 1e-3 is kept: on the path of gmin stepping the −40 °C
+figures move by far less than the 0.02 LSB asked. What moves the operating
+points is the path, not the tolerance. The same two decks run with the direct
+Newton solve (``noopiter`` removed) gave 60 and 95 false points, of which 44
+and 89 stayed false after the retry with gmin 1e-10, so ``prista.static``
+refused both runs; with source stepping (``.option gminsteps=0`` added) they
+gave DNL within 3e-5 LSB of the bench's, but single codes moved by up to
+0.16 LSB (ss, 1.8 V) and 0.097 LSB (ss_rlow, 1.62 V). The bench stays on gmin
+stepping.
 
 Settling
 --------
@@ -101,99 +149,204 @@ Settling
 Settling runs from the 50 % point of the code edge to the last exit from
 ±0.5 LSB around the code's operating point, into 0.5 pF.
 
-========  ==============  ==============  ==============  ===================
-corner    0 to 255 (ns)   255 to 0 (ns)   fs_settle_ns    worst_settle_ns
-                                                          (step)
-========  ==============  ==============  ==============  ===================
-tt        145.3           114.1           145.3           575.7 (0 to 216)
-ss        170.6           135.7           170.6           676.2 (0 to 216)
-ss_rlow   129.7           101.9           129.7           510.1 (0 to 216)
-ff        120.8           93.4            120.8           482.5 (0 to 216)
-========  ==============  ==============  ==============  ===================
+========  ==============  ==============  ==================  ===========  ===========
+corner    0 to 255 (ns)   255 to 0 (ns)   slowest into 16k+8  127 to 128   128 to 127
+                                          (ns, step)          (ns)         (ns)
+========  ==============  ==============  ==================  ===========  ===========
+tt        68.4            61.2            567.4 (0 to 200)    120.0        119.4
+ss        81.9            73.5            666.7 (0 to 200)    143.0        142.5
+ss_rlow   62.1            54.9            499.5 (0 to 200)    106.6        106.3
+ff        55.8            49.6            474.4 (0 to 200)    98.3         97.4
+========  ==============  ==============  ==================  ===========  ===========
 
-Row ``settling`` (at most 200 ns) is met at every corner, with 29 ns to spare
+Row ``settling`` (at most 200 ns) is met at every corner, with 118 ns to spare
 at ss. The stretch rows ``settling_fast`` (50 ns) and ``worst_settling``
-(200 ns) are missed at every corner. The plan's first design point expected
-40 to 60 ns for the full-scale steps and 200 to 300 ns for the slowest step
-into a code 16k+8 at tt; the schematic is about 2.5 times slower on both.
-After a step that changes the main segment, the interpolating string (about
-400 kΩ in all, with the junctions of 16 output-tree gates on its taps) must
-recharge along its whole length, and near its middle its Thevenin resistance
-is about 4·r = 100 kΩ against the 0.5 pF load. The slowest step is the one
-into code 216, whose main tap near 0.975 V has the weakest tree gates.
+(200 ns) are missed at every corner. After a step that changes the main
+segment, the interpolating string of about 560 kΩ must recharge along its whole
+length through the selection, with the junctions of the output tree's gates
+on its taps; near its middle its Thevenin resistance is about 4·r = 140 kΩ
+against the 0.5 pF load, which sets the slowest steps into a code 16k+8.
+
+**Radix-4 gain.** The same settle bench on a netlist with a binary output tree
+(four levels of the same 2.5/10 µm gates, ``"output_tree": {"radix": 2}`` in a
+copy of the sizes file, every other size as above) gave 110.1 ns at tt and
+130.0 ns at ss for the worse full-scale step, against 68.4 and 81.9 ns with
+radix 4, so the radix-4 tree settles 37 % faster at ss; its slowest step into a
+code 16k+8 was 759.1 ns at ss against 666.7 ns. The run was
+``signoff sim signoff/dac8.toml settle --corner tt,ss --schematic`` in a copy of
+the project with that sizes file and netlists made from it by
+``python -m prista netlist``.
+
+Settle bench integration
+------------------------
+
+The settle bench integrates by gear with a 2 ns step limit. The choice was made
+by running the tt deck of the bench once with each of four settings and
+comparing every step with the tighter runs through ``python -m prista.converge
+CANDIDATE REFERENCE``:
+
+===========================  ==========  ==========================================================
+setting                      wall time   against gear with a 0.5 ns step limit
+===========================  ==========  ==========================================================
+trap, 2 ns (bench before)    3 min 10 s  settling within 1.82 ns on every step (255 to 248); vout
+                             (2 runs)    up to 0.015 LSB off its final value at the end of a window
+                                         from 255, against 0.003 LSB; i(vrefp) rings, so the vrefp
+                                         charge of 0 to 255 is 13.29 pC against 4.17 pC
+gear, 2 ns (chosen)          2 min 40 s  settling within 0.52 ns on every step (0 to 255); vrefp
+                                         charge within 1 %, peaks within 0.01 µA
+trap, 0.25 ns                16 min 59 s settling within 9.44 ns (255 to 248); vout up to 0.032 LSB
+                                         off its final value at the end of a window from 255; vrefp
+                                         charge of 0 to 255 3.60 pC
+gear, 0.5 ns                 7 min 57 s  the reference of this table
+===========================  ==========  ==========================================================
+
+A shorter step limit makes trapezoidal integration no better on the steps from
+255: with 0.25 ns it strays further from the gear runs than with 2 ns. Both
+gear runs agree on every step, so gear with 2 ns was taken, at a third of the
+time of 0.5 ns.
+
+Each deck was a copy of ``spec/settle/tt/run.sp`` from
+``signoff sim signoff/dac8.toml settle --corner tt,ss --schematic --out build/wip/settle_base``
+(commit 8976279), with its ``tran`` line changed and run by
+``ngspice -b run.sp`` beside signoff's start-up file, four runs side by side on
+8 cores. Trapezoidal integration is known to ring on the current of a voltage
+source after a fast edge; the settling times barely move, but the charge out
+of vrefp does, so gear was taken.
+
+Transitions
+-----------
+
+For the full-scale steps and the mid-scale carry, the settle bench prints the
+peak current out of vrefp, the charge it gives beyond its settled current over
+the step's window, and how far vout strays outside the span from its start to
+its final value:
+
+========  ===========  ===========  ==========  ==========  ===========  ===========
+corner    step         vrefp peak   vrefp       vout        step         vout
+                       (µA)         charge      excursion                excursion
+                                    (pC)        (LSB)                    (LSB)
+========  ===========  ===========  ==========  ==========  ===========  ===========
+tt        0 to 255     2112         4.14        0.08        127 to 128   7.27
+tt        255 to 0     74.3         −0.20       0.13        128 to 127   7.51
+ss        0 to 255     1772         4.29        0.07        127 to 128   7.30
+ss        255 to 0     67.5         −0.20       0.11        128 to 127   7.57
+ss_rlow   0 to 255     1873         4.29        0.07        127 to 128   7.37
+ss_rlow   255 to 0     80.0         −0.20       0.11        128 to 127   7.60
+ff        0 to 255     2415         3.98        0.07        127 to 128   7.26
+ff        255 to 0     78.4         −0.21       0.15        128 to 127   7.48
+========  ===========  ===========  ==========  ==========  ===========  ===========
+
+On 127 to 128 the vrefp current peaks at 42.6 µA at tt against 38.8 µA settled,
+and the charge is 0.13 pC, so no overlap of old and new selection gates shorts
+the main string: an overlap that joined taps 7 and 9 for a nanosecond would
+draw about 1 mA. The excursion of 7.3 to 7.6 LSB on the carry is the
+interpolating string moving from one segment to the next: the output leaves
+from tap 15 of segment 7 and lands on tap 0 of segment 8, and while the string
+recharges through the new selection, vout swings past both codes by that
+much. These figures gate nothing.
+
+The decoder itself was checked by ``benches/decoder.sp`` (``prista.decoder``),
+which steps d[7:4] from 15 to 0, 0 to 15, 7 to 8 and 8 to 7 and measures, on the
+gate nodes of the selection, how long the old and the new gate conduct together
+and how long neither does:
+
+========  ==============================  ==============================
+corner    overlap (ps): 15 to 0, 0 to     neither on (ns): 15 to 0,
+          15, 7 to 8, 8 to 7              0 to 15, 7 to 8, 8 to 7
+========  ==============================  ==============================
+tt        0, 0, 0, 0                      0.14, 0.16, 0.16, 0.14
+ss        0, 0, 0, 0                      0.18, 0.18, 0.20, 0.16
+ff        0, 0, 0, 0                      0.10, 0.14, 0.14, 0.12
+========  ==============================  ==============================
+
+The same run solved d[7:4] at each of its 16 values and found exactly one
+select line and its complement asserted each time, with every high line at
+1.8 V and every low line below 34 µV. The break-before-make interval is short,
+0.10 to 0.20 ns, so the selection is break-before-make by a small margin only.
+The run was ``signoff sim signoff/probes.toml decoder --corner tt,ss,ff --schematic --out build/wip/decoder``.
+
+Pins and power-up
+-----------------
+
+``benches/pins.sp`` measures each code pin's input capacitance by a 1 MHz
+small signal with the pin low and high, and by the charge of one rising edge
+over 20 ns:
+
+========================  ============================================================
+measure                   each of d[7:0] at tt (fF)
+========================  ============================================================
+small signal, pin low     4.27
+small signal, pin high    3.22
+one rising edge           4.34
+========================  ============================================================
+
+Every pin gives the same figure to three digits, since every pin drives the same
+buffer. The run was
+``signoff sim signoff/probes.toml pins --corner tt --schematic --out build/wip/pins``.
+
+A pin drives one ``input_inverter`` of 1/2.5 µm at L 0.15 µm, whose gate area
+is 3.5 × 0.15 = 0.525 µm². At an oxide capacitance of about 8.4 fF/µm²
+(4.1 nm of oxide) that is 4.4 fF, which agrees with the measured figures.
+
+``benches/unpowered.sp`` holds vrefp at 1.2 V and the code pins at 0 while vdd
+stays at 0 for 10 µs and then ramps to 1.8 V in 180 µs:
+
+========  ===================================  ==============================================
+corner    current out of vrefp (µA) at vdd     into vdd (µA) at vdd
+          0 / 0.3 / 0.6 / 0.9 / 1.2 / 1.8 V    0 / 0.3 / 0.6 V
+========  ===================================  ==============================================
+tt        15891 / 5152 / 445 / 43.1 / 38.8     11904 / 883 / −0.1
+          / 38.8
+ss        15230 / 4494 / 266 / 34.9 / 33.7     12010 / 1088 / −0.1
+          / 33.7
+ff        16545 / 5642 / 669 / 65.0 / 45.6     11612 / 617 / −0.1
+          / 45.6
+========  ===================================  ==============================================
+
+The run was ``signoff sim signoff/probes.toml unpowered --corner tt,ss,ff --schematic --out build/wip/unpowered``,
+with no false point on the ramp. From vdd 1.2 V up the current is the powered
+reference current of each corner; at 0.9 V, half the supply, it is 11 % (tt)
+to 43 % (ff) above it, and below 0.6 V it grows by decades.
+
+At vdd = 0 every pfet of the selection has its gate at 0 and conducts, and its
+drain and source junctions forward-bias into the n-well at vdd, so vrefp
+sources milliamperes, most of it into vdd. The README's pin table therefore
+states that vrefp must not exceed vdd by more than 0.3 V. The design is not
+changed for it.
 
 Timing of one static run
 ------------------------
 
-One static run at tt (256 operating points), the deck that ``signoff sim``
-wrote for the tt run above, run by hand with ngspice in two ways on an idle
-machine of 8 cores, each with its own start-up file:
+One static run at tt (256 operating points, no mismatch), the deck that
+``signoff sim signoff/dac8.toml static --corner tt --schematic --samples 0``
+wrote, once for the committed schematic and once for the schematic of commit
+73156c0 (binary four-level trees), run by ``/usr/bin/time ngspice -b run.sp`` in a
+copy of each run folder with signoff's start-up file, on a machine of 8 cores
+with two to three other single-thread runs going:
 
-================================  =========  ==========  ==========  =====
-start-up file                     wall (s)   user (s)    sys (s)     CPU
-================================  =========  ==========  ==========  =====
-signoff's, set num_threads=1      14.45      13.94       0.50        99 %
-the same without num_threads      13.53      25.10       0.44        188 %
-================================  =========  ==========  ==========  =====
+==============================  ===========  ===========  ===========
+run                             old (s)      new (s)      new / old
+==============================  ===========  ===========  ===========
+first pair, wall                12.76        29.49        2.31
+second pair, wall               15.18        36.97        2.44
+==============================  ===========  ===========  ===========
 
-Both wrote the same ``static.dat`` byte for byte. Without the setting, BSIM4
-evaluation spreads over a second core and gains 6 % of wall time for 80 % more
-CPU time; with it, one run holds one core (R7). The whole ``signoff sim`` of
-the same bench at tt with ``--samples 0`` took 16.9 s of wall time and 17.6 s of
-CPU time, against about 41 s a run in the plan's review for ``alterparam`` with
-a reset (R6). The command for each row of the table was
-``/usr/bin/time ngspice -b run.sp`` in a copy of the run folder, with
-``SPICE_USERINIT_DIR`` set to a folder holding the start-up file.
+Each run held one core (99 % CPU). The new schematic takes about 2.3 times as
+long a static run. The cause was not isolated: the new netlist adds the three
+decoders and the second inverter of every bit, and has 32 selection gates of
+50/200 µm where the old one had 60 of 20/80 µm. A sign-off run
+makes 48 static runs (four corners, 40 samples at tt and the four crossings of
+dnl_cold and dnl_low_supply), about 24 minutes of one core on the new
+schematic; the two-core CI time is written in the README.
 
-After sizing
-------------
+Earlier design points
+---------------------
 
-``prista size specs/dac8.toml`` then chose main segments of l 5.4 µm, r of
-35 kΩ, end pieces sized for a 5.95 kΩ path, 20/80 µm tree gates and 2.5/10 µm
-output gates (*Sizing model*). The whole ``signoff run signoff/dac8.toml`` of
-2026-12-24 on that schematic gave, with the 40 mismatch samples at tt:
-
-========  ==========  ========  ==========  ========  ==============  ==============  ===================
-corner    DNL (LSB)   at code   INL (LSB)   iref      0 to 255 (ns)   255 to 0 (ns)   worst_settle_ns
-                                            (µA)                                      (step 0 to 216)
-========  ==========  ========  ==========  ========  ==============  ==============  ===================
-tt        0.315       16        0.301       38.77     112.8           91.8            636.7
-ss        0.316       16        0.301       33.73     133.3           109.9           752.5
-ss_rlow   0.312       16        0.298       45.57     101.9           82.3            569.6
-ff        0.314       16        0.300       45.57     93.2            74.9            531.5
-========  ==========  ========  ==========  ========  ==============  ==============  ===================
-
-Over the 40 samples at tt, DNL reached 0.345 LSB and INL 0.738 LSB, and every
-sample had \|INL\| at most 1 LSB. Every binding row with a bench is met on the
-schematic, settling with 67 ns to spare at ss. The boundary error is now
-centred: the worst step is the first boundary near the rails at every corner.
-The stretch rows settling_fast and worst_settling are still missed, the
-slowest step into a code 16k+8 being 10 % slower than on the first design
-point, because r rose from 25 to 35 kΩ.
-
-At ss_rlow and 1.62 V the row ``dnl_low_supply`` gave 0.312 LSB at the step
-into 176 at 27 °C, down from 1.46 LSB. At −40 °C ngspice again stopped on a
-false operating point, at code 114 (1.169 V out, current out of vrefp), so that
-run had no figure. Its boundary steps elsewhere were +2.42 and +4.78 LSB into
-176 and 192, where the 20/80 µm gates are 13 and 25 kΩ (half the 10/40 µm
-figures of the on-resistance probe).
-
-The static bench now solves a code whose operating point lies outside the rails
-or returns current into vrefp once more, with gmin raised from 1e-12 to
-1e-10, and says so in its log. ``prista.static`` still refuses a point that is
-false after that. No run at the four corners had a false point, so the figures
-above stand. With it, the command
-
-.. code-block:: sh
-
-   signoff sim signoff/dac8.toml static --corner ss_rlow --schematic --samples 0 --at vdd=1.62 --at temp=27,-40 --out build/wip/cross2/ss_rlow_1v62
-
-gave on 2026-12-24 0.312 LSB at 27 °C as before, and 4.78 LSB at −40 °C at the
-step into 192, with INL 2.55 LSB, after re-solving code 114 (0.536 V, between
-its neighbours at 0.532 and 0.541 V). The row misses at −40 °C and stays
-listed. The step into 192 carries both paths at tap 12, eight gates in all,
-so with the present r and end pieces it holds 0.5 LSB only with gates of at
-most about (0.5 · 35 kΩ + 2 · 5.95 kΩ) / 8 = 3.7 kΩ there, some seven times
-the width of the present 20/80 µm gates. That, or one of the two ways to a
-shorter path that the plan leaves open (a radix-4 tree, or pfet wells tied to
-the tree nodes), is what the crossing needs; none is built.
+The first design point (r 25 kΩ, binary four-level trees of 10/40 µm gates,
+5/20 µm output gates) gave 0.26 LSB of DNL at ss_rlow and 145 to 171 ns of
+full-scale settling at tt and ss, and 1.46 LSB at 1.62 V and 27 °C. Its first
+sizing (r 35 kΩ, binary four-level trees of 20/80 µm gates) met every row at
+the four corners with 0.316 LSB and 133.3 ns at ss, but missed DNL at −40 °C:
+0.513 LSB at ss and 0.795 LSB at ss_rlow at 1.8 V, and 4.78 LSB at 1.62 V. The
+four gates in each path of the interpolating string were the cause, and the
+single-level selection above replaced them.
