@@ -1,12 +1,18 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-SIZES := specs/dac8_sizes.json
+# the design: make SPEC=path/to/spec.toml size, then make SIZES=... NETDIR=... GDSDIR=... for its views
+SPEC ?= specs/dac8.toml
+SIZES ?= specs/dac8_sizes.json
+NETDIR ?= netlist
+GDSDIR ?= build/gds
+# the designs besides SPEC's on which make model-check compares the model with ngspice
+CHECK_CASES ?= $(sort $(wildcard tests/cases/model_*.json))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := tgate tgate_out inverter input_inverter nand2 nor2 main_string
-NETLISTS := $(CELLS:%=netlist/%.spice)
-GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=$(NETDIR)/%.spice) $(NETDIR)/conditions.spice
+GDS := $(CELLS:%=$(GDSDIR)/%.gds)
 
 .PHONY: all venv size netlist rebuilt layout test pytest signoff model-check lock clean
 
@@ -14,53 +20,60 @@ all: netlist layout
 
 venv: $(VENV)/.done
 
+# the pinned packages; then prista.pth puts this folder on the venv's path and .venv/bin/prista
+# runs prista's main, as an editable install would, without asking a registry for build tools
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
+	$(PY) -c 'import site, sys; open(site.getsitepackages()[0] + "/prista.pth", "w").write(sys.argv[1] + "\n")' $(CURDIR)
+	printf '#!%s\nimport sys\nfrom prista.__main__ import main\nsys.exit(main())\n' $(abspath $(PY)) > $(VENV)/bin/prista
+	chmod +x $(VENV)/bin/prista
 	touch $@
 
 # sizes from the specification; run by hand, then make
 size: $(VENV)/.done
-	$(PY) -m prista size specs/dac8.toml
+	$(VENV)/bin/prista size $(SPEC)
 
 netlist: $(NETLISTS)
 
 $(NETLISTS) &: $(SIZES) prista/cells.py prista/kit.py prista/netlist.py $(VENV)/.done
-	$(PY) -m prista netlist $(SIZES)
+	$(VENV)/bin/prista netlist $(SIZES) --out $(NETDIR)
 
 # a second copy for signoff's rebuilt check against the committed netlists
 rebuilt: $(VENV)/.done
-	$(PY) -m prista netlist $(SIZES) --out build/netlist
+	$(VENV)/bin/prista netlist $(SIZES) --out build/netlist
 
 layout: $(GDS)
 
-build/gds/tgate.gds build/gds/tgate_out.gds: SCRIPT = layout/tgate.tcl
-build/gds/inverter.gds build/gds/input_inverter.gds: SCRIPT = layout/inverter.tcl
-build/gds/main_string.gds: SCRIPT = layout/main_string.tcl
-build/gds/nand2.gds: SCRIPT = layout/nand2.tcl
-build/gds/nor2.gds: SCRIPT = layout/nor2.tcl
-build/gds/tgate.gds build/gds/tgate_out.gds: layout/mos.tcl layout/tgate.tcl
-build/gds/inverter.gds build/gds/input_inverter.gds: layout/mos.tcl layout/inverter.tcl
-build/gds/main_string.gds: layout/main_string.tcl
-build/gds/nand2.gds: layout/mos.tcl layout/nand2.tcl
-build/gds/nor2.gds: layout/mos.tcl layout/nor2.tcl
+$(GDSDIR)/tgate.gds $(GDSDIR)/tgate_out.gds: SCRIPT = layout/tgate.tcl
+$(GDSDIR)/inverter.gds $(GDSDIR)/input_inverter.gds: SCRIPT = layout/inverter.tcl
+$(GDSDIR)/main_string.gds: SCRIPT = layout/main_string.tcl
+$(GDSDIR)/nand2.gds: SCRIPT = layout/nand2.tcl
+$(GDSDIR)/nor2.gds: SCRIPT = layout/nor2.tcl
+$(GDSDIR)/tgate.gds $(GDSDIR)/tgate_out.gds: layout/mos.tcl layout/tgate.tcl
+$(GDSDIR)/inverter.gds $(GDSDIR)/input_inverter.gds: layout/mos.tcl layout/inverter.tcl
+$(GDSDIR)/main_string.gds: layout/main_string.tcl
+$(GDSDIR)/nand2.gds: layout/mos.tcl layout/nand2.tcl
+$(GDSDIR)/nor2.gds: layout/mos.tcl layout/nor2.tcl
 
-# one Magic run a cell, in a folder of its own
-build/gds/%.gds: $(SIZES)
+# one Magic run a cell, in a folder of its own; SIZES and GDSDIR may be absolute or relative
+$(GDSDIR)/%.gds: $(SIZES)
+	@test -n "$(PDK_ROOT)" && test -f "$(MAGICRC)" || { echo "make: PDK_ROOT does not hold sky130A's magicrc ($(MAGICRC))" >&2; exit 1; }
+	@command -v magic >/dev/null || { echo "make: magic is not on PATH" >&2; exit 1; }
 	rm -f $@
 	rm -rf build/layout/$*
-	mkdir -p build/gds build/layout/$*
-	cd build/layout/$* && PRISTA_ROOT=$(CURDIR) PRISTA_SIZES=$(CURDIR)/$(SIZES) PRISTA_CELL=$* \
-		PRISTA_GDS=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/$(SCRIPT) </dev/null >magic.out 2>&1 \
-		|| { tail -n 30 magic.out; rm -f $(CURDIR)/$@; exit 1; }
+	mkdir -p $(GDSDIR) build/layout/$*
+	cd build/layout/$* && PRISTA_ROOT=$(CURDIR) PRISTA_SIZES=$(abspath $(SIZES)) PRISTA_CELL=$* \
+		PRISTA_GDS=$(abspath $@) $(MAGIC) $(CURDIR)/$(SCRIPT) </dev/null >magic.out 2>&1 \
+		|| { tail -n 30 magic.out; rm -f $(abspath $@); exit 1; }
 	test -s $@
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q tests
 
-# the sizing model against ngspice at tt on the committed netlists
+# the sizing model against ngspice at tt, on the design of SPEC and the designs in tests/cases
 model-check: $(VENV)/.done
-	$(PY) -m prista.check specs/dac8.toml
+	$(PY) -m prista.check $(SPEC) $(CHECK_CASES)
 
 signoff: rebuilt layout
 	signoff run signoff/dac8.toml

@@ -1,10 +1,12 @@
 decoder: select lines of the lower and upper selection for each value of d7 to d4
 
-xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefp vss vout vdd vss dac8
+xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vout vdd vss dac8
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrefp vrefp 0 1.2
+* references from conditions.spice, which prista netlist writes from the specification
+vrefp vrefp 0 {vrefp_v}
+vrefn vrefn 0 {vrefn_v}
 
 vd0 d0 0 0
 vd1 d1 0 0
@@ -16,6 +18,8 @@ vd6 d6 0 dc 0 pwl(0 0 1 0)
 vd7 d7 0 dc 0 pwl(0 0 1 0)
 
 .control
+let vrefp_v = @vrefp[dc]
+let vrefn_v = @vrefn[dc]
 option noopiter
 let high = @vdd[dc]
 let codes = vector(16)
@@ -76,5 +80,12 @@ tran 10p 300n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata decoder_wave.dat xdut.xselect.s0_0 xdut.xselect.sb0_0 xdut.xselect.s0_7 xdut.xselect.sb0_7 xdut.xselect.s0_8 xdut.xselect.sb0_8 xdut.xselect.s0_15 xdut.xselect.sb0_15
+
+* the run's references, for the post script
+setplot const
+setscale vrefp_v
+set wr_singlescale
+set wr_vecnames
+wrdata conditions.dat vrefn_v
 .endc
 .end

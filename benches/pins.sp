@@ -1,10 +1,12 @@
 pins: input capacitance of the code pins
 
-xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefp vss vout vdd vss dac8
+xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vout vdd vss dac8
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrefp vrefp 0 1.2
+* references from conditions.spice, which prista netlist writes from the specification
+vrefp vrefp 0 {vrefp_v}
+vrefn vrefn 0 {vrefn_v}
 
 vd0 d0 0 dc 0 ac 0 pwl(0 0 1 0)
 vd1 d1 0 dc 0 ac 0 pwl(0 0 1 0)
@@ -16,6 +18,8 @@ vd6 d6 0 dc 0 ac 0 pwl(0 0 1 0)
 vd7 d7 0 dc 0 ac 0 pwl(0 0 1 0)
 
 .control
+let vrefp_v = @vrefp[dc]
+let vrefn_v = @vrefn[dc]
 let high = @vdd[dc]
 let w = 2*pi*1e6
 
@@ -52,5 +56,12 @@ foreach bit 0 1 2 3 4 5 6 7
   let points[3] = 0
   alter vd$bit pwl = points
 end
+
+* the run's references, for the post script
+setplot const
+setscale vrefp_v
+set wr_singlescale
+set wr_vecnames
+wrdata conditions.dat vrefn_v
 .endc
 .end

@@ -1,11 +1,13 @@
 settle: dac8 code steps into 0.5 pF
 
-xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefp vss vout vdd vss dac8
-cload vout vss 0.5p
+xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vout vdd vss dac8
+cload vout vss {cload_f}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrefp vrefp 0 1.2
+* references from conditions.spice, which prista netlist writes from the specification
+vrefp vrefp 0 {vrefp_v}
+vrefn vrefn 0 {vrefn_v}
 
 * dc for the operating points, pwl for the transient
 vd0 d0 0 dc 0 pwl(0 0 1 0)
@@ -18,6 +20,8 @@ vd6 d6 0 dc 0 pwl(0 0 1 0)
 vd7 d7 0 dc 0 pwl(0 0 1 0)
 
 .control
+let vrefp_v = @vrefp[dc]
+let vrefn_v = @vrefn[dc]
 set numdgt = 12
 let hold = 1u
 let edge = 100p
@@ -117,5 +121,12 @@ setscale final_codes
 wrdata settle_final.dat final_v
 setscale edge_s
 wrdata settle_steps.dat end_s from_code to_code
+
+* the run's references, for the post script
+setplot const
+setscale vrefp_v
+set wr_singlescale
+set wr_vecnames
+wrdata conditions.dat vrefn_v
 .endc
 .end

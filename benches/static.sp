@@ -1,10 +1,12 @@
 static: dac8 transfer curve, one operating point a code
 
-xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefp vss vout vdd vss dac8
+xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vout vdd vss dac8
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrefp vrefp 0 1.2
+* references from conditions.spice, which prista netlist writes from the specification
+vrefp vrefp 0 {vrefp_v}
+vrefn vrefn 0 {vrefn_v}
 
 vd0 d0 0 0
 vd1 d1 0 0
@@ -16,6 +18,8 @@ vd6 d6 0 0
 vd7 d7 0 0
 
 .control
+let vrefp_v = @vrefp[dc]
+let vrefn_v = @vrefn[dc]
 let codes = vector(256) * 0 - 1
 let vout_v = vector(256) * 0
 let iref_a = vector(256) * 0
@@ -35,7 +39,7 @@ while code < 256
 
   * gmin stepping can end on a false point with nodes beyond the rails; solve such a code
   * once more with gmin raised to 1e-10, and leave any point still false to the post script
-  let false = v(vout) gt 1.201 or v(vout) lt -0.001 or i(vrefp) ge 0
+  let false = v(vout) gt vrefp_v + 0.001 or v(vout) lt vrefn_v - 0.001 or i(vrefp) ge 0
   if false
     echo "code $&code: false operating point, vout $&v(vout), solved again with gmin 1e-10"
     destroy
@@ -61,5 +65,12 @@ setscale codes
 set wr_singlescale
 set wr_vecnames
 wrdata static.dat vout_v iref_a
+
+* the run's references, for the post script
+setplot const
+setscale vrefp_v
+set wr_singlescale
+set wr_vecnames
+wrdata conditions.dat vrefn_v
 .endc
 .end

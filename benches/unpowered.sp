@@ -1,11 +1,13 @@
 unpowered: current out of vrefp while vdd is below it
 
-xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefp vss vout vdd vss dac8
+xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vout vdd vss dac8
 
 * vdd held at 0 for 10 us, then ramped to 1.8 V in 180 us and held, with the code pins at 0
 vdd vdd 0 pwl(0 0 10u 0 190u 1.8)
 vss vss 0 0
-vrefp vrefp 0 1.2
+* references from conditions.spice, which prista netlist writes from the specification
+vrefp vrefp 0 {vrefp_v}
+vrefn vrefn 0 {vrefn_v}
 vd0 d0 0 0
 vd1 d1 0 0
 vd2 d2 0 0
@@ -16,6 +18,8 @@ vd6 d6 0 0
 vd7 d7 0 0
 
 .control
+let vrefp_v = @vrefp[dc]
+let vrefn_v = @vrefn[dc]
 * a slow ramp rather than operating points a supply, because the direct and the gmin-stepped
 * solves both land on false points here, with vdd sinking tenths of an ampere
 tran 50n 200u 0 100n
@@ -37,5 +41,12 @@ foreach supply 0 3 6 9 12 15 18
   echo "into_vdd_ua_vdd_$supply = $&there"
 end
 echo "false_points = $&false"
+
+* the run's references, for the post script
+setplot const
+setscale vrefp_v
+set wr_singlescale
+set wr_vecnames
+wrdata conditions.dat vrefn_v
 .endc
 .end

@@ -188,7 +188,7 @@ CANDIDATE REFERENCE``:
 ===========================  ==========  ==========================================================
 setting                      wall time   against gear with a 0.5 ns step limit
 ===========================  ==========  ==========================================================
-trap, 2 ns (bench before)    3 min 10 s  settling within 1.82 ns on every step (255 to 248); vout
+trap, 2 ns (bench before)    3 min 10 s  settling within 1.85 ns on every step (255 to 248); vout
                              (2 runs)    up to 0.015 LSB off its final value at the end of a window
                                          from 255, against 0.003 LSB; i(vrefp) rings, so the vrefp
                                          charge of 0 to 255 is 13.29 pC against 4.17 pC

@@ -1,38 +1,53 @@
+"""The prista command: prista size SPEC, prista netlist [SIZES] [--out FOLDER]."""
+
 import argparse
 import sys
 
 from . import cells, model, netlist
 
 
+def size_command(spec_path):
+    from . import size as sizing
+
+    def progress(line):
+        print(f"prista size: {line}", file=sys.stderr, flush=True)
+
+    try:
+        spec, _ = sizing.run(spec_path, progress)
+    except (sizing.SpecError, model.ModelError) as error:
+        print(f"prista size: {error}", file=sys.stderr)
+        return 1
+    print(spec["paths"]["sizes"])
+    print(spec["paths"]["report"])
+    return 0
+
+
+def netlist_command(sizes, out):
+    try:
+        names = netlist.write(sizes, out)
+    except (cells.SizeError, netlist.NetlistError) as error:
+        print(f"prista netlist: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"prista netlist: cannot write {out} ({error.strerror})", file=sys.stderr)
+        return 1
+    for name in names:
+        print(f"{out}/{name}.spice")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="prista")
     commands = parser.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("netlist", help="write netlist/*.spice from a sizes file")
+    write = commands.add_parser("netlist", help="write the netlist of every cell and conditions.spice from a sizes file")
     write.add_argument("sizes", nargs="?", default="specs/dac8_sizes.json")
     write.add_argument("--out", default="netlist")
     size = commands.add_parser("size", help="write the sizes file and its report from a specification")
     size.add_argument("spec", nargs="?", default="specs/dac8.toml")
     args = parser.parse_args(argv)
-
     if args.command == "netlist":
-        try:
-            names = netlist.write(args.sizes, args.out)
-        except (cells.SizeError, netlist.NetlistError) as error:
-            print(f"prista: {error}", file=sys.stderr)
-            return 1
-        for name in names:
-            print(f"{args.out}/{name}.spice")
-    if args.command == "size":
-        from . import size as sizing
-
-        try:
-            spec, _ = sizing.run(args.spec)
-        except (sizing.SpecError, model.ModelError) as error:
-            print(f"prista size: {error}", file=sys.stderr)
-            return 1
-        print(spec["sizes"])
-        print(spec["report"])
-    return 0
+        return netlist_command(args.sizes, args.out)
+    return size_command(args.spec)
 
 
 if __name__ == "__main__":

@@ -405,7 +405,23 @@ def dac8(sizes, parts, name="dac8"):
 
 
 CELLS = ("main_string", "interp_string", "tgate", "tgate_out", "inverter", "input_inverter", "nand2", "nor2",
-         "select_tree", "output_tree")
+         "select_tree", "output_tree", "conditions")
+
+# the gate tables that prista size reads were measured on taps from 0 to 1.2 V
+MAX_VREF = 1.2
+
+
+def conditions(sizes):
+    """The references and the load of the specification, as the benches read them: (vrefp, vrefn, load in F)."""
+    table = sizes["conditions"]
+    vrefn = table.get("vrefn", None)
+    if isinstance(vrefn, bool) or not isinstance(vrefn, (int, float)) or not math.isfinite(vrefn) or vrefn < 0:
+        raise SizeError(f"conditions.vrefn: must be a number of at least 0, got {vrefn!r}")
+    vrefp = number(table, "vrefp", "conditions")
+    load = number(table, "load_pf", "conditions")
+    if not vrefn < vrefp <= MAX_VREF:
+        raise SizeError(f"conditions: need vrefn < vrefp <= {MAX_VREF} V, got {vrefn} and {vrefp}")
+    return vrefp, vrefn, load * 1e-12
 
 
 def check(sizes):
@@ -425,6 +441,7 @@ def main_ohm(sizes):
 def cells(sizes):
     """Every cell, by its netlist name."""
     check(sizes)
+    conditions(sizes)
     parts = {
         "tgate": tgate(sizes["tgate"], "tgate"),
         "tgate_out": tgate(sizes["tgate_out"], "tgate_out"),

@@ -1,77 +1,124 @@
-"""make model-check: the sizing model against ngspice on the committed dac8 netlist at tt."""
+"""make model-check: the sizing model against ngspice at tt, on one or more designs.
+
+    python -m prista.check SPEC [SIZES ...]
+
+The first design is the one that SPEC's sizes file holds; each SIZES file given after it is another
+design of the same specification (its rows, corners and gate table), with its own references and
+load from its "conditions". For each design the netlists are written into
+build/model-check/NAME/netlist, the static and settle benches run at tt on them through signoff sim,
+and the model's figures are compared with ngspice's: the reference current, both full-scale steps,
+and the slowest step from 0 and from 255 into the codes 16k+8. Every ratio, model over ngspice,
+must lie within 1/1.5 and 1.5.
+"""
 
 import json
+import os
 import pathlib
 import shutil
 import subprocess
 import sys
 
-from . import model, settle, size, static
+from . import cells, model, netlist, settle, size, static, tables
 
 LIMIT = 1.5
 CORNER = "tt"
+BENCHES = ("static", "settle")
 
 
 class CheckError(Exception):
     pass
 
 
-def simulate(root, folder):
-    """Static and settling benches at tt on the schematic, side by side, one ngspice thread each."""
-    runs = {}
-    for bench in ("static", "settle"):
-        out = folder / bench
-        shutil.rmtree(out, ignore_errors=True)
-        command = ["signoff", "sim", "signoff/dac8.toml", bench, "--corner", CORNER, "--schematic",
-                   "--samples", "0", "--out", str(out)]
-        log = open(folder / f"{bench}.out", "w")
-        runs[bench] = (subprocess.Popen(command, cwd=root, stdout=log, stderr=subprocess.STDOUT), log)
-    # signoff sim also exits 1 when a row misses, so the run is judged by the data it left
-    for bench, (process, log) in runs.items():
+def tools():
+    missing = [tool for tool in ("signoff", "ngspice") if shutil.which(tool) is None]
+    if missing:
+        raise CheckError(f"{' and '.join(missing)} not on PATH")
+
+
+def cores():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def simulate(root, designs):
+    """Both benches at tt on every design's schematic, at most one signoff sim a core, one ngspice thread each.
+
+    designs maps a name to its folder; returns the figures of each, by name.
+    """
+    jobs = [(name, folder, bench) for name, folder in designs.items() for bench in BENCHES]
+    running = []
+    while jobs or running:
+        while jobs and len(running) < cores():
+            name, folder, bench = jobs.pop(0)
+            out = folder / bench
+            shutil.rmtree(out, ignore_errors=True)
+            command = ["signoff", "sim", "signoff/dac8.toml", bench, "--corner", CORNER, "--schematic",
+                       "--samples", "0", "-D", f"netlists={folder / 'netlist'}", "--out", str(out)]
+            log = open(folder / f"{bench}.out", "w")
+            running.append((subprocess.Popen(command, cwd=root, stdout=log, stderr=subprocess.STDOUT), log, name, bench))
+        process, log, name, bench = running.pop(0)
         process.wait()
         log.close()
+        # signoff sim also exits 1 when a row misses, so the run is judged by the data it left
         if "Not a sign-off" not in pathlib.Path(log.name).read_text():
-            raise CheckError(f"signoff sim of {bench} exited with {process.returncode}; see {log.name}")
-    return read_results(folder)
+            for other in running:
+                other[0].kill()
+            raise CheckError(f"{name}: signoff sim of {bench} exited with {process.returncode}; see {log.name}")
+    return {name: read_results(folder) for name, folder in designs.items()}
 
 
 def read_results(folder):
     """Static and settling figures from the folders that simulate wrote, or CheckError."""
     try:
-        curve = static.figures(*static.read_curve(folder / "static" / "spec" / "static" / CORNER / "static.dat"))
-        steps = settle.figures(*settle.read_run(folder / "settle" / "spec" / "settle" / CORNER))
+        run = folder / "static" / "spec" / "static" / CORNER
+        curve = static.figures(*static.read_curve(run / "static.dat"), *tables.conditions(run, static.CurveError))
+        steps, unsettled = settle.figures(*settle.read_run(folder / "settle" / "spec" / "settle" / CORNER))
     except (static.CurveError, settle.SettleError) as error:
         raise CheckError(f"ngspice results unreadable: {error}")
-    return curve, steps
+    if unsettled:
+        raise CheckError(f"ngspice: {'; '.join(unsettled)}")
+    found = dict(curve)
+    found.update(steps)
+    return found
 
 
-def predict(root, spec_path, steps):
-    """The model's reference current and the settling of each step in steps, in uA and ns."""
-    spec = size.load(spec_path, root)
-    sizes = json.loads((root / spec["sizes"]).read_text())
+def predict(spec, sizes, steps):
+    """The model's reference current and the settling of each step in steps, in uA and ns, for one
+    design under the specification's gate table, with the design's own references and load."""
     design = model.design_of(sizes, spec["gate_table"])
+    try:
+        vrefp, vrefn, load = cells.conditions(sizes)
+    except (KeyError, cells.SizeError) as error:
+        raise CheckError(f"sizes: conditions: {error}")
+    spec = dict(spec, vref=vrefp, vrefn=vrefn, load_pf=load * 1e12)
     condition = next(corner for corner in spec["corners"] if corner.name == CORNER)
-    load = spec["load_pf"] * 1e-12
     found = {"iref_ua": size.static_figures(spec, design, condition)["iref_ua"]}
     for start, end in steps:
-        seconds = model.step(design, spec["gate_table"], condition, start, end, spec["vref"], load)
+        seconds = model.step(design, spec["gate_table"], condition, start, end, vrefp, load, vrefn=vrefn)
         if seconds is None:
             raise CheckError(f"the model's step {start} to {end} does not settle")
         found[(start, end)] = seconds * 1e9
     return found
 
 
+def slowest(times, start):
+    """The step from start into a code 16k+8 with the largest time in times (by step)."""
+    return max((step for step in settle.INTO_MIDDLE if step[0] == start), key=lambda step: times[step])
+
+
 def compare(simulated, predicted):
-    """Rows of (figure, model, ngspice, ratio), for the current, both full-scale steps and the slowest step."""
-    slowest = (int(simulated["worst_settle_from_code"]), int(simulated["worst_settle_to_code"]))
-    model_slowest = max(settle.INTO_MIDDLE, key=lambda step: predicted[step])
+    """Rows of (figure, model, ngspice, ratio): the current, both full-scale steps, and for the steps
+    from 0 and from 255 into the codes 16k+8 the slowest of each against the other's slowest, and the
+    model on ngspice's slowest step."""
+    measured = {step: simulated[f"settle_{step[0]}_to_{step[1]}_ns"] for step in settle.FULL_SCALE + settle.INTO_MIDDLE}
     rows = [("iref_ua", predicted["iref_ua"], simulated["iref_ua"])]
     for step in settle.FULL_SCALE:
-        rows.append((f"settle_{step[0]}_to_{step[1]}_ns", predicted[step], simulated[f"settle_{step[0]}_to_{step[1]}_ns"]))
-    rows.append((f"slowest 16k+8, ngspice's {slowest[0]} to {slowest[1]} against the model's "
-                 f"{model_slowest[0]} to {model_slowest[1]} (ns)", predicted[model_slowest], simulated["worst_settle_ns"]))
-    rows.append((f"settle_{slowest[0]}_to_{slowest[1]}_ns", predicted[slowest], simulated[f"settle_{slowest[0]}_to_{slowest[1]}_ns"]))
-    return [(name, value, measured, value / measured) for name, value, measured in rows]
+        rows.append((f"settle_{step[0]}_to_{step[1]}_ns", predicted[step], measured[step]))
+    for start in (0, 255):
+        theirs, ours = slowest(measured, start), slowest(predicted, start)
+        rows.append((f"slowest from {start}, ngspice's {theirs[0]} to {theirs[1]} against the model's "
+                     f"{ours[0]} to {ours[1]} (ns)", predicted[ours], measured[theirs]))
+        rows.append((f"settle_{theirs[0]}_to_{theirs[1]}_ns", predicted[theirs], measured[theirs]))
+    return [(name, value, found, value / found) for name, value, found in rows]
 
 
 def disagreements(rows):
@@ -79,29 +126,54 @@ def disagreements(rows):
     return [f"{name} {ratio:.3f}" for name, _, _, ratio in rows if not 1 / LIMIT <= ratio <= LIMIT]
 
 
+def designs_of(root, spec, paths):
+    """Each design's name, its sizes and a fresh folder with its netlists, from the sizes files given."""
+    found = {}
+    for path in paths:
+        path = pathlib.Path(path)
+        name = path.stem
+        if name in found:
+            raise CheckError(f"{path}: a second design named {name}")
+        try:
+            sizes = netlist.load(path)
+            folder = root / "build" / "model-check" / name
+            shutil.rmtree(folder, ignore_errors=True)
+            netlist.write(path, folder / "netlist")
+        except (netlist.NetlistError, cells.SizeError) as error:
+            raise CheckError(f"{path}: {error}")
+        found[name] = (sizes, folder)
+    return found
+
+
 def main(argv=None):
     args = argv if argv is not None else sys.argv[1:]
     root = pathlib.Path.cwd()
-    spec_path = args[0] if args else "specs/dac8.toml"
-    folder = root / "build" / "model-check"
-    folder.mkdir(parents=True, exist_ok=True)
+    if not args:
+        print("model-check: usage: python -m prista.check SPEC [SIZES ...]", file=sys.stderr)
+        return 1
     try:
-        simulated, steps = simulate(root, folder)
-        simulated.update(steps)
-        predicted = predict(root, spec_path, settle.FULL_SCALE + settle.INTO_MIDDLE)
+        tools()
+        spec = size.load(args[0])
+        designs = designs_of(root, spec, [spec["paths"]["sizes"]] + args[1:])
+        simulated = simulate(root, {name: folder for name, (_, folder) in designs.items()})
+        predicted = {name: predict(spec, sizes, settle.FULL_SCALE + settle.INTO_MIDDLE)
+                     for name, (sizes, _) in designs.items()}
     except (CheckError, size.SpecError, model.ModelError) as error:
         print(f"model-check: cannot run: {error}", file=sys.stderr)
         return 1
 
-    rows = compare(simulated, predicted)
-    print(f"{'figure':70s} {'model':>10s} {'ngspice':>10s} {'ratio':>7s}")
-    for name, value, measured, ratio in rows:
-        print(f"{name:70s} {value:10.4g} {measured:10.4g} {ratio:7.3f}")
-    failed = disagreements(rows)
+    failed = []
+    for name in designs:
+        rows = compare(simulated[name], predicted[name])
+        print(f"{name}")
+        print(f"  {'figure':78s} {'model':>10s} {'ngspice':>10s} {'ratio':>7s}")
+        for figure, value, measured, ratio in rows:
+            print(f"  {figure:78s} {value:10.4g} {measured:10.4g} {ratio:7.3f}")
+        failed += [f"{name}: {item}" for item in disagreements(rows)]
     if failed:
         print(f"model-check: model and ngspice disagree by more than {LIMIT}: {', '.join(failed)}", file=sys.stderr)
         return 1
-    print(f"model-check: every ratio within 1/{LIMIT} and {LIMIT}")
+    print(f"model-check: every ratio within 1/{LIMIT} and {LIMIT}, on {len(designs)} designs")
     return 0
 
 

@@ -11,6 +11,7 @@ chosen from its figures and the choice is stated in the results page.
 
 import argparse
 import json
+import pathlib
 import sys
 
 import numpy
@@ -18,20 +19,21 @@ import numpy
 from . import settle
 
 
-def residual_lsb(time, vout, end, final):
-    return float(abs(numpy.interp(end, time, vout) - final) / settle.LSB)
+def residual_lsb(time, vout, end, final, lsb):
+    return float(abs(numpy.interp(end, time, vout) - final) / lsb)
 
 
 def step_figures(folder):
-    """Settling time (ns, None when unsettled) and end-of-window residual (LSB) of every step of one run."""
-    time, vout, iref, final, steps = settle.read_run(folder)
+    """Settling time (ns, None when unsettled) and end-of-window residual (LSB) of every step of one
+    run, its final values by code, and its LSB."""
+    time, vout, iref, final, steps, lsb = settle.read_run(folder)
     found = {}
     for step in settle.STEPS_RUN:
         edge, end = steps[step]
-        seconds = settle.settling_time(time, vout, edge, end, final[step[1]])
+        seconds = settle.settling_time(time, vout, edge, end, final[step[1]], lsb)
         found[step] = (None if seconds is None else seconds * 1e9,
-                       residual_lsb(time, vout, end, final[step[1]]))
-    return found, final
+                       residual_lsb(time, vout, end, final[step[1]], lsb))
+    return found, final, lsb
 
 
 def compare(candidate, reference):
@@ -53,6 +55,19 @@ def compare(candidate, reference):
     return rows, worst
 
 
+def setting(folder):
+    """The integration lines of the run's deck: its 'option method' line, if any, and its tran line."""
+    deck = pathlib.Path(folder) / "run.sp"
+    if not deck.is_file():
+        raise settle.SettleError(f"{deck}: no such file")
+    lines = [line.strip() for line in deck.read_text().splitlines()]
+    method = [line for line in lines if line.startswith("option method")]
+    tran = [line for line in lines if line.startswith("tran ")]
+    if len(tran) != 1 or len(method) > 1:
+        raise settle.SettleError(f"{deck}: not one tran line and at most one option method line")
+    return "; ".join(method + tran)
+
+
 def text(value, digits=2):
     return "unsettled" if value is None else f"{value:.{digits}f}"
 
@@ -64,12 +79,15 @@ def main(argv=None):
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     try:
-        candidate, final_c = step_figures(args.candidate)
-        reference, final_r = step_figures(args.reference)
+        candidate, final_c, lsb = step_figures(args.candidate)
+        reference, final_r, lsb_r = step_figures(args.reference)
+        settings = setting(args.candidate), setting(args.reference)
     except settle.SettleError as error:
         sys.exit(f"prista.converge: {error}")
+    if abs(lsb - lsb_r) > 1e-9 * lsb:
+        sys.exit(f"prista.converge: the runs have different references, LSB {lsb:.6g} and {lsb_r:.6g} V")
     rows, worst = compare(candidate, reference)
-    shift = max(abs(final_c[code] - final_r[code]) for code in final_c if code in final_r) / settle.LSB
+    shift = max(abs(final_c[code] - final_r[code]) for code in final_c if code in final_r) / lsb
     print("step        candidate (ns)  reference (ns)  difference (ns)  residual (LSB)")
     for step, t_c, t_r, diff, r_c, r_r in rows:
         print(f"{step[0]:>3} to {step[1]:<3}  {text(t_c):>14}  {text(t_r):>14}  {text(diff):>15}"
@@ -77,12 +95,15 @@ def main(argv=None):
     worst_row = next(row for row in rows if row[0] == worst)
     print(f"largest difference: step {worst[0]} to {worst[1]}, {text(worst_row[3])} ns")
     print(f"largest shift of a final value: {shift:.2e} LSB")
+    print(f"candidate: {settings[0]}")
+    print(f"reference: {settings[1]}")
     if args.out:
         table = [{"from": step[0], "to": step[1], "candidate_ns": t_c, "reference_ns": t_r,
                   "difference_ns": diff, "candidate_residual_lsb": r_c, "reference_residual_lsb": r_r}
                  for step, t_c, t_r, diff, r_c, r_r in rows]
         with open(args.out, "w") as handle:
-            json.dump({"generator": "python -m prista.converge", "steps": table,
+            json.dump({"generator": "python -m prista.converge", "candidate": settings[0], "reference": settings[1],
+                       "steps": table,
                        "largest": {"from": worst[0], "to": worst[1], "difference_ns": worst_row[3]},
                        "final_shift_lsb": shift}, handle, indent=1)
             handle.write("\n")

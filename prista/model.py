@@ -159,8 +159,9 @@ def design_of(sizes, gates):
 
 
 # static
-def curve(design, gates, condition, vref, bits=8, main_bits=4, coefficients=True):
-    """Output and reference current at every code, from the loaded main string and the tree paths."""
+def curve(design, gates, condition, vref, bits=8, main_bits=4, coefficients=True, vrefn=0.0):
+    """Output and reference current at every code, from the loaded main string and the tree paths,
+    with the main string between vrefn and vref."""
     segments = 2**main_bits
     taps = 2 ** (bits - main_bits)
     factor = body_factor(condition.res, condition.temp, coefficients)
@@ -169,17 +170,19 @@ def curve(design, gates, condition, vref, bits=8, main_bits=4, coefficients=True
     end = resistor(UNIT_DEVICE, design.end_l(), factor)
 
     gates_in_path = depth(design.select_radix, main_bits)
+    span = vref - vrefn
     vout = numpy.empty(2**bits)
     iref = numpy.empty(2**bits)
     for k in range(segments):
-        lower = gates_in_path * gates.ron("tgate", condition.gates, vref * k / segments, design.tree_scale)
-        upper = gates_in_path * gates.ron("tgate", condition.gates, vref * (k + 1) / segments, design.tree_scale)
+        lower = gates_in_path * gates.ron("tgate", condition.gates, vrefn + span * k / segments, design.tree_scale)
+        upper = gates_in_path * gates.ron("tgate", condition.gates, vrefn + span * (k + 1) / segments,
+                                          design.tree_scale)
         branch = lower + 2 * end + (taps - 1) * unit + upper
         loaded = main * branch / (main + branch)
-        current = vref / ((segments - 1) * main + loaded)
+        current = span / ((segments - 1) * main + loaded)
         through = current * loaded / branch
         codes = slice(k * taps, (k + 1) * taps)
-        vout[codes] = current * k * main + through * (lower + end + unit * numpy.arange(taps))
+        vout[codes] = vrefn + current * k * main + through * (lower + end + unit * numpy.arange(taps))
         iref[codes] = current
     return vout, iref
 
@@ -255,7 +258,7 @@ class Network:
         return g, b, c
 
 
-def block(design, gates, condition, code, vref, load, guess, bits=8, main_bits=4):
+def block(design, gates, condition, code, vref, load, guess, bits=8, main_bits=4, vrefn=0.0):
     """The network at a code, each gate at the voltage of its nodes in guess (by node name)."""
     interp_bits = bits - main_bits
     segments = 2**main_bits
@@ -264,7 +267,7 @@ def block(design, gates, condition, code, vref, load, guess, bits=8, main_bits=4
     main = design.main_ohm(factor)
     unit = resistor(UNIT_DEVICE, design.unit_l(), factor)
     end = resistor(UNIT_DEVICE, design.end_l(), factor)
-    net = Network({"t0": 0.0, f"t{segments}": vref})
+    net = Network({"t0": vrefn, f"t{segments}": vref})
 
     # main string between the references
     for index in range(segments):
@@ -312,11 +315,11 @@ def block(design, gates, condition, code, vref, load, guess, bits=8, main_bits=4
     return net
 
 
-def solve(design, gates, condition, code, vref, load, bits=8, main_bits=4):
+def solve(design, gates, condition, code, vref, load, bits=8, main_bits=4, vrefn=0.0):
     """The network at a code and its operating point, each gate at its solved node voltage."""
     guess = {}
     for _ in range(3):
-        net = block(design, gates, condition, code, vref, load, guess, bits, main_bits)
+        net = block(design, gates, condition, code, vref, load, guess, bits, main_bits, vrefn)
         g, b, _ = net.matrices()
         volts = numpy.linalg.solve(g, b)
         guess = dict(zip(net.names, volts))
@@ -351,26 +354,26 @@ def settling_time(g, b, c, start, node, band, horizon=5e-6, points=20001):
     return high
 
 
-def step(design, gates, condition, start, end, vref, load, bits=8, main_bits=4, before=None):
+def step(design, gates, condition, start, end, vref, load, bits=8, main_bits=4, before=None, vrefn=0.0):
     """Settling of one code step into the load, from the old operating point."""
     if before is None:
-        before = solve(design, gates, condition, start, vref, load, bits, main_bits)[1]
-    net, after = solve(design, gates, condition, end, vref, load, bits, main_bits)
+        before = solve(design, gates, condition, start, vref, load, bits, main_bits, vrefn)[1]
+    net, after = solve(design, gates, condition, end, vref, load, bits, main_bits, vrefn)
     g, b, c = net.matrices()
     if not numpy.all(c > 0):
         raise ModelError("settling: a node of the block has no capacitance")
     initial = numpy.array([before.get(name, after[name]) for name in net.names])
-    band = vref / 2**bits / 2
+    band = (vref - vrefn) / 2**bits / 2
     return settling_time(g, b, c, initial, net.names["vout"], band)
 
 
-def first_order(design, gates, condition, start, end, vref, load, bits=8, main_bits=4):
-    """The plan's R_out(final code) * C * ln(2^(B+1) * dV / V_FS), with C the load and the output tree."""
-    net, after = solve(design, gates, condition, end, vref, load, bits, main_bits)
-    before = solve(design, gates, condition, start, vref, load, bits, main_bits)[1]
+def first_order(design, gates, condition, start, end, vref, load, bits=8, main_bits=4, vrefn=0.0):
+    """The first-order R_out(final code) * C * ln(2^(B+1) * dV / V_FS), with C the load and the output tree."""
+    net, after = solve(design, gates, condition, end, vref, load, bits, main_bits, vrefn)
+    before = solve(design, gates, condition, start, vref, load, bits, main_bits, vrefn)[1]
     g, _, c = net.matrices()
     out = net.names["vout"]
     r_out = numpy.linalg.inv(g)[out, out]
     tree = sum(value for name, value in net.capacitance.items() if name.startswith("out") or name == "vout")
     swing = abs(after["vout"] - before["vout"])
-    return r_out * tree * math.log(2 ** (bits + 1) * swing / vref), r_out, tree
+    return r_out * tree * math.log(2 ** (bits + 1) * swing / (vref - vrefn)), r_out, tree

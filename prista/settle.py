@@ -1,8 +1,13 @@
 """Settling figures of dac8 from the transient that benches/settle.sp writes.
 
 A step's settling time runs from the 50 % point of its code edge to the last exit from its
-final value ± 0.5 LSB, the final value being that code's operating point. The current out of
-vrefp and the excursion of vout are taken over the same window.
+final value ± 0.5 LSB, the final value being that code's operating point and the LSB
+(vrefp - vrefn) / 256 of the run's conditions.dat. The current out of vrefp and the excursion
+of vout are taken over the same window.
+
+A step still outside the band at the end of its window has no figure: it is named on stderr, and
+so are the figures that need it (fs_settle_ns for a full-scale step, worst_settle_ns for a step
+into a code 16k+8), which are not printed. Every other figure of the run is printed.
 """
 
 import math
@@ -14,8 +19,7 @@ import numpy
 
 from . import tables
 
-LSB = 1.2 / 256
-BAND = LSB / 2
+CODES = 256
 FULL_SCALE = [(0, 255), (255, 0)]
 INTO_MIDDLE = [(start, 16 * k + 8) for start in (0, 255) for k in range(16)]
 MID_SCALE = [(127, 128), (128, 127)]
@@ -48,7 +52,9 @@ def whole_codes(path, column, label):
 
 
 def read_run(folder):
-    """Waveform, final value by code, and edge and window end by step, from one run's folder."""
+    """Waveform, final value by code, edge and window end by step, and the LSB, from one run's folder."""
+    folder = pathlib.Path(folder)
+    vrefp, vrefn = tables.conditions(folder, SettleError)
     path, wave = read_table(folder, WAVE)
     time, vout, iref = wave[:, 0], wave[:, 1], -wave[:, 2]
     if not numpy.all(numpy.diff(time) > 0):
@@ -77,25 +83,26 @@ def read_run(folder):
     missing = [f"{start} to {code}" for start, code in STEPS_RUN if (start, code) not in steps]
     if missing:
         raise SettleError(f"{path}: steps not run: {', '.join(missing[:6])}")
-    return time, vout, iref, final, steps
+    return time, vout, iref, final, steps, (vrefp - vrefn) / CODES
 
 
-def settling_time(time, vout, edge, end, final):
-    """Seconds from the edge to the last exit from final ± BAND, or None if the window ends outside the band.
+def settling_time(time, vout, edge, end, final, lsb):
+    """Seconds from the edge to the last exit from final ± lsb / 2, or None if the window ends outside the band.
 
     Raises SettleError for a step that never leaves the band, since every step measured here is 7 LSB or more.
     """
+    band = lsb / 2
     inside = (time > edge) & (time <= end)
     t = numpy.concatenate([[edge], time[inside]])
     v = numpy.concatenate([[numpy.interp(edge, time, vout)], vout[inside]])
-    outside = numpy.abs(v - final) > BAND
+    outside = numpy.abs(v - final) > band
     if outside[-1]:
         return None
     if not outside.any():
         raise SettleError(f"output already within 0.5 LSB of {final:.6g} V at the edge at {edge * 1e6:.6g} us")
 
     last = numpy.flatnonzero(outside)[-1]
-    level = final + math.copysign(BAND, v[last] - final)
+    level = final + math.copysign(band, v[last] - final)
     fraction = (v[last] - level) / (v[last] - v[last + 1])
     return t[last] - edge + fraction * (t[last + 1] - t[last])
 
@@ -120,29 +127,34 @@ def transition(time, vout, iref, edge, end, start, final):
     return float(i.max()), charge, excursion
 
 
-def figures(time, vout, iref, final, steps):
+def figures(time, vout, iref, final, steps, lsb):
+    """The figures by name, and a sentence for each step that did not settle in its window."""
     times = {}
     unsettled = []
-    for step in FULL_SCALE + INTO_MIDDLE + MID_SCALE:
+    for step in STEPS_RUN:
         edge, end = steps[step]
-        found = settling_time(time, vout, edge, end, final[step[1]])
+        found = settling_time(time, vout, edge, end, final[step[1]], lsb)
         if found is None:
-            left = abs(numpy.interp(end, time, vout) - final[step[1]]) / LSB
+            left = abs(numpy.interp(end, time, vout) - final[step[1]]) / lsb
             unsettled.append(f"step {step[0]} to {step[1]} is {left:.3g} LSB from its final value "
                              f"at the end of its {(end - edge) * 1e9:.0f} ns window")
         times[step] = found
-    if unsettled:
-        raise SettleError("; ".join(unsettled))
 
-    worst = max(INTO_MIDDLE, key=lambda step: times[step])
-    found = {
-        "fs_settle_ns": max(times[step] for step in FULL_SCALE) * 1e9,
-        "worst_settle_ns": times[worst] * 1e9,
-        "worst_settle_from_code": worst[0],
-        "worst_settle_to_code": worst[1],
-    }
+    found = {}
+    if all(times[step] is not None for step in FULL_SCALE):
+        found["fs_settle_ns"] = max(times[step] for step in FULL_SCALE) * 1e9
+    else:
+        unsettled.append("so fs_settle_ns is not printed")
+    if all(times[step] is not None for step in INTO_MIDDLE):
+        worst = max(INTO_MIDDLE, key=lambda step: times[step])
+        found["worst_settle_ns"] = times[worst] * 1e9
+        found["worst_settle_from_code"] = worst[0]
+        found["worst_settle_to_code"] = worst[1]
+    else:
+        unsettled.append("so worst_settle_ns is not printed")
     for step in STEPS_RUN:
-        found[f"settle_{step[0]}_to_{step[1]}_ns"] = times[step] * 1e9
+        if times[step] is not None:
+            found[f"settle_{step[0]}_to_{step[1]}_ns"] = times[step] * 1e9
     for step in TRANSITIONS:
         edge, end = steps[step]
         start = numpy.interp(edge, time, vout)
@@ -150,8 +162,8 @@ def figures(time, vout, iref, final, steps):
         name = f"{step[0]}_to_{step[1]}"
         found[f"vrefp_peak_{name}_ua"] = peak * 1e6
         found[f"vrefp_charge_{name}_pc"] = charge * 1e12
-        found[f"excursion_{name}_lsb"] = excursion / LSB
-    return found
+        found[f"excursion_{name}_lsb"] = excursion / lsb
+    return found, unsettled
 
 
 def main():
@@ -159,11 +171,13 @@ def main():
     if not folder:
         sys.exit("prista.settle: SIGNOFF_DIR is not set")
     try:
-        found = figures(*read_run(folder))
+        found, unsettled = figures(*read_run(folder))
     except SettleError as error:
         sys.exit(f"prista.settle: {error}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    if unsettled:
+        print(f"prista.settle: {'; '.join(unsettled)}", file=sys.stderr)
 
 
 if __name__ == "__main__":

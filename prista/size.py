@@ -2,7 +2,9 @@
 
 import json
 import math
+import os
 import pathlib
+import sys
 import tomllib
 
 from . import kit, model, settle, static
@@ -45,17 +47,28 @@ def number(table, key, where, whole=False):
 
 
 def read_toml(path, what):
+    path = pathlib.Path(path)
+    if path.is_dir():
+        raise SpecError(f"{path}: a folder, not a {what}")
     try:
-        return tomllib.loads(pathlib.Path(path).read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SpecError(f"{path}: no such {what}")
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpecError(f"{path}: cannot read the {what} ({error.__class__.__name__})")
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not TOML ({error})")
 
 
-def load(path, root="."):
-    root = pathlib.Path(root)
+PATHS = ("limits", "gates", "sizes", "report")
+
+
+def load(path):
+    """The specification with its limits rows, corners, crossings and gate table; every path in it is
+    taken relative to the specification's own folder, and spec["paths"] holds them resolved."""
+    path = pathlib.Path(path)
     spec = read_toml(path, "specification")
+    base = path.parent
     if spec.get("kit") != model.KIT:
         raise SpecError(f"kit: unknown kit {spec.get('kit')!r}, only {model.KIT!r} is supported")
     for key in ("bits", "main_bits"):
@@ -65,9 +78,13 @@ def load(path, root="."):
     for key in ("vref", "vdd", "load_pf"):
         if number(spec, key, "") <= 0:
             raise SpecError(f"{key}: must be positive")
-    for key in ("limits", "gates", "sizes", "report"):
-        if not isinstance(spec.get(key), str):
+    spec.setdefault("vrefn", 0.0)
+    if not 0 <= number(spec, "vrefn", "") < spec["vref"]:
+        raise SpecError(f"vrefn: must lie from 0 up to below vref ({spec['vref']:g} V), got {spec['vrefn']:g}")
+    for key in PATHS:
+        if not isinstance(spec.get(key), str) or not spec[key]:
             raise SpecError(f"{key}: missing path")
+    spec["paths"] = {key: base / spec[key] for key in PATHS}
     hot = spec.get("hot")
     if not isinstance(hot, dict) or hot.get("res") not in model.SHEET:
         raise SpecError("hot.res: missing or not one of typical, high, low")
@@ -82,18 +99,25 @@ def load(path, root="."):
     if number(margin, "sfdr_db", "margin.") < 0:
         raise SpecError("margin.sfdr_db: must not be negative")
 
-    limits = read_toml(root / spec["limits"], "limits file")
+    limits = read_toml(spec["paths"]["limits"], "limits file")
     if limits.get("kit") != model.KIT:
         raise SpecError(f"{spec['limits']}: kit {limits.get('kit')!r} is not {model.KIT!r}")
     spec["rows"] = rows(limits, spec["limits"])
     spec["corners"] = corners(limits, spec["limits"], spec["vdd"])
     spec["crossings"] = crossings(spec.get("crossing", []))
+    gates = spec["paths"]["gates"]
     try:
-        spec["gate_table"] = model.Gates(json.loads((root / spec["gates"]).read_text()))
-    except FileNotFoundError:
-        raise SpecError(f"{spec['gates']}: no such gate table")
-    except (json.JSONDecodeError, model.ModelError) as error:
-        raise SpecError(f"{spec['gates']}: {error}")
+        spec["gate_table"] = model.Gates(json.loads(gates.read_text()))
+    except (FileNotFoundError, IsADirectoryError):
+        raise SpecError(f"{gates}: no such gate table")
+    except (json.JSONDecodeError, UnicodeDecodeError, model.ModelError) as error:
+        raise SpecError(f"{gates}: {error}")
+    top = float(spec["gate_table"].taps.max())
+    if spec["vref"] > top + 1e-9:
+        raise SpecError(f"vref: {spec['vref']:g} V is above {top:g} V, the highest tap at which the gate table "
+                        f"was measured")
+    if spec["vref"] > spec["vdd"]:
+        raise SpecError(f"vref: {spec['vref']:g} V is above vdd ({spec['vdd']:g} V)")
     return spec
 
 
@@ -154,8 +178,9 @@ def static_figures(spec, design, condition):
     as ngspice gives them; each figure is the worse of the two."""
     both = []
     for coefficients in (True, False):
-        vout, iref = model.curve(design, spec["gate_table"], condition, spec["vref"], coefficients=coefficients)
-        both.append(static.figures(vout, iref))
+        vout, iref = model.curve(design, spec["gate_table"], condition, spec["vref"], coefficients=coefficients,
+                                 vrefn=spec["vrefn"])
+        both.append(static.figures(vout, iref, spec["vref"], spec["vrefn"]))
     found = dict(max(both, key=lambda figures: figures["dnl_lsb"]))
     for name in ("inl_lsb", "iref_ua"):
         found[name] = max(figures[name] for figures in both)
@@ -203,7 +228,8 @@ def predict_settling(spec, design, steps=((0, 255), (255, 0))):
     for condition in spec["corners"]:
         times = {}
         for start, end in steps:
-            seconds = model.step(design, spec["gate_table"], condition, start, end, spec["vref"], load)
+            seconds = model.step(design, spec["gate_table"], condition, start, end, spec["vref"], load,
+                                 vrefn=spec["vrefn"])
             times[(start, end)] = None if seconds is None else seconds * 1e9
         found[condition.name] = times
     return found
@@ -262,7 +288,7 @@ def main_length(spec):
     for step in range(10, 401):
         length = round(step * LENGTH_STEP, 3)
         main = model.resistor(model.MAIN_DEVICE, length, factor)
-        if spec["vref"] / (2 ** spec["main_bits"] * main) * 1e6 <= allowed:
+        if (spec["vref"] - spec["vrefn"]) / (2 ** spec["main_bits"] * main) * 1e6 <= allowed:
             return length
     raise SpecError(f"reference_current: no main segment up to 40 um holds {allowed:.1f} uA at {spec['hot']['temp']} C")
 
@@ -313,7 +339,8 @@ def area(design):
     return (select + out + decoders) * 1.5 + main + interp
 
 
-def search(spec):
+def search(spec, progress=None):
+    """The chosen design; progress, if given, is called with a line of text after each value of r."""
     length = main_length(spec)
     feasible = []
     nearest = {}
@@ -329,7 +356,9 @@ def search(spec):
                 nearest[name] = (ratio, value, where, allowed)
         return all(verdict[4] for verdict in verdicts)
 
-    for unit in UNITS:
+    for number_of, unit in enumerate(UNITS, start=1):
+        if progress:
+            progress(f"r {unit / 1000:g} kohm ({number_of} of {len(UNITS)}), {len(feasible)} candidates meet every row so far")
         for scale in TREE_SCALES:
             path = centred_path(spec, length, unit, scale)
             if path is None:
@@ -364,7 +393,7 @@ def logic(wn, wp, finger=2.0):
             "wn": wn, "nfn": math.ceil(wn / finger - 1e-9), "wp": wp, "nfp": math.ceil(wp / finger - 1e-9), "l": 0.15}
 
 
-def sizes_of(design, source="specs/dac8.toml"):
+def sizes_of(design, spec, source="specs/dac8.toml"):
     scale, out = design.tree_scale, design.out_scale
     buffer = max(1, math.ceil(out)) if design.out_radix == 2 else 1
 
@@ -389,6 +418,7 @@ def sizes_of(design, source="specs/dac8.toml"):
         "nor2": logic(max(1, 0.4 * scale), max(1, 0.4 * scale)),
         "select_tree": {"radix": design.select_radix},
         "output_tree": {"radix": design.out_radix},
+        "conditions": {"vrefp": spec["vref"], "vrefn": spec["vrefn"], "load_pf": spec["load_pf"]},
     }
 
 
@@ -438,10 +468,21 @@ def report(spec, source, design, statics, settles, middles):
     row("settling", [fs_settle(settles[name]) for name in names], "ns", 1)
 
     hot = spec["hot"]
+    row_limit = limits["reference_current"]["limit"]
+    if row_limit <= hot["max_iref_ua"]:
+        hot_limit = f"{row_limit:g} uA, the limit of the row reference_current"
+    else:
+        hot_limit = f"{hot['max_iref_ua']:g} uA, the specification's hot.max_iref_ua"
+    ranked = sorted(verdicts.values(), key=lambda verdict: -shortfall([verdict]))
+    name, value, where, allowed, _, _ = ranked[0]
     lines += [
         "",
         f"At {hot['temp']:g} C with {hot['res']} resistors, by the stated temperature coefficients, the reference "
-        f"current is {statics['hot']['reference_current']:.2f} uA against {hot['max_iref_ua']:g} uA.",
+        f"current is {statics['hot']['reference_current']:.2f} uA against {hot_limit}.",
+        "",
+        f"The row that binds is {name}: {value:.4g} at {where} against {allowed:.4g} allowed with margin "
+        f"({shortfall([ranked[0]]) * 100:.1f} % of it). The next are "
+        + ", ".join(f"{other[0]} ({shortfall([other]) * 100:.1f} %)" for other in ranked[1:4]) + ".",
         "",
         "## Crossings",
         "",
@@ -466,7 +507,8 @@ def report(spec, source, design, statics, settles, middles):
         times = settles[condition.name]
         middle = middles[condition.name]
         slowest = max(middle, key=lambda key: middle[key])
-        first, _, _ = model.first_order(design, spec["gate_table"], condition, 0, 255, spec["vref"], load)
+        first, _, _ = model.first_order(design, spec["gate_table"], condition, 0, 255, spec["vref"], load,
+                                        vrefn=spec["vrefn"])
         factor = model.body_factor(condition.res, condition.temp)
         taus = model.tau_max(design, factor, load)
         lines.append(f"| {condition.name} | {times[(0, 255)]:.1f} | {times[(255, 0)]:.1f} | {middle[slowest]:.1f} | "
@@ -483,16 +525,45 @@ def report(spec, source, design, statics, settles, middles):
     return "\n".join(lines)
 
 
-def run(source, root="."):
+def writable(path):
+    """SpecError unless path can be written: its folder exists and takes files, and it is no folder."""
+    folder = path.parent
+    if path.is_dir():
+        raise SpecError(f"{path}: a folder, not a file that can be written")
+    if not folder.is_dir():
+        raise SpecError(f"{path}: no folder {folder} to write it in")
+    if not os.access(folder, os.W_OK | os.X_OK) or (path.exists() and not os.access(path, os.W_OK)):
+        raise SpecError(f"{path}: cannot be written")
+
+
+def write_both(files):
+    """Write every (path, text) or none: each goes to a temporary file first, then all are moved in."""
+    temporary = []
+    try:
+        for path, text in files:
+            spare = path.with_name(f".{path.name}.tmp")
+            temporary.append(spare)
+            spare.write_text(text)
+        for (path, _), spare in zip(files, temporary):
+            os.replace(spare, path)
+    except OSError as error:
+        for spare in temporary:
+            spare.unlink(missing_ok=True)
+        raise SpecError(f"cannot write the outputs ({error})")
+
+
+def run(source, progress=None):
     """Size the block and write the sizes file and the report; raise SpecError and write nothing on failure."""
-    root = pathlib.Path(root)
-    spec = load(source, root)
-    design = search(spec)
+    spec = load(source)
+    for key in ("sizes", "report"):
+        writable(spec["paths"][key])
+    if spec["paths"]["sizes"].resolve() == spec["paths"]["report"].resolve():
+        raise SpecError("sizes and report: the same file")
+    design = search(spec, progress)
     statics = predict_static(spec, design)
     settles = predict_settling(spec, design)
     middles = predict_settling(spec, design, settle.INTO_MIDDLE)
     text = report(spec, source, design, statics, settles, middles)
-    sizes = sizes_of(design, source)
-    (root / spec["sizes"]).write_text(json.dumps(sizes, indent=2) + "\n")
-    (root / spec["report"]).write_text(text)
+    sizes = sizes_of(design, spec, str(source))
+    write_both([(spec["paths"]["sizes"], json.dumps(sizes, indent=2) + "\n"), (spec["paths"]["report"], text)])
     return spec, design

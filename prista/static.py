@@ -2,19 +2,20 @@
 
 The curve is $SIGNOFF_DIR/static.dat: a header "codes vout_v iref_a", then one row
 a code from 0 to 255 with the output in volts and the current into vrefp in amperes.
+The references of the run are $SIGNOFF_DIR/conditions.dat, "vrefp_v vrefn_v" and one row.
 
 Every figure uses an endpoint fit. With v(c) the output at code c:
 
     LSB        = (v(255) - v(0)) / 255
     INL(c)     = (v(c) - v(0)) / LSB - c             for c = 0 to 255
     DNL(c)     = (v(c) - v(c - 1)) / LSB - 1         for c = 1 to 255
-    offset     = v(0) / LSB_ideal
-    gain error = (v(255) - v(0)) / LSB_ideal - 255   with LSB_ideal = 1.2 V / 256
+    offset     = (v(0) - vrefn) / LSB_ideal
+    gain error = (v(255) - v(0)) / LSB_ideal - 255   with LSB_ideal = (vrefp - vrefn) / 256
 
 dnl_lsb and inl_lsb are the largest magnitudes, dnl_code and inl_code the codes where
 they fall (the upper code of the step for DNL), inl_ok is 1 when inl_lsb <= 1, and
-iref_ua is the largest current into vrefp in uA. An output more than 1 mV outside 0 to
-1.2 V, or a current that is not into vrefp, fails the run like a garbled file.
+iref_ua is the largest current into vrefp in uA. An output more than 1 mV outside the
+references, or a current that is not into vrefp, fails the run like a garbled file.
 """
 
 import os
@@ -26,7 +27,6 @@ import numpy
 from . import tables
 
 CODES = 256
-VREF = 1.2
 SLACK = 0.001
 HEADER = ["codes", "vout_v", "iref_a"]
 
@@ -54,18 +54,18 @@ def read_curve(path):
     return curve[:, 1], curve[:, 2]
 
 
-def figures(vout, iref):
+def figures(vout, iref, vrefp, vrefn):
     # an output beyond the references, or current returned into vrefp, is no solution of a resistor
     # string but a false point of ngspice, so it voids the curve rather than passing as DNL
-    false = numpy.flatnonzero((vout < -SLACK) | (vout > VREF + SLACK) | (iref <= 0))
+    false = numpy.flatnonzero((vout < vrefn - SLACK) | (vout > vrefp + SLACK) | (iref <= 0))
     if false.size:
-        raise CurveError(f"{false.size} false operating points, output outside 0 to {VREF} V or current out of vrefp, "
-                         f"at codes {false[:8].tolist()}")
+        raise CurveError(f"{false.size} false operating points, output outside {vrefn:g} to {vrefp:g} V or current "
+                         f"out of vrefp, at codes {false[:8].tolist()}")
 
     lsb = (vout[-1] - vout[0]) / (len(vout) - 1)
     if not lsb > 0:
         raise CurveError(f"full scale is {vout[-1] - vout[0]:.6g} V, so there is no LSB to measure in")
-    ideal_lsb = VREF / CODES
+    ideal_lsb = (vrefp - vrefn) / CODES
     inl = (vout - vout[0]) / lsb - numpy.arange(len(vout))
     dnl = numpy.diff(vout) / lsb - 1
     dnl_step = int(numpy.argmax(numpy.abs(dnl)))
@@ -77,7 +77,7 @@ def figures(vout, iref):
         "inl_code": inl_code,
         "inl_ok": int(abs(inl[inl_code]) <= 1.0),
         "iref_ua": iref.max() * 1e6,
-        "offset_lsb": vout[0] / ideal_lsb,
+        "offset_lsb": (vout[0] - vrefn) / ideal_lsb,
         "gain_error_lsb": (vout[-1] - vout[0]) / ideal_lsb - (CODES - 1),
     }
 
@@ -87,7 +87,8 @@ def main():
     if not folder:
         sys.exit("prista.static: SIGNOFF_DIR is not set")
     try:
-        found = figures(*read_curve(pathlib.Path(folder) / "static.dat"))
+        folder = pathlib.Path(folder)
+        found = figures(*read_curve(folder / "static.dat"), *tables.conditions(folder, CurveError))
     except CurveError as error:
         sys.exit(f"prista.static: {error}")
     for name, value in found.items():

@@ -28,3 +28,19 @@ def read(path, header, error):
             raise error(f"{path}: row {number} is not {len(header)} finite numbers: {' '.join(row)[:80]}")
         values.append(parsed)
     return numpy.array(values, dtype=float).reshape(len(values), len(header))
+
+
+CONDITIONS = ("conditions.dat", ["vrefp_v", "vrefn_v"])
+
+
+def conditions(folder, error):
+    """vrefp and vrefn of one run, from the conditions.dat that every bench writes into its folder."""
+    name, header = CONDITIONS
+    path = folder / name
+    values = read(path, header, error)
+    if len(values) != 1:
+        raise error(f"{path}: {len(values)} rows, not one")
+    vrefp, vrefn = values[0]
+    if not vrefn < vrefp:
+        raise error(f"{path}: vrefn {vrefn:g} V is not below vrefp {vrefp:g} V")
+    return float(vrefp), float(vrefn)

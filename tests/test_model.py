@@ -31,7 +31,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 @pytest.fixture(scope="module")
 def spec():
-    return size.load(ROOT / "specs" / "dac8.toml", ROOT)
+    return size.load(ROOT / "specs" / "dac8.toml")
 
 
 # one hand calculation for each kind of figure
@@ -90,9 +90,9 @@ def test_ngspice_case_is_worse_when_cold(spec):
     for temp, coefficients in ((-40, False), (125, True)):
         condition = model.Condition("tt", "tt", "tt", "typical", temp, 1.8)
         vout, iref = model.curve(SINGLE, gates, condition, 1.2, coefficients=coefficients)
-        expected = size.static.figures(vout, iref)["dnl_lsb"]
+        expected = size.static.figures(vout, iref, 1.2, 0.0)["dnl_lsb"]
         vout, iref = model.curve(SINGLE, gates, condition, 1.2, coefficients=not coefficients)
-        other = size.static.figures(vout, iref)["dnl_lsb"]
+        other = size.static.figures(vout, iref, 1.2, 0.0)["dnl_lsb"]
         assert expected > other
         assert size.static_figures(spec, SINGLE, condition)["dnl_lsb"] == expected
 
@@ -248,19 +248,23 @@ def write_spec(tmp_path, root, change=None, limits_change=None):
     (lambda text: text.replace("max_iref_ua = 60", "max_iref_ua = nan"), "hot.max_iref_ua: not a number"),
     (lambda text: text.replace("[margin]", "[margins]"), "margin: missing"),
     (lambda text: text.replace("vref = 1.2", "vref = 1.2\nvref = 1.3"), "not TOML"),
-    (lambda text: text.replace('limits = "signoff/dac8.limits.toml"', 'limits = "signoff/none.toml"'), "no such limits file"),
+    (lambda text: text.replace('limits = "../signoff/dac8.limits.toml"', 'limits = "../signoff/none.toml"'), "no such limits file"),
+    (lambda text: text.replace("vref = 1.2", "vref = 1.3"), "vref: 1.3 V is above 1.2 V"),
+    (lambda text: text.replace("vrefn = 0.0", "vrefn = 1.2"), "vrefn: must lie from 0 up to below vref"),
+    (lambda text: text.replace("vrefn = 0.0", "vrefn = -0.1"), "vrefn: must lie from 0 up to below vref"),
+    (lambda text: text.replace('gates = "gates.json"', 'gates = "."'), "no such gate table"),
 ])
 def test_garbled_spec(tmp_path, root, change, words):
     path = write_spec(tmp_path, root, change)
     with pytest.raises(size.SpecError, match=words.replace("(", r"\(").replace(")", r"\)")):
-        size.run(path, tmp_path)
+        size.run(path)
     assert not (tmp_path / "specs" / "dac8_sizes.json").exists()
 
 
 def test_unknown_row_refused(tmp_path, root):
     path = write_spec(tmp_path, root, limits_change=lambda text: text.replace('figure = "fft.sfdr_db"', 'figure = "fft.thd_db"'))
     with pytest.raises(size.SpecError, match="row 'sfdr' of figure 'fft.thd_db' has no figure in the model"):
-        size.run(path, tmp_path)
+        size.run(path)
 
 
 def test_impossible_spec_names_the_row(tmp_path, root, capsys):
@@ -268,7 +272,7 @@ def test_impossible_spec_names_the_row(tmp_path, root, capsys):
     path = write_spec(tmp_path, root, limits_change=lambda text: text.replace(
         'figure = "settle.fs_settle_ns"\nmax = 200', 'figure = "settle.fs_settle_ns"\nmax = 10'))
     with pytest.raises(size.SpecError, match="settling binds: best"):
-        size.run(path, tmp_path)
+        size.run(path)
     assert not (tmp_path / "specs" / "dac8_sizes.json").exists()
     assert not (tmp_path / "specs" / "dac8_sizing.md").exists()
 
@@ -277,7 +281,7 @@ def test_committed_sizes_come_from_the_spec(root, spec):
     # the sizes file and report as prista size writes them today
     design = size.search(spec)
     sizes = json.loads((root / "specs" / "dac8_sizes.json").read_text())
-    assert sizes == json.loads(json.dumps(size.sizes_of(design)))
+    assert sizes == json.loads(json.dumps(size.sizes_of(design, spec)))
 
 
 @pytest.mark.parametrize("change, words", [

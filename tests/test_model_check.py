@@ -1,30 +1,40 @@
+import json
+import pathlib
 import subprocess
 
 import pytest
 
-from prista import check, settle
+from prista import check, settle, size
+
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return size.load(ROOT / "specs" / "dac8.toml")
 
 
 def test_model_against_ngspice(root):
-    # about two minutes: the static and settling benches at tt on the committed netlists
+    # the static and settling benches at tt on the committed netlists and on every design of
+    # tests/cases/model_*.json, two signoff sim runs a design
     done = subprocess.run(["make", "-s", "model-check"], cwd=root, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "every ratio within 1/1.5 and 1.5" in done.stdout
+    assert "every ratio within 1/1.5 and 1.5, on 6 designs" in done.stdout
 
 
 # the comparison of make model-check, on made-up figures
 
 
-def figures(slowest=(0, 216), model_times=None):
+def figures(model_times=None, ngspice_times=None):
     """ngspice figures and model figures with every ratio 1, unless changed by the caller."""
-    simulated = {"iref_ua": 40.0, "worst_settle_ns": 600.0,
-                 "worst_settle_from_code": slowest[0], "worst_settle_to_code": slowest[1]}
+    simulated = {"iref_ua": 40.0}
     predicted = {"iref_ua": 40.0}
     for step in settle.FULL_SCALE + settle.INTO_MIDDLE:
         simulated[f"settle_{step[0]}_to_{step[1]}_ns"] = 100.0
         predicted[step] = 100.0
-    simulated[f"settle_{slowest[0]}_to_{slowest[1]}_ns"] = 600.0
-    predicted[slowest] = 600.0
+    for step, value in (ngspice_times or {}).items():
+        simulated[f"settle_{step[0]}_to_{step[1]}_ns"] = value
     predicted.update(model_times or {})
     return simulated, predicted
 
@@ -46,14 +56,47 @@ def test_ratio_near_limit(ratio, agrees):
     assert failed == ([] if agrees else [f"settle_255_to_0_ns {ratio:.3f}"])
 
 
-@pytest.mark.parametrize("first, second, slowest", [(700.0, 500.0, (0, 216)), (500.0, 700.0, (255, 24))])
-def test_model_slowest_either_order(first, second, slowest):
-    # the model's slowest step into a code 16k+8 is set against ngspice's worst, whichever step it is
-    simulated, predicted = figures(model_times={(0, 216): first, (255, 24): second})
+@pytest.mark.parametrize("start, first, second", [(0, (0, 216), (0, 24)), (0, (0, 24), (0, 216)),
+                                                  (255, (255, 8), (255, 136)), (255, (255, 136), (255, 8))])
+def test_slowest_either_order(start, first, second):
+    # the model's slowest step from start is set against ngspice's slowest from start, whichever
+    # step each is; ngspice's slowest is second, at 600 ns, the model's first, at 700 ns
+    simulated, predicted = figures(model_times={first: 700.0, second: 500.0}, ngspice_times={second: 600.0})
     rows = check.compare(simulated, predicted)
-    name, value, measured, _ = rows[3]
-    assert f"the model's {slowest[0]} to {slowest[1]}" in name
+    name, value, measured, _ = next(row for row in rows if row[0].startswith(f"slowest from {start},"))
+    assert f"ngspice's {second[0]} to {second[1]} against the model's {first[0]} to {first[1]}" in name
     assert (value, measured) == (700.0, 600.0)
+    # and the model on ngspice's slowest step: 500 against 600
+    same = next(row for row in rows if row[0] == f"settle_{second[0]}_to_{second[1]}_ns")
+    assert (same[1], same[2]) == (500.0, 600.0)
+
+
+def test_slowest_from_255_alone_disagrees():
+    # every step from 0 agrees; the model has 255 to 136 at 1323 / 3.5 = 378 ns against ngspice's 1323 ns
+    simulated, predicted = figures(model_times={(255, 136): 378.0}, ngspice_times={(255, 136): 1323.0})
+    failed = check.disagreements(check.compare(simulated, predicted))
+    assert failed and all("136" in item for item in failed)
+
+
+def test_design_uses_its_own_references(root, spec):
+    # the same sizes with vrefp 1.0 V instead of 1.2 V draw 1.0 / 1.2 of the current
+    sizes = json.loads((root / "specs" / "dac8_sizes.json").read_text())
+    full = check.predict(spec, sizes, [])["iref_ua"]
+    sizes["conditions"]["vrefp"] = 1.0
+    assert check.predict(spec, sizes, [])["iref_ua"] == pytest.approx(full / 1.2, rel=1e-9)
+
+
+def test_design_without_conditions_refused(root, spec):
+    sizes = json.loads((root / "specs" / "dac8_sizes.json").read_text())
+    del sizes["conditions"]
+    with pytest.raises(check.CheckError, match="conditions"):
+        check.predict(spec, sizes, [])
+
+
+def test_two_designs_of_one_name_refused(tmp_path, root, spec):
+    path = root / "specs" / "dac8_sizes.json"
+    with pytest.raises(check.CheckError, match="a second design named dac8_sizes"):
+        check.designs_of(tmp_path, spec, [path, path])
 
 
 def test_unreadable_results_fail(tmp_path):

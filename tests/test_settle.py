@@ -56,8 +56,9 @@ def response(tau=20e-9, taus=None, shapes=None):
     return time, vout
 
 
-def write(folder, time, vout, drop_step=None, final_header="final_codes             final_v", iref=None):
-    """The bench's three tables; iref is the current out of vrefp, 40 uA throughout unless given."""
+def write(folder, time, vout, drop_step=None, final_header="final_codes             final_v", iref=None, vrefp=1.2):
+    """The bench's four tables; iref is the current out of vrefp, 40 uA throughout unless given."""
+    (folder / "conditions.dat").write_text(f" vrefp_v          vrefn_v\n {vrefp:.10e}  0.0\n")
     codes = sequence()
     iref = numpy.full_like(time, IREF) if iref is None else iref
     # the bench writes i(vrefp), the current into the source, which is minus the current it gives
@@ -132,9 +133,45 @@ def test_slowest_step(tmp_path, root, taus, step):
     assert found["worst_settle_ns"] == pytest.approx(40 * math.log(2 * size), rel=1e-3)
 
 
-def test_unsettled_step(tmp_path, root):
+def run(folder, root):
+    done = post.run("prista.settle", folder, root)
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}, done.stderr
+
+
+def test_unsettled_middle_step(tmp_path, root):
+    # 0 to 120 with tau 400 ns is about 120 * exp(-2.5) = 9.8 LSB away at the end of its window: its own
+    # figure and worst_settle_ns are missing and named, the full-scale figure and every other step stand
     write(tmp_path, *response(taus={(0, 120): 400e-9}))
-    fails(tmp_path, root, "step 0 to 120 is")
+    found, said = run(tmp_path, root)
+    assert "step 0 to 120 is" in said and "worst_settle_ns is not printed" in said
+    assert "settle_0_to_120_ns" not in found and "worst_settle_ns" not in found
+    assert found["fs_settle_ns"] == pytest.approx(20 * math.log(510), rel=1e-3)
+    assert found["settle_0_to_136_ns"] == pytest.approx(20 * math.log(2 * 136), rel=1e-3)
+
+
+def test_unsettled_full_scale_step(tmp_path, root):
+    # 255 to 0 unsettled voids fs_settle_ns alone; the slowest step into a code 16k+8 stands
+    write(tmp_path, *response(taus={(255, 0): 400e-9}))
+    found, said = run(tmp_path, root)
+    assert "step 255 to 0 is" in said and "fs_settle_ns is not printed" in said
+    assert "fs_settle_ns" not in found and "settle_255_to_0_ns" not in found
+    assert found["settle_0_to_255_ns"] == pytest.approx(20 * math.log(510), rel=1e-3)
+    assert (found["worst_settle_from_code"], found["worst_settle_to_code"]) == (0, 248)
+
+
+def test_band_in_lsb_of_the_runs_vref(tmp_path, root):
+    # the steps are laid out in 1.2 V / 256 but the run's vrefp is 1.0 V, so the band is 1.0 V / 512:
+    # a full-scale step of 255 * 1.2 / 256 V leaves it at tau * ln(510 * 1.2) = 20 ns * 6.4167 = 128.3 ns
+    write(tmp_path, *response(tau=20e-9), vrefp=1.0)
+    found = figures(tmp_path, root)
+    assert found["fs_settle_ns"] == pytest.approx(20 * math.log(510 * 1.2), rel=1e-3)
+
+
+def test_no_conditions(tmp_path, root):
+    write(tmp_path, *response())
+    (tmp_path / "conditions.dat").unlink()
+    fails(tmp_path, root, "conditions.dat: no such file")
 
 
 def test_step_not_run(tmp_path, root):

@@ -29,9 +29,15 @@ def bow(start, length, height):
     return {code: slope for code in range(start, start + length)} | {code: -slope for code in range(start + length, start + 2 * length)}
 
 
-def write(folder, rows, header="codes             vout_v            iref_a"):
+def write(folder, rows, header="codes             vout_v            iref_a", vrefp=1.2, vrefn=0.0):
     lines = [f" {header}"] + [f" {code:.10e}  {output:.10e}  {current:.10e} " for code, output, current in rows]
     (folder / "static.dat").write_text("\n".join(lines) + "\n")
+    write_conditions(folder, vrefp, vrefn)
+
+
+def write_conditions(folder, vrefp=1.2, vrefn=0.0):
+    """The table of the run's references that every bench writes."""
+    (folder / "conditions.dat").write_text(f" vrefp_v          vrefn_v\n {vrefp:.10e}  {vrefn:.10e}\n")
 
 
 def figures(folder, root):
@@ -193,7 +199,7 @@ def test_four_code_curve():
     # DNL = 1.1 - 1, 0.8 - 1, 1.1 - 1 = +0.1, -0.2, +0.1, so the worst is 0.2 at the step into code 2
     # INL = 0, 0.1, -0.1, 0, so the worst is 0.1 at code 1, the first of the two equal magnitudes
     vout = numpy.array([0.0, 1.1e-3, 1.9e-3, 3.0e-3])
-    found = static.figures(vout, numpy.full(4, 40e-6))
+    found = static.figures(vout, numpy.full(4, 40e-6), 1.2, 0.0)
     assert found["dnl_lsb"] == pytest.approx(0.2, abs=1e-9)
     assert found["dnl_code"] == 2
     assert found["inl_lsb"] == pytest.approx(0.1, abs=1e-9)
@@ -217,6 +223,53 @@ def test_false_point_near_limit(code, output, current, false):
     iref[code] = current
     if false:
         with pytest.raises(static.CurveError, match=rf"at codes \[{code}\]"):
-            static.figures(vout, iref)
+            static.figures(vout, iref, 1.2, 0.0)
     else:
-        static.figures(vout, iref)
+        static.figures(vout, iref, 1.2, 0.0)
+
+
+# the references come from the run's conditions.dat
+def test_offset_and_gain_in_lsb_of_the_runs_vref(tmp_path, root):
+    # vrefp 1.0 V: LSB_ideal = 1.0 / 256 = 3.90625 mV; v(c) = 2 mV + 3.8 mV * c
+    # offset = 2 / 3.90625 = 0.512, gain error = 255 * 3.8 / 3.90625 - 255 = 248.064 - 255 = -6.936
+    write(tmp_path, [(code, 0.002 + 0.0038 * code, CURRENT) for code in range(256)], vrefp=1.0)
+    found = figures(tmp_path, root)
+    assert found["offset_lsb"] == pytest.approx(0.512, abs=1e-6)
+    assert found["gain_error_lsb"] == pytest.approx(-6.936, abs=1e-6)
+    # the same curve judged at 1.2 V would give 0.4267 and -47.44
+    assert found["offset_lsb"] != pytest.approx(0.002 / (1.2 / 256), abs=1e-3)
+
+
+def test_offset_from_vrefn(tmp_path, root):
+    # vrefp 1.1 V, vrefn 0.1 V: LSB_ideal = 1.0 / 256; v(0) = 0.102 V, so the offset is 2 mV, 0.512 LSB
+    write(tmp_path, [(code, 0.102 + 0.0038 * code, CURRENT) for code in range(256)], vrefp=1.1, vrefn=0.1)
+    assert figures(tmp_path, root)["offset_lsb"] == pytest.approx(0.512, abs=1e-6)
+
+
+@pytest.mark.parametrize("output, false", [(1.0009, False), (1.0011, True)])
+def test_false_point_at_the_runs_vref(tmp_path, root, output, false):
+    rows = [(code, 0.0039 * code, CURRENT) for code in range(256)]
+    rows[255] = (255, output, CURRENT)
+    write(tmp_path, rows, vrefp=1.0)
+    if false:
+        fails(tmp_path, root, "output outside 0 to 1 V")
+    else:
+        figures(tmp_path, root)
+
+
+def test_no_conditions(tmp_path, root):
+    write(tmp_path, curve(steps_with({})))
+    (tmp_path / "conditions.dat").unlink()
+    fails(tmp_path, root, "conditions.dat: no such file")
+
+
+@pytest.mark.parametrize("text, words", [
+    (" vrefp_v vrefn_v\n 1.2 nan\n", "row 2 is not 2 finite numbers"),
+    (" vrefp vrefn\n 1.2 0\n", "first line is not the header"),
+    (" vrefp_v vrefn_v\n 1.2 0\n 1.0 0\n", "2 rows, not one"),
+    (" vrefp_v vrefn_v\n 0.5 0.5\n", "is not below vrefp"),
+])
+def test_garbled_conditions(tmp_path, root, text, words):
+    write(tmp_path, curve(steps_with({})))
+    (tmp_path / "conditions.dat").write_text(text)
+    fails(tmp_path, root, words)

@@ -25,7 +25,9 @@ A row holds when its prediction is within the limit scaled by the margin of the 
 | sfdr (dB, from INL + 1.96 sigma) | at least 45, allowed 48.0 | 49.8 | 49.8 | 49.8 | 49.8 | yes, worst at ss |
 | settling (ns) | at most 200, allowed 160.0 | 61.5 | 72.4 | 54.7 | 50.9 | yes, worst at ss |
 
-At 125 C with low resistors, by the stated temperature coefficients, the reference current is 56.90 uA against 60 uA.
+At 125 C with low resistors, by the stated temperature coefficients, the reference current is 56.90 uA against 60 uA, the limit of the row reference_current.
+
+The row that binds is reference_current: 56.9 at hot against 57 allowed with margin (99.8 % of it). The next are inl_yield (98.1 %), dnl_mismatch (98.0 %), sfdr (96.3 %).
 
 ## Crossings
 
