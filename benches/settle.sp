@@ -8,6 +8,8 @@ vss vss 0 0
 * references from conditions.spice, which prista netlist writes from the specification
 vrefp vrefp 0 {vrefp_v}
 vrefn vrefn 0 {vrefn_v}
+* carries the time a code into the control block, on a node of its own
+vhold hold 0 {hold_us}
 
 * dc for the operating points, pwl for the transient
 vd0 d0 0 dc 0 pwl(0 0 1 0)
@@ -23,7 +25,7 @@ vd7 d7 0 dc 0 pwl(0 0 1 0)
 let vrefp_v = @vrefp[dc]
 let vrefn_v = @vrefn[dc]
 set numdgt = 12
-let hold = 1u
+let hold = @vhold[dc] * 1u
 let edge = 100p
 let high = @vdd[dc]
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page takes the findings of *Design review of the dac8 plan*, which was written before any design work, and the cases of a second review of the plan, which read the plan and the specification and simulated nothing. It keeps each finding with its severity, the fix taken and the test or run that covers it. Where that test belongs to a later step, the step is named, and the item stands in ``signoff/pending`` until it exists.
+This page keeps the findings of three reviews of dac8: the first, made on the design intent before any design work, the second, made by reading that intent and the specification and simulating nothing, and the third, on the single-level selection. It gives each finding with its severity, the fix taken and the test or run that covers it. Where that test belongs to a later step, the step is named, and the item stands in ``signoff/pending`` until it exists.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - The settling bench stepped only into end taps of the interpolating string, where R_out is a few kΩ, so the model check failed on the clean model and passed the halved RC.
      - blocks the model test and its fault
      - The model predicts each step from R_out at its final code, and the settling bench adds the 32 steps into codes 16k+8.
-     - The settling bench (``benches/settle.sp``) runs the two full-scale steps and the 32 steps into codes 16k+8 and prints each step under its own name. ``tests/test_settle.py`` places a band exit just before and just after 200 ns and checks a single RC against τ·ln 512. ``make model-check`` compares the model with ngspice at tt on both full-scale steps and on the slowest step into a code 16k+8, and runs in pytest. The fault ``halved_settling_rc`` of ``signoff/dac8.toml`` plants a model with half the capacitance and must make it fail (*Sizing model*, model against ngspice).
+     - The settling bench (``benches/settle.sp``) runs the two full-scale steps and the 32 steps into codes 16k+8 and prints each step under its own name. ``tests/test_settle.py`` places a band exit just before and just after 200 ns and checks a single RC against τ·ln 512. ``make model-check`` compares the model with ngspice at tt on the committed design and the five designs of ``tests/cases/model_*.json``, on both full-scale steps and on the slowest steps from 0 and from 255 into a code 16k+8, and runs in pytest. The fault ``halved_settling_rc`` of ``signoff/dac8.toml`` plants a model with half the capacitance and must make it fail (*Sizing model*, model against ngspice).
    * - R3
      - ngspice does not apply res_xhigh_po's temperature coefficients, so a string that draws 50 µA in simulation draws about 63 µA at 125 °C with low resistors.
      - margin risk, seen only in silicon
@@ -44,7 +44,7 @@ First review
      - The static bench with ``alterparam`` and reset took about 41 s a run, and a ``.dc`` code ramp returned a false point.
      - margin risk on CI time
      - ``alter`` on the bit sources without reset, one operating point a code.
-     - ``benches/static.sp`` steps the bit sources with ``alter`` and no reset. One run of it took 12.76 s of wall time with ngspice alone on the binary-tree schematic and 29.49 s on the single-level one (*dac8 on the schematic*, timing of one static run). ``prista.static`` refuses a curve with a point outside the references or with current out of vrefp, and ``tests/test_static.py`` plants such points.
+     - ``benches/static.sp`` steps the bit sources with ``alter`` and no reset. Its run time on both schematics is in *dac8 on the schematic*, timing of one static run. ``prista.static`` refuses a curve with a point outside the references or with current out of vrefp, and ``tests/test_static.py`` plants such points.
    * - R7
      - BSIM4 evaluation ran on several threads with OMP_NUM_THREADS=1.
      - margin risk on CPU sharing
@@ -54,7 +54,7 @@ First review
 Second review
 -------------
 
-The second review found its cases by reading the plan and the specification. Each case was checked by the shortest simulation that shows it.
+The second review found its cases by reading the design intent and the specification. Each case was checked by the shortest simulation that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ The second review found its cases by reading the plan and the specification. Eac
      - The crossing is the row ``dnl_low_supply`` of ``signoff/dac8.toml``, the project's own, run in every ``signoff run`` at ss_rlow with vdd 1.62 V at 27 °C and −40 °C. ``prista size`` first bound on it at 27 °C only, and the binary trees of 20/80 µm gates gave 0.312 LSB at 27 °C and 4.78 LSB at −40 °C. After the third round's single-level selection of 50/200 µm gates, sized on both temperatures, the row holds: 0.322 LSB at 27 °C and 0.323 LSB at −40 °C (*dac8 on the schematic*, slow-cold rows).
    * - S2
      - Only the complement of each code bit is made inside the block, so the true phase reaching the tree gates is the user's logic high. A valid high of 1.62 V weakens the selected nfets, and pin d[4] drives 800 µm of gate (two trees of eight 2-to-1 stages, each loading the pin with one 10 µm nfet and one 40 µm pfet), about 1 pF.
-     - Held. With vdd at 1.8 V and ``en`` at 1.62 V, the worst ``tgate`` at ss_rlow rises from 1.36 kΩ to 5.61 kΩ, at tap 11 (*Transmission gate and segment probes*, gate driven from a code pin). The gate load of 800 µm was counted from the plan's tree and not simulated.
-     - Fixed in the schematic. Each bit passes ``input_inverter`` (1/2.5 µm) and then ``inverter`` (4/10 µm in the sizes that ``prista size`` wrote), so both phases reaching the trees and the decoders swing from vss to vdd, and a code pin sees only the small first gate. Every bench drives the pins through these buffers. ``benches/pins.sp`` measures 4.27 fF with the pin low, 3.22 fF high and 4.34 fF from the charge of one edge, at tt (*dac8 on the schematic*, pins and power-up).
+     - Held. With vdd at 1.8 V and ``en`` at 1.62 V, the worst ``tgate`` at ss_rlow rises from 1.36 kΩ to 5.61 kΩ, at tap 11 (*Transmission gate and segment probes*, gate driven from a code pin). The gate load of 800 µm was counted from the binary trees of that design and not simulated.
+     - Fixed in the schematic. Each bit passes ``input_inverter`` (1/2.5 µm) and then ``inverter`` (4/10 µm in the sizes that ``prista size`` wrote), so both phases reaching the trees and the decoders swing from vss to vdd, and a code pin sees only the small first gate. Every bench drives the pins through these buffers. ``benches/pins.sp`` measures the input capacitance of each code pin, low, high and from the charge of one edge (*dac8 on the schematic*, pins and power-up).
 
 Third round: the tap selection
 ------------------------------
@@ -91,24 +91,24 @@ The sized schematic with binary four-level lower and upper trees missed DNL at t
      - A segment change is rarely to the adjacent segment. On a step from 255 to 0 an overlap of the old and new selection gates joins tap 0 to tap 15 and tap 1 to vrefp, which draws about 1.24 mA from vrefp at tt and inverts the interpolating string for the overlap. Every bench uses an ideal vrefp, so no row sees it.
      - margin risk for the user's reference
      - The decoder's true line of each selection gate comes from a NAND2 predecoder and a NOR2, its complement from a NOR2 predecoder and a NAND2, so neither is made from the other. In both stages a line is turned on through series devices and turned off through a single device at least twice as strong, so every gate releases before the next one closes.
-     - ``benches/decoder.sp`` steps d[7:4] through 15 to 0, 0 to 15, 7 to 8 and 8 to 7 and ``prista.decoder`` measures how long the old and the new gate conduct together: no overlap at tt, ss or ff, with 0.10 to 0.20 ns in which neither conducts (*dac8 on the schematic*, transitions). The settle bench prints the peak and the charge of the current out of vrefp and the excursion of vout on the full-scale steps and on 127 to 128 and back. These figures gate nothing.
+     - ``benches/decoder.sp`` steps d[7:4] through 15 to 0, 0 to 15, 7 to 8 and 8 to 7 and ``prista.decoder`` measures how long the old and the new gate conduct together: no overlap at tt, ss or ff, and a short interval in which neither conducts (*dac8 on the schematic*, transitions). The settle bench prints the peak and the charge of the current out of vrefp and the excursion of vout on the full-scale steps and on 127 to 128 and back. These figures gate nothing.
    * - T2
-     - With vdd at 0 and vrefp at 1.2 V every selection pfet conducts and its junctions forward-bias into the well: vrefp sources about 16 mA, 12 mA of it into vdd.
+     - With vdd at 0 and vrefp at 1.2 V every selection pfet conducts and its junctions forward-bias into the well, so vrefp sources milliamperes, most of it into vdd.
      - margin risk at power-up
      - The README's pin table states that vrefp must not exceed vdd by more than 0.3 V. The design is not changed.
-     - ``benches/unpowered.sp`` ramps vdd from 0 to 1.8 V with vrefp at 1.2 V: 15.9 mA out of vrefp and 11.9 mA into vdd at vdd = 0 (tt), and 43.1 µA at vdd = 0.9 V against 38.8 µA powered (*dac8 on the schematic*, pins and power-up).
+     - ``benches/unpowered.sp`` ramps vdd from 0 to 1.8 V with vrefp at 1.2 V and gives the current out of vrefp and into vdd along the ramp (*dac8 on the schematic*, pins and power-up).
    * - T3
      - A NAND2 predecoder needs both phases of each bit. With one inverter per bit the true phase comes from the pin, which then sees three gates and leads the complement by one gate delay.
      - margin risk (pin load and skew)
      - Each of d[7:0] passes ``input_inverter`` and ``inverter`` in ``bit_buffers``, and the decoders take both phases from these, so a pin sees one 1/2.5 µm gate.
-     - ``benches/pins.sp`` measures the input capacitance of every code pin, about 4.3 fF. ``tests/test_decoder.py`` runs the decoder's truth table at tt in ngspice, one operating point for each value of d[7:4], and checks that exactly one select line and its complement are asserted.
+     - ``benches/pins.sp`` measures the input capacitance of every code pin (*dac8 on the schematic*, pins and power-up). ``tests/test_decoder.py`` runs the decoder's truth table at tt in ngspice, one operating point for each value of d[7:4], and checks that exactly one select line and its complement are asserted.
    * - T4
      - A 50/200 µm selection gate is about 10 kΩ at ss, −40 °C and 1.62 V near tap 12, which leaves about 11.7 kΩ/r LSB at the boundary, so r below about 27 kΩ fails dnl_low_supply. With r at 27 kΩ or more the slowest step into a code 16k+8 takes at least about 330 ns at tt.
      - a row at the low end of r; a stretch row out of reach
      - ``prista size`` binds on dnl_low_supply and dnl_cold at 27 °C and −40 °C, judging each crossing both with the resistors' temperature coefficients and without them as ngspice runs it. It chose 50/200 µm selection gates with r of 35 kΩ, and a radix-4 output tree.
-     - The static bench runs dnl_cold and dnl_low_supply in every ``signoff run``; on the schematic the worst is 0.324 LSB. The slowest step into a code 16k+8 is the stretch row worst_settling, listed in ``signoff/pending``.
+     - The static bench runs dnl_cold and dnl_low_supply in every ``signoff run``; both hold on the schematic (*dac8 on the schematic*, slow-cold rows). The slowest step into a code 16k+8 is the stretch row worst_settling, listed in ``signoff/pending``.
    * - T5
      - The CI budget counted 44 static runs, but dnl_cold and dnl_low_supply add four, and the netlist grows by the decoder.
      - margin risk on the 60 minute CI
-     - One static run was timed on the revised schematic beside the old one: 29.49 s against 12.76 s of wall time, 2.3 times as long. The benches and rows are kept; the CI time is measured on two cores.
+     - One static run was timed on the revised schematic beside the old one; it takes about 2.3 times as long. The benches and rows are kept; the CI time is measured on two cores.
      - *dac8 on the schematic*, timing of one static run; the two-core CI time is written in the README.

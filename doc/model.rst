@@ -76,7 +76,7 @@ worse of the two, so a design holds in both.
 Settling
 --------
 
-The plan's first-order step time, R_out(final code)·(C_load + C_tree)·ln(2^(B+1)·ΔV/V_FS),
+The first-order step time, R_out(final code)·(C_load + C_tree)·ln(2^(B+1)·ΔV/V_FS),
 misses the recharge of the interpolating string. After a step that changes
 the main segment, every tap of the string (with the output tree's gates hanging
 on it) must move, and near its ends the string's own time constant, not
@@ -93,7 +93,7 @@ measures it (*Transmission gate and segment probes*). The initial node voltages 
 same network at the starting code. The step response follows from the
 eigenvectors of C^−½·G·C^−½, and the settling time is the last time at which
 vout lies outside ±0.5 LSB of its final value, found on a 0.25 ns grid and then
-by bisection. The plan's figure is still printed in the sizing report, for
+by bisection. The first-order figure is still printed in the sizing report, for
 comparison.
 
 Search
@@ -118,10 +118,10 @@ row that no candidate met, with its best figure. A wrong kit (nokit), a missing
 field, a non-number or a limits row that the model has no figure for is refused
 before the search, and nothing is written.
 
-The sizes written on 2026-12-24 (commit f6e514e) are main segments of l 5.4 µm
-(1936 Ω), r of 35 kΩ (l 11.1 µm) with end pieces of l 3.37 µm sized for a
-5.92 kΩ path, selection gates of 50/200 µm in 20 and 40 fingers, and a radix-4
-output tree of 2.5/10 µm gates. What bound them, by the model's figures
+The sizes that ``prista size specs/dac8.toml`` wrote are listed in the sizing
+report ``specs/dac8_sizing.md``, with the row that binds (reference_current at
+125 °C), and at the top of *dac8 on the schematic*. What bound the selection
+and r, by the model's figures
 for neighbouring candidates (run on 2026-12-25 through ``prista.size`` in
 Python, not kept): with 40/160 µm gates and r of 35 kΩ, DNL at ss_rlow, 1.62 V
 and −40 °C is 0.408 LSB against the 0.400 LSB allowed with margin; with
@@ -134,24 +134,46 @@ crossing.
 Model against ngspice
 ---------------------
 
-``make model-check`` runs the static and settling benches on the committed
-netlist at tt through ``signoff sim`` and compares the model with them. Each
-ratio must lie within 1/1.5 and 1.5. The run of 2026-12-25 on the sizes above
-(settle bench of commit 352502d, gear integration) gave:
+``make model-check`` writes the netlists of each design into
+``build/model-check/NAME/netlist``, runs the static bench at tt (27 °C, 1.8 V)
+and the settle bench at tt on them through ``signoff sim``, and compares the
+model with them. Each ratio, model over ngspice, must lie within 1/1.5 and 1.5,
+on the reference current, both full-scale steps, and the slowest step from 0
+and from 255 into the codes 16k+8 (the model's slowest against ngspice's
+slowest, and the model on ngspice's slowest step). Besides the committed design
+it runs the designs of ``tests/cases/model_*.json``, each the committed sizes
+with one thing moved: r of 20 kΩ, 30/120 µm selection gates, main segments of
+l 8.0 µm, a 1 pF load (with 2 µs a code in the settle bench), and vrefp of
+1.0 V. The run of 2026-12-25 (``python -m prista.check specs/dac8.toml
+tests/cases/model_*.json tests/cases/spec_vref1_sizes.json
+tests/cases/spec_load1p_sizes.json``, the last two being the designs that
+``prista size`` chose for the specifications ``tests/cases/spec_vref1.toml``
+and ``tests/cases/spec_load1p.toml``) gave these ratios:
 
-=============================================  =========  =========  =======
-figure                                         model      ngspice    ratio
-=============================================  =========  =========  =======
-reference current (µA)                         38.95      38.77      1.005
-step 0 to 255 (ns)                             61.46      68.41      0.898
-step 255 to 0 (ns)                             50.46      61.24      0.824
-slowest step into a code 16k+8, 0 to 200 (ns)  551.9      567.4      0.973
-=============================================  =========  =========  =======
+==================  =======  ============  ============  ===========================  ============================
+design              iref     0 to 255      255 to 0      slowest from 0 (ngspice's    slowest from 255 (ngspice's
+                                                         step, ns)                    step, ns)
+==================  =======  ============  ============  ===========================  ============================
+dac8                1.005    0.898         0.824         0.973 (0 to 200, 567.4)      0.940 (255 to 88, 551.0)
+r 20 kΩ             1.005    0.915         0.787         0.978 (0 to 168, 351.5)      0.941 (255 to 104, 350.8)
+30/120 µm gates     1.005    0.902         0.828         0.970 (0 to 216, 559.3)      0.941 (255 to 72, 538.1)
+main l 8.0 µm       1.005    0.899         0.821         0.972 (0 to 184, 595.4)      0.940 (255 to 104, 590.8)
+1 pF load           1.005    0.924         0.910         0.986 (0 to 216, 1000.2)     0.964 (255 to 56, 970.1)
+vrefp 1.0 V         1.005    0.934         0.832         0.973 (0 to 216, 553.1)      0.945 (255 to 88, 547.8)
+spec_vref1          1.005    0.932         0.833         0.971 (0 to 248, 588.5)      0.945 (255 to 56, 569.9)
+spec_load1p         1.005    0.924         0.910         0.986 (0 to 216, 1000.2)     0.964 (255 to 56, 970.1)
+==================  =======  ============  ============  ===========================  ============================
 
-Both picked 0 to 200 as the slowest step. The whole ``signoff run
-signoff/dac8.toml`` of the same day also planted the fault
-``halved_settling_rc`` (``tests/faults/halved_settling_rc.patch``, every
-capacitance of the settling model halved) in a copy of the project. With it the
+Every ratio lies within 0.787 and 1.005. The model is fast by 8 to 21 % on
+the step 255 to 0, the least ratio of each design; it leaves out the bit
+buffers and the decoders' delay (below), which weigh most on the shortest steps.
+On the committed design the model gives 38.95 µA, 61.46 ns, 50.46 ns and
+551.9 ns against ngspice's 38.77 µA, 68.41 ns, 61.25 ns and 567.4 ns.
+
+The whole ``signoff run signoff/dac8.toml`` of the same day also planted the
+fault ``halved_settling_rc`` (``tests/faults/halved_settling_rc.patch``, every
+capacitance of the settling model halved) in a copy of the project and ran
+``make model-check CHECK_CASES=``, on the committed design alone. With it the
 settling ratios fell to 0.449, 0.412 and 0.486, the current stayed at 1.005,
 and the check failed with "model and ngspice disagree", so the fault was
 caught.

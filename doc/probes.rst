@@ -11,7 +11,7 @@ voltage and the resistance of one segment against temperature, as measured by
 ``benches/ron.sp``, ``benches/cap.sp`` and ``benches/rtemp.sp`` on the
 schematic netlists.
 
-These are the sizes of the plan's first design point, on which every probe
+These are the sizes of the first design point, on which every probe
 below was run. The sizing model reads the tables of this page and scales them
 by width for the gates it chooses, which keep the same finger widths.
 

@@ -412,16 +412,18 @@ MAX_VREF = 1.2
 
 
 def conditions(sizes):
-    """The references and the load of the specification, as the benches read them: (vrefp, vrefn, load in F)."""
+    """The references and the load of the specification, and the settle bench's time a code, as the benches
+    read them: (vrefp, vrefn, load in F, hold in s)."""
     table = sizes["conditions"]
     vrefn = table.get("vrefn", None)
     if isinstance(vrefn, bool) or not isinstance(vrefn, (int, float)) or not math.isfinite(vrefn) or vrefn < 0:
         raise SizeError(f"conditions.vrefn: must be a number of at least 0, got {vrefn!r}")
     vrefp = number(table, "vrefp", "conditions")
     load = number(table, "load_pf", "conditions")
+    hold = number(table, "hold_us", "conditions")
     if not vrefn < vrefp <= MAX_VREF:
         raise SizeError(f"conditions: need vrefn < vrefp <= {MAX_VREF} V, got {vrefn} and {vrefp}")
-    return vrefp, vrefn, load * 1e-12
+    return vrefp, vrefn, load * 1e-12, hold * 1e-6
 
 
 def check(sizes):

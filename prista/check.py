@@ -39,11 +39,13 @@ def cores():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def simulate(root, designs):
+def simulate(root, designs, corner):
     """Both benches at tt on every design's schematic, at most one signoff sim a core, one ngspice thread each.
 
-    designs maps a name to its folder; returns the figures of each, by name.
+    designs maps a name to its folder; returns the figures of each, by name. The static bench runs at
+    the corner's own temperature and supply alone, not at those of the rows that add crossings.
     """
+    only_corner = {"static": ["--at", f"temp={corner.temp:g}", "--at", f"vdd={corner.vdd:g}"], "settle": []}
     jobs = [(name, folder, bench) for name, folder in designs.items() for bench in BENCHES]
     running = []
     while jobs or running:
@@ -52,7 +54,8 @@ def simulate(root, designs):
             out = folder / bench
             shutil.rmtree(out, ignore_errors=True)
             command = ["signoff", "sim", "signoff/dac8.toml", bench, "--corner", CORNER, "--schematic",
-                       "--samples", "0", "-D", f"netlists={folder / 'netlist'}", "--out", str(out)]
+                       "--samples", "0", "-j", "1", "-D", f"netlists={folder / 'netlist'}", "--out", str(out)]
+            command += only_corner[bench]
             log = open(folder / f"{bench}.out", "w")
             running.append((subprocess.Popen(command, cwd=root, stdout=log, stderr=subprocess.STDOUT), log, name, bench))
         process, log, name, bench = running.pop(0)
@@ -68,8 +71,11 @@ def simulate(root, designs):
 
 def read_results(folder):
     """Static and settling figures from the folders that simulate wrote, or CheckError."""
+    runs = sorted((folder / "static" / "spec" / "static").glob(f"{CORNER}*"))
+    if len(runs) != 1:
+        raise CheckError(f"ngspice results unreadable: {len(runs)} static runs at {CORNER} in {folder}, not one")
     try:
-        run = folder / "static" / "spec" / "static" / CORNER
+        run = runs[0]
         curve = static.figures(*static.read_curve(run / "static.dat"), *tables.conditions(run, static.CurveError))
         steps, unsettled = settle.figures(*settle.read_run(folder / "settle" / "spec" / "settle" / CORNER))
     except (static.CurveError, settle.SettleError) as error:
@@ -86,7 +92,7 @@ def predict(spec, sizes, steps):
     design under the specification's gate table, with the design's own references and load."""
     design = model.design_of(sizes, spec["gate_table"])
     try:
-        vrefp, vrefn, load = cells.conditions(sizes)
+        vrefp, vrefn, load, _ = cells.conditions(sizes)
     except (KeyError, cells.SizeError) as error:
         raise CheckError(f"sizes: conditions: {error}")
     spec = dict(spec, vref=vrefp, vrefn=vrefn, load_pf=load * 1e12)
@@ -155,7 +161,8 @@ def main(argv=None):
         tools()
         spec = size.load(args[0])
         designs = designs_of(root, spec, [spec["paths"]["sizes"]] + args[1:])
-        simulated = simulate(root, {name: folder for name, (_, folder) in designs.items()})
+        corner = next(corner for corner in spec["corners"] if corner.name == CORNER)
+        simulated = simulate(root, {name: folder for name, (_, folder) in designs.items()}, corner)
         predicted = {name: predict(spec, sizes, settle.FULL_SCALE + settle.INTO_MIDDLE)
                      for name, (sizes, _) in designs.items()}
     except (CheckError, size.SpecError, model.ModelError) as error:

@@ -28,6 +28,9 @@ AREA_SLACK = 0.05
 OUT_RADICES = (4, 2)
 LENGTH_STEP = 0.1
 END_MIN_UM = 1.0
+HOLD_MARGIN = 1.5
+HOLD_STEP_US = 0.25
+HOLD_MIN_US = 1.0
 
 
 class SpecError(ValueError):
@@ -393,7 +396,15 @@ def logic(wn, wp, finger=2.0):
             "wn": wn, "nfn": math.ceil(wn / finger - 1e-9), "wp": wp, "nfp": math.ceil(wp / finger - 1e-9), "l": 0.15}
 
 
-def sizes_of(design, spec, source="specs/dac8.toml"):
+def hold_of(middles):
+    """The settle bench's time a code, in us: HOLD_MARGIN times the model's slowest step into a code
+    16k+8 at any corner, rounded up to HOLD_STEP_US, and at least HOLD_MIN_US."""
+    slowest = max(time for times in middles.values() for time in times.values() if time is not None)
+    steps = math.ceil(HOLD_MARGIN * slowest / 1000 / HOLD_STEP_US - 1e-9)
+    return max(HOLD_MIN_US, round(steps * HOLD_STEP_US, 6))
+
+
+def sizes_of(design, spec, source="specs/dac8.toml", hold_us=HOLD_MIN_US):
     scale, out = design.tree_scale, design.out_scale
     buffer = max(1, math.ceil(out)) if design.out_radix == 2 else 1
 
@@ -418,7 +429,7 @@ def sizes_of(design, spec, source="specs/dac8.toml"):
         "nor2": logic(max(1, 0.4 * scale), max(1, 0.4 * scale)),
         "select_tree": {"radix": design.select_radix},
         "output_tree": {"radix": design.out_radix},
-        "conditions": {"vrefp": spec["vref"], "vrefn": spec["vrefn"], "load_pf": spec["load_pf"]},
+        "conditions": {"vrefp": spec["vref"], "vrefn": spec["vrefn"], "load_pf": spec["load_pf"], "hold_us": hold_us},
     }
 
 
@@ -498,7 +509,7 @@ def report(spec, source, design, statics, settles, middles):
         "",
         "## Settling",
         "",
-        "Each step by the RC network of the block, and the plan's first-order R_out(final code)·C·ln(2^(B+1)·ΔV/V_FS).",
+        "Each step by the RC network of the block, and the first-order R_out(final code)·C·ln(2^(B+1)·ΔV/V_FS).",
         "",
         "| corner | 0 to 255 (ns) | 255 to 0 (ns) | slowest into 16k+8 (ns) | step | first order, 0 to 255 (ns) | τ_max main, interpolating (ns) |",
         "|---|---|---|---|---|---|---|",
@@ -564,6 +575,6 @@ def run(source, progress=None):
     settles = predict_settling(spec, design)
     middles = predict_settling(spec, design, settle.INTO_MIDDLE)
     text = report(spec, source, design, statics, settles, middles)
-    sizes = sizes_of(design, spec, str(source))
+    sizes = sizes_of(design, spec, str(source), hold_of(middles))
     write_both([(spec["paths"]["sizes"], json.dumps(sizes, indent=2) + "\n"), (spec["paths"]["report"], text)])
     return spec, design

@@ -106,6 +106,11 @@ def write_case(tmp_path, sizes):
         ("main_string", "l", -5.6, "main_string.l: must be positive"),
         ("main_string", "rows", 3, "main_string.rows: 16 segments do not fill 3 equal rows"),
         ("tgate", "nfn", 40, "tgate.wn: finger width 0.250 um is under 0.42 um"),
+        ("conditions", "vrefp", 1.25, "conditions: need vrefn < vrefp <= 1.2 V, got 0.0 and 1.25"),
+        ("conditions", "vrefn", 1.2, "conditions: need vrefn < vrefp <= 1.2 V, got 1.2 and 1.2"),
+        ("conditions", "vrefn", -0.01, "conditions.vrefn: must be a number of at least 0, got -0.01"),
+        ("conditions", "load_pf", 0, "conditions.load_pf: must be positive, got 0"),
+        ("conditions", "hold_us", "1", "conditions.hold_us: not a number"),
     ],
 )
 def test_bad_size_is_refused_and_nothing_written(tmp_path, sizes, cell, key, value, message):

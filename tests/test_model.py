@@ -279,9 +279,13 @@ def test_impossible_spec_names_the_row(tmp_path, root, capsys):
 
 def test_committed_sizes_come_from_the_spec(root, spec):
     # the sizes file and report as prista size writes them today
-    design = size.search(spec)
+    said = []
+    design = size.search(spec, said.append)
     sizes = json.loads((root / "specs" / "dac8_sizes.json").read_text())
-    assert sizes == json.loads(json.dumps(size.sizes_of(design, spec)))
+    hold = sizes["conditions"]["hold_us"]
+    assert sizes == json.loads(json.dumps(size.sizes_of(design, spec, hold_us=hold)))
+    # the search says where it is, once for each value of r
+    assert len(said) == len(size.UNITS) and said[0].startswith("r 10 kohm (1 of 13)")
 
 
 @pytest.mark.parametrize("change, words", [
@@ -302,3 +306,16 @@ def test_gate_of_other_proportions_refused(root):
     sizes["tgate"]["nfp"] = 12
     with pytest.raises(model.ModelError, match="tgate: widths and fingers must keep the measured gate's proportions"):
         model.design_of(sizes, gates)
+
+
+@pytest.mark.parametrize("slowest, hold", [(600.0, 1.0), (700.0, 1.25), (1166.0, 1.75), (1167.0, 2.0)])
+def test_hold_near_its_steps(slowest, hold):
+    # 1.5 times the slowest step, rounded up to 0.25 us, at least 1 us: 1.5 * 700 ns = 1.05 us -> 1.25 us,
+    # 1.5 * 1166 ns = 1.749 us -> 1.75 us, 1.5 * 1167 ns = 1.7505 us -> 2 us
+    middles = {"tt": {(0, 8): 100.0, (0, 200): slowest}, "ss": {(0, 8): None, (0, 216): slowest - 10}}
+    assert size.hold_of(middles) == hold
+
+
+@pytest.mark.parametrize("first, second", [(700.0, 900.0), (900.0, 700.0)])
+def test_hold_from_the_slowest_corner_either_order(first, second):
+    assert size.hold_of({"tt": {(0, 200): first}, "ss": {(0, 200): second}}) == 1.5

@@ -108,5 +108,11 @@ def test_unreadable_results_fail(tmp_path):
 
 
 def test_missing_results_fail(tmp_path):
+    with pytest.raises(check.CheckError, match="0 static runs at tt"):
+        check.read_results(tmp_path)
+
+
+def test_missing_settle_results_fail(tmp_path):
+    (tmp_path / "static" / "spec" / "static" / "tt_temp_27_vdd_1.8").mkdir(parents=True)
     with pytest.raises(check.CheckError, match="no such file"):
         check.read_results(tmp_path)

@@ -9,9 +9,22 @@ On a fresh machine, from the project's root:
     make
     make test
 
-`make` creates the virtual environment `.venv`, writes every netlist under `netlist/` from `specs/dac8_sizes.json` and draws every layout into `build/gds/`. `make test` runs the unit tests, among them the sizing model against ngspice, and then `signoff run signoff/dac8.toml`, and fails when either fails.
+`make` creates the virtual environment `.venv` with the command `.venv/bin/prista`, writes every netlist and `conditions.spice` under `netlist/` from `specs/dac8_sizes.json`, and draws every layout into `build/gds/`. `make test` runs the unit tests, among them the sizing model against ngspice, and then `signoff run signoff/dac8.toml`, and fails when either fails.
 
-The sizes file comes from the sizing model. `make size` (which runs `prista size specs/dac8.toml`) writes `specs/dac8_sizes.json` and the sizing report `specs/dac8_sizing.md` from the specification `specs/dac8.toml`, or refuses the specification with the rows that bind and writes nothing; a following `make` rebuilds the netlists and layouts from the new sizes. `make model-check` compares the model's settling and reference current with ngspice at tt.
+The sizes file comes from the sizing model. `make size` runs `prista size specs/dac8.toml`, which writes `specs/dac8_sizes.json` and the sizing report `specs/dac8_sizing.md`, or refuses the specification with one line naming what is wrong and writes nothing; a following `make` rebuilds the netlists and layouts from the new sizes. `make model-check` compares the model's settling and reference current with ngspice at tt, on dac8 and on the designs `tests/cases/model_*.json`.
+
+## Sizing and verifying another specification
+
+A specification is a TOML file like `specs/dac8.toml`. Its paths (limits, gate table, sizes file, report) are taken relative to the specification's own folder. Its `vref`, `vrefn` and `load_pf` reach every bench through the sizes file: `prista netlist` writes them into `conditions.spice` beside the netlists, every bench takes vrefp, vrefn and its load from there and writes the references it ran with into its folder, and the post scripts judge every figure in LSB of (vrefp − vrefn)/256. `tests/cases/spec_vref1.toml` (vrefp 1.0 V) is such a specification; for it:
+
+    .venv/bin/prista size tests/cases/spec_vref1.toml
+    make netlist SIZES=tests/cases/spec_vref1_sizes.json NETDIR=build/vref1/netlist
+    make layout SIZES=$PWD/tests/cases/spec_vref1_sizes.json GDSDIR=build/vref1/gds
+    signoff sim signoff/dac8.toml static settle --corner tt,ss,ss_rlow,ff --schematic --samples 0 \
+        -D netlists=build/vref1/netlist --out build/vref1/sim
+    .venv/bin/python -m prista.check tests/cases/spec_vref1.toml
+
+The first writes `tests/cases/spec_vref1_sizes.json` and its report, the second the netlists of that design, the third its leaf layouts, and the fourth runs the static and settle benches on its schematic at the four corners, leaving each run's figures in its post log and every row's figure in `build/vref1/sim/spec/values.csv`. The last compares the model with ngspice at tt on that design, within 1.5 on every compared figure. `signoff run signoff/dac8.toml -D netlists=... -D gds=...` runs the whole sign-off on the other design. The settle bench holds each code for the time a code of the conditions file, which `prista size` sets to 1.5 times the model's slowest step into a code 16k+8, and at least 1 µs.
 
 ## Tools
 
@@ -31,14 +44,14 @@ The project needs these tools on PATH, with `PDK_ROOT` pointing at a folder that
 
 | pin | direction | function |
 |---|---|---|
-| d[7:0] | input | code, d[7] the MSB, 1.8 V CMOS levels; each pin drives one 1/2.5 µm inverter, about 4.3 fF |
-| vrefp | input | reference, 1.2 V; it must never exceed vdd by more than 0.3 V |
-| vrefn | input | reference return, 0 V, tied to vss in every bench |
+| d[7:0] | input | code, d[7] the MSB, 1.8 V CMOS levels; each pin drives one 1/2.5 µm inverter |
+| vrefp | input | upper reference, the specification's vref (1.2 V for dac8); it must never exceed vdd by more than 0.3 V |
+| vrefn | input | lower reference, the specification's vrefn (0 V for dac8), on a source of its own in every bench |
 | vout | output | unbuffered output |
 | vdd | supply | 1.8 V, for the logic and the wells of the transmission gates |
 | vss | supply | ground and substrate |
 
-With vdd at 0 and vrefp at 1.2 V every pfet of the selection conducts and its junctions forward-bias into the well at vdd: vrefp then sources 15.9 mA, 11.9 mA of it into vdd (tt). At vdd 0.9 V it sources 43.1 µA, against 38.8 µA powered. Both figures come from `benches/unpowered.sp` (*dac8 on the schematic*, pins and power-up).
+With vdd at 0 and vrefp at 1.2 V every pfet of the selection conducts and its junctions forward-bias into the well at vdd, so vrefp sources milliamperes, most of it into vdd. The input capacitance of the code pins and the current out of vrefp against vdd are in *dac8 on the schematic*, pins and power-up.
 
 ## Cells
 
@@ -71,7 +84,8 @@ The radix of each tree (2, 4 or 16) is a field of the sizes file, and `prista si
 
 | document | contents |
 |---|---|
-| `doc/design_review.rst` | findings of the plan's review and the second review, with the fix and the test of each |
+| `doc/architecture.rst` | the circuit, the folder map, and for each figure its limit row, bench, post script, model function and results section |
+| `doc/design_review.rst` | the three review rounds of the design, each finding with its fix and the test or run that covers it |
 | `doc/probes.rst` | on-resistance and capacitance of both transmission gates, and the temperature behaviour of one main segment |
 | `doc/model.rst` | the sizing model, its search, and its figures against ngspice |
 | `specs/dac8_sizing.md` | the sizing report, each predicted figure against its limit at every corner |

@@ -40,7 +40,7 @@ The row that binds is reference_current: 56.9 at hot against 57 allowed with mar
 
 ## Settling
 
-Each step by the RC network of the block, and the plan's first-order R_out(final code)·C·ln(2^(B+1)·ΔV/V_FS).
+Each step by the RC network of the block, and the first-order R_out(final code)·C·ln(2^(B+1)·ΔV/V_FS).
 
 | corner | 0 to 255 (ns) | 255 to 0 (ns) | slowest into 16k+8 (ns) | step | first order, 0 to 255 (ns) | τ_max main, interpolating (ns) |
 |---|---|---|---|---|---|---|
