@@ -23,10 +23,10 @@ vc4 c4 0 dc 0 ac 1
 let f = 1e6
 let w = 2*pi*f
 
-* one ac point a main string tap, 75 mV apart
+* one ac point every 25 mV, as in the on-resistance probe
 let k = 0
-while k < 17
-  let tap = 0.075*k
+while k < 49
+  let tap = 0.025*k
   alter va1 dc = tap
   alter vb1 dc = tap
   alter va2 dc = tap

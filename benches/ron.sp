@@ -21,10 +21,10 @@ let narrow_worst = 0
 let wide_worst_tap = 0
 let narrow_worst_tap = 0
 
-* one operating point a main string tap, 75 mV apart
+* one operating point every 25 mV, so that the taps of any vref up to 1.2 V lie near a point
 let k = 0
-while k < 17
-  let tap = 0.075*k
+while k < 49
+  let tap = 0.025*k
   let high = tap + dv/2
   let low = tap - dv/2
   alter va1 dc = high

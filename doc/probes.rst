@@ -16,26 +16,33 @@ below was run. The sizing model reads the tables of this page and scales them
 by width for the gates it chooses, which keep the same finger widths.
 
 The benches are listed in ``signoff/probes.toml``, which takes its corners
-from the specification. Every run uses ``set num_threads=1``. All runs were
-made on 2026-12-24 with ngspice 45 and the combined sky130A library.
+from the specification. Every run uses ``set num_threads=1``. The runs that
+make the gate tables were made on 2026-12-25 with ngspice 45 and the combined
+sky130A library, on the netlists of the first design point, written by
+``.venv/bin/prista netlist tests/cases/dac8_first_point.json --out build/probe/netlist``;
+the other runs were made on 2026-12-24.
 
 On-resistance
 -------------
 
 Each gate is held on with ``en`` at vdd and ``enb`` at vss, the nfet body at
-vss and the pfet body at vdd. For each of the 17 main string taps (0 to 1.2 V in
-75 mV steps) one operating point is solved with ``a`` at the tap voltage plus
+vss and the pfet body at vdd. For each of 49 voltages from 0 to 1.2 V in 25 mV
+steps one operating point is solved with ``a`` at the tap voltage plus
 0.5 mV and ``b`` at the tap voltage minus 0.5 mV, and R_on is 1 mV divided by
 the current. The sources are stepped with ``alter``, without a ``.dc`` sweep.
 
 .. code-block:: sh
 
-   signoff sim signoff/probes.toml ron --corner tt,ss,ss_rlow,ff --schematic -j 2 --out build/wip/probes/ron_corners
-   signoff sim signoff/probes.toml ron --corner ss_rlow --schematic -j 2 --at vdd=1.62 --at temp=27,-40 --out build/wip/probes/ron_at
-   signoff sim signoff/probes.toml ron --corner ss_rlow --schematic -j 2 --at temp=-40 --out build/wip/probes/ron_cold
+   signoff sim signoff/probes.toml ron --corner tt,ss,ss_rlow,ff --schematic -j 1 -D netlists=build/probe/netlist --out build/probe/ron_corners
+   signoff sim signoff/probes.toml ron --corner ss_rlow --schematic -j 1 -D netlists=build/probe/netlist --at vdd=1.62 --at temp=27,-40 --out build/probe/ron_at
+   signoff sim signoff/probes.toml ron --corner ss_rlow --schematic -j 1 -D netlists=build/probe/netlist --at temp=-40 --out build/probe/ron_cold
 
-These three runs were repeated on 2026-12-24 in a new build folder and gave
-the figures below to every printed digit.
+The grid was 75 mV, the 17 taps of a 1.2 V main string, until a specification
+of vrefp 1.0 V put its taps between those points: at ss_rlow, 1.62 V and
+−40 °C the 10/40 µm gate is 61.2 kΩ at 0.875 V, where a straight line between
+the 75 mV points gives 42.3 kΩ, and the design sized on the coarse table missed
+dnl_low_supply in ngspice (*dac8 on the schematic*, other specifications). At
+the 17 old points the 25 mV runs give the old figures to every digit.
 
 The resistor corner does not reach the gates, so ss and ss_rlow gave the same
 figures to every printed digit and share a column below. The last three
@@ -208,7 +215,7 @@ are stepped with ``alter``. The figures are named ``wide_coff_tap5``,
 
 .. code-block:: sh
 
-   signoff sim signoff/probes.toml cap --corner tt,ss,ss_rlow,ff --schematic -j 2 --out build/wip/probes/cap_corners
+   signoff sim signoff/probes.toml cap --corner tt,ss,ss_rlow,ff --schematic -j 1 -D netlists=build/probe/netlist --out build/probe/cap_corners
 
 The run was made on 2026-12-24. ss_rlow gave the same figures as ss to every
 printed digit. Every figure of ``ron`` and ``cap`` is also a stretch row of
@@ -220,7 +227,7 @@ is not a positive finite number.
 
 .. code-block:: sh
 
-   .venv/bin/python -m prista.devices specs/gates.json build/wip/probes/ron_corners build/wip/probes/ron_at build/wip/probes/ron_cold build/wip/probes/cap_corners
+   .venv/bin/python -m prista.devices specs/gates.json tests/cases/dac8_first_point.json build/probe/ron_corners build/probe/ron_at build/probe/ron_cold build/probe/cap_corners
 
 Capacitance of ``tgate`` (10/40 µm), in fF:
 

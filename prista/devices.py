@@ -9,12 +9,9 @@ import re
 import sys
 import tempfile
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-SIZES = ROOT / "specs" / "dac8_sizes.json"
-
 GENERATOR = "prista.devices, from signoff sim of benches/ron.sp and benches/cap.sp (signoff/probes.toml); do not edit"
-TAPS = 17
-TAP_STEP = 0.075
+TAPS = 49
+TAP_STEP = 0.025
 GATES = {"wide": "tgate", "narrow": "tgate_out"}
 QUANTITIES = {"": "ron_ohm", "coff_": "c_off_f", "con_": "c_on_f"}
 RON_RUNS = ["tt", "ss", "ss_rlow", "ff", "ss_rlow_1v62_27", "ss_rlow_1v62_m40", "ss_rlow_m40"]
@@ -85,7 +82,9 @@ def read_values(folder):
     return found
 
 
-def tables(folders):
+def tables(folders, sizes_path):
+    """The gate tables from the runs in folders, with the gates' widths from the sizes file that the
+    probes' netlists were written from."""
     found = {}
     for folder in folders:
         for key, value in read_values(folder).items():
@@ -93,10 +92,14 @@ def tables(folders):
                 raise DevicesError(f"{folder}: {key[0]} of {key[1]} at {key[2]} tap {key[3]} is also in an earlier folder")
             found[key] = value
 
-    sizes = json.loads(SIZES.read_text())
+    try:
+        sizes = json.loads(pathlib.Path(sizes_path).read_text())
+        widths = {gate: sizes[gate] for gate in GATES.values()}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise DevicesError(f"{sizes_path}: not a sizes file with both gates ({error.__class__.__name__})")
     gates = {}
     for gate in GATES.values():
-        size = sizes[gate]
+        size = widths[gate]
         entry = {"nfet_w": size["wn"], "nfet_nf": size["nfn"], "pfet_w": size["wp"], "pfet_nf": size["nfp"]}
         for quantity, runs in RUNS.items():
             extra = sorted({key[2] for key in found if key[:2] == (quantity, gate)} - set(runs))
@@ -131,15 +134,31 @@ def write(path, text):
         raise
 
 
+def rows():
+    """The stretch rows of signoff/probes.toml, one for each figure that the two probes print."""
+    lines = []
+    for bench, kinds in (("ron", [""]), ("cap", ["coff_", "con_"])):
+        unit = "ohm" if bench == "ron" else "F"
+        for gate in GATES:
+            for kind in kinds:
+                for tap in range(TAPS):
+                    name = f"{bench}.{gate}_{kind}tap{tap}"
+                    lines.append(f'  {{name = "{name}", figure = "{name}", unit = "{unit}", stretch = true}},')
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 2:
-        sys.exit("usage: python -m prista.devices OUT_JSON FOLDER...")
-    out, folders = pathlib.Path(argv[0]), argv[1:]
+    if argv == ["--rows"]:
+        print(rows(), end="")
+        return
+    if len(argv) < 3:
+        sys.exit("usage: python -m prista.devices OUT_JSON SIZES FOLDER...")
+    out, sizes, folders = pathlib.Path(argv[0]), argv[1], argv[2:]
     if not out.parent.is_dir():
         sys.exit(f"prista.devices: {out.parent}: no such folder")
     try:
-        text = dumps(tables(folders))
+        text = dumps(tables(folders, sizes))
     except DevicesError as error:
         sys.exit(f"prista.devices: {error}; nothing written")
     write(out, text)

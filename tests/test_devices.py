@@ -31,7 +31,7 @@ def write_set(folder, change=None):
         for kind, quantity in KINDS[bench].items():
             for gate in GATES:
                 for where in runs:
-                    for tap in range(17):
+                    for tap in range(49):
                         row = f"{bench}.{gate}_{kind}tap{tap}"
                         text = repr(value(quantity, GATES[gate], KEYS[where], tap))
                         text = change(row, where, text) if change else text
@@ -44,17 +44,19 @@ def write_set(folder, change=None):
 
 
 def run(out, folders, root):
-    return subprocess.run([sys.executable, "-m", "prista.devices", str(out), *map(str, folders)],
+    sizes = root / "tests" / "cases" / "dac8_first_point.json"
+    return subprocess.run([sys.executable, "-m", "prista.devices", str(out), str(sizes), *map(str, folders)],
                           cwd=root, capture_output=True, text=True)
 
 
-def test_tables(tmp_path, root, sizes):
+def test_tables(tmp_path, root):
+    sizes = json.loads((root / "tests" / "cases" / "dac8_first_point.json").read_text())
     out = tmp_path / "gates.json"
     done = run(out, write_set(tmp_path), root)
     assert done.returncode == 0, done.stderr
     found = json.loads(out.read_text())
     assert found["generator"].startswith("prista.devices, from signoff sim")
-    assert found["taps_v"] == [round(0.075 * tap, 3) for tap in range(17)]
+    assert found["taps_v"] == [round(0.025 * tap, 3) for tap in range(49)]
     assert found["taps_v"][-1] == 1.2
     for gate in GATES.values():
         entry = found["gates"][gate]
@@ -64,7 +66,7 @@ def test_tables(tmp_path, root, sizes):
         assert list(entry["c_off_f"]) == list(entry["c_on_f"]) == ["tt", "ss", "ss_rlow", "ff"]
         for quantity in ("ron_ohm", "c_off_f", "c_on_f"):
             for key, numbers in entry[quantity].items():
-                assert numbers == [value(quantity, gate, key, tap) for tap in range(17)]
+                assert numbers == [value(quantity, gate, key, tap) for tap in range(49)]
 
 
 @pytest.mark.parametrize("change, words", [
@@ -93,3 +95,10 @@ def test_missing_folder_writes_nothing(tmp_path, root):
     done = run(out, folders, root)
     assert done.returncode != 0 and "values.csv: no such file" in done.stderr
     assert not out.exists()
+
+
+def test_probe_rows_are_the_generated_ones(root):
+    done = subprocess.run([sys.executable, "-m", "prista.devices", "--rows"], cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout.count("\n") == 294
+    assert done.stdout in (root / "signoff" / "probes.toml").read_text()

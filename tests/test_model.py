@@ -289,8 +289,8 @@ def test_committed_sizes_come_from_the_spec(root, spec):
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda table: table["gates"]["tgate"]["ron_ohm"]["tt"].pop(), "tgate.ron_ohm.tt is not 17 positive numbers"),
-    (lambda table: table["gates"]["tgate_out"]["c_on_f"]["ss"].__setitem__(3, -1e-15), "tgate_out.c_on_f.ss is not 17"),
+    (lambda table: table["gates"]["tgate"]["ron_ohm"]["tt"].pop(), "tgate.ron_ohm.tt is not 49 positive numbers"),
+    (lambda table: table["gates"]["tgate_out"]["c_on_f"]["ss"].__setitem__(3, -1e-15), "tgate_out.c_on_f.ss is not 49"),
     (lambda table: table["gates"].pop("tgate_out"), "not a gate table"),
 ])
 def test_garbled_gate_table(root, change, words):

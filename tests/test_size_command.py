@@ -75,7 +75,7 @@ def test_paths_relative_to_the_specification(tmp_path, root, monkeypatch):
     assert outputs(tmp_path) == ["dac8_sizes.json", "dac8_sizing.md"]
     assert list(work.iterdir()) == []
     sizes = json.loads((tmp_path / "specs" / "dac8_sizes.json").read_text())
-    assert sizes["conditions"] == {"vrefp": 1.2, "vrefn": 0.0, "load_pf": 0.5}
+    assert {key: sizes["conditions"][key] for key in ("vrefp", "vrefn", "load_pf")} == {"vrefp": 1.2, "vrefn": 0.0, "load_pf": 0.5}
 
 
 def test_both_or_neither(tmp_path, root, monkeypatch):

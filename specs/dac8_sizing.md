@@ -44,10 +44,10 @@ Each step by the RC network of the block, and the first-order R_out(final code)Â
 
 | corner | 0 to 255 (ns) | 255 to 0 (ns) | slowest into 16k+8 (ns) | step | first order, 0 to 255 (ns) | Ï„_max main, interpolating (ns) |
 |---|---|---|---|---|---|---|
-| tt | 61.5 | 50.5 | 551.9 | 0 to 200 | 50.2 | 3.85, 69.7 |
-| ss | 72.4 | 59.6 | 648.2 | 0 to 200 | 58.9 | 4.42, 80.1 |
-| ss_rlow | 54.7 | 44.5 | 487.8 | 0 to 200 | 46.2 | 3.29, 59.2 |
-| ff | 50.9 | 41.7 | 462.3 | 0 to 200 | 42.0 | 3.29, 59.2 |
+| tt | 61.5 | 50.6 | 553.2 | 0 to 200 | 50.2 | 3.85, 69.7 |
+| ss | 72.4 | 59.7 | 652.1 | 0 to 200 | 58.9 | 4.42, 80.1 |
+| ss_rlow | 54.7 | 44.6 | 491.7 | 0 to 200 | 46.2 | 3.29, 59.2 |
+| ff | 50.9 | 41.8 | 462.7 | 0 to 200 | 42.0 | 3.29, 59.2 |
 
 ## Matching
 

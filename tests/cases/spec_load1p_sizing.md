@@ -23,7 +23,7 @@ A row holds when its prediction is within the limit scaled by the margin of the 
 | inl_yield (share) | at least 0.95, allowed 0.9500 | 0.9687 | 0.9686 | 0.9688 | 0.9687 | yes, worst at ss |
 | reference_current (uA) | at most 60, allowed 57.00 | 38.95 | 33.95 | 45.67 | 45.67 | yes, worst at hot |
 | sfdr (dB, from INL + 1.96 sigma) | at least 45, allowed 48.0 | 49.8 | 49.8 | 49.8 | 49.8 | yes, worst at ss |
-| settling (ns) | at most 200, allowed 160.0 | 90.9 | 106.4 | 82.1 | 76.1 | yes, worst at ss |
+| settling (ns) | at most 200, allowed 160.0 | 90.8 | 106.3 | 82.1 | 76.1 | yes, worst at ss |
 
 At 125 C with low resistors, by the stated temperature coefficients, the reference current is 56.90 uA against 60 uA, the limit of the row reference_current.
 
@@ -44,10 +44,10 @@ Each step by the RC network of the block, and the first-order R_out(final code)Â
 
 | corner | 0 to 255 (ns) | 255 to 0 (ns) | slowest into 16k+8 (ns) | step | first order, 0 to 255 (ns) | Ï„_max main, interpolating (ns) |
 |---|---|---|---|---|---|---|
-| tt | 90.9 | 79.0 | 986.1 | 0 to 200 | 88.6 | 7.70, 139.3 |
-| ss | 106.4 | 91.5 | 1159.2 | 0 to 200 | 103.7 | 8.84, 160.2 |
-| ss_rlow | 82.1 | 68.8 | 874.0 | 0 to 200 | 81.3 | 6.57, 118.4 |
-| ff | 76.1 | 66.7 | 826.9 | 0 to 200 | 74.4 | 6.57, 118.4 |
+| tt | 90.8 | 79.0 | 988.6 | 0 to 200 | 88.6 | 7.70, 139.3 |
+| ss | 106.3 | 91.5 | 1167.1 | 0 to 200 | 103.7 | 8.84, 160.2 |
+| ss_rlow | 82.1 | 68.9 | 881.8 | 0 to 200 | 81.3 | 6.57, 118.4 |
+| ff | 76.1 | 66.8 | 827.6 | 0 to 200 | 74.4 | 6.57, 118.4 |
 
 ## Matching
 
