@@ -10,7 +10,7 @@ GDSDIR ?= build/gds
 CHECK_CASES ?= $(sort $(wildcard tests/cases/model_*.json))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := tgate tgate_out inverter input_inverter nand2 nor2 main_string interp_string bit_buffers selection
+CELLS := tgate tgate_out inverter input_inverter nand2 nor2 main_string interp_string bit_buffers selection output
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice) $(NETDIR)/conditions.spice
 GDS := $(CELLS:%=$(GDSDIR)/%.gds)
 
@@ -53,6 +53,7 @@ $(GDSDIR)/nor2.gds: SCRIPT = layout/nor2.tcl
 $(GDSDIR)/interp_string.gds: SCRIPT = layout/interp_string.tcl
 $(GDSDIR)/bit_buffers.gds: SCRIPT = layout/bit_buffers.tcl
 $(GDSDIR)/selection.gds: SCRIPT = layout/selection.tcl
+$(GDSDIR)/output.gds: SCRIPT = layout/output.tcl
 $(GDSDIR)/tgate.gds $(GDSDIR)/tgate_out.gds: layout/mos.tcl layout/tgate.tcl
 $(GDSDIR)/inverter.gds $(GDSDIR)/input_inverter.gds: layout/mos.tcl layout/inverter.tcl
 $(GDSDIR)/main_string.gds: layout/main_string.tcl
@@ -62,6 +63,7 @@ $(GDSDIR)/nor2.gds: layout/mos.tcl layout/nor2.tcl
 $(GDSDIR)/interp_string.gds: layout/interp_string.tcl prista/cells.py prista/kit.py $(VENV)/.done
 $(GDSDIR)/bit_buffers.gds: layout/mos.tcl layout/bit_buffers.tcl $(GDSDIR)/inverter.gds $(GDSDIR)/input_inverter.gds
 $(GDSDIR)/selection.gds: layout/mos.tcl layout/selection.tcl $(GDSDIR)/tgate.gds $(GDSDIR)/nand2.gds $(GDSDIR)/nor2.gds
+$(GDSDIR)/output.gds: layout/mos.tcl layout/output.tcl $(GDSDIR)/tgate_out.gds $(GDSDIR)/nand2.gds $(GDSDIR)/nor2.gds
 
 # one Magic run a cell, in a folder of its own; SIZES and GDSDIR may be absolute or relative
 $(GDSDIR)/%.gds: $(SIZES)

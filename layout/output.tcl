@@ -1,0 +1,449 @@
+source $env(PRISTA_ROOT)/layout/mos.tcl
+
+# routing in um: drops on metal2, tracks and pads on metal3, risers on metal4
+set gate_gap 0.5
+set rail_gap 0.3
+set rail_width 0.5
+set channel_margin 0.5
+set track_pitch 0.7
+set track_width 0.34
+set track_overhang 0.3
+set track_length 0.8
+set riser_width 0.33
+set riser_space 0.3
+set input_width 0.4
+# pads 0.52 um square for metal3's 0.24 um2 minimum area
+set pad_half 0.26
+set pin_length 0.5
+# via1 on a gate's input bar, 0.14 um clear of the gate buses at its ends
+set bar_inset 0.5
+set flank 1.0
+set decoder_gap 5.0
+
+proc um {value} {
+    return [expr {$value * $::grid}]
+}
+
+proc numbered {prefix count} {
+    set names {}
+    for {set k 0} {$k < $count} {incr k} {lappend names $prefix$k}
+    return $names
+}
+
+# a pin patch at one end of a horizontal rail
+proc rail_end {rail side} {
+    lassign $rail x1 y1 x2 y2
+    if {$side eq "left"} {return [list $x1 $y1 [expr {$x1 + $::pin_length}] $y2]}
+    return [list [expr {$x2 - $::pin_length}] $y1 $x2 $y2]
+}
+
+proc centre {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# a leaf's bounds and the rectangles of its port labels, in its own um
+proc leaf {name ports} {
+    set path [file join [file dirname $::env(PRISTA_GDS)] $name.gds]
+    if {![file exists $path]} {fail "no $path; build the leaf cells first"}
+    gds read $path
+    load $name
+    select top cell
+    set geometry [dict create bounds [lmap value [box values] {um $value}]]
+    foreach port $ports {
+        box values 0 0 0 0
+        findlabel $port
+        set found [box values]
+        if {$found eq {0 0 0 0}} {fail "$name has no port $port"}
+        dict set geometry $port [lmap value $found {um $value}]
+    }
+    return $geometry
+}
+
+# a leaf rectangle in the parent, for an instance with its origin at (x, y),
+# flipped about its x axis or not
+proc placed {rect x y flip} {
+    lassign $rect x1 y1 x2 y2
+    if {$flip} {
+        return [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
+    }
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+# an instance with its origin at (x, y); returns its port rectangles
+proc place {name instance x y flip} {
+    set target [placed [dict get $::leaves $name bounds] $x $y $flip]
+    box values 0 0 0 0
+    getcell $name
+    identify $instance
+    if {$flip} {upsidedown}
+    select cell $instance
+    lassign [box values] x1 y1
+    set dx [expr {[internal [lindex $target 0]] - $x1}]
+    set dy [expr {[internal [lindex $target 1]] - $y1}]
+    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
+    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
+    select clear
+    set ports [dict create]
+    dict for {port rect} [dict get $::leaves $name] {
+        dict set ports $port [placed $rect $x $y $flip]
+    }
+    return $ports
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc vertical {layer x half y1 y2} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# Magic's via1, via2 and via3 are 0.26, 0.28 and 0.32 um squares that need
+# 0.03, 0.045 and 0.03 um more of the lower metal on one axis.
+
+# metal1 to metal3 on (x, y), widening a 0.23 um bar for via1
+proc stack_m1_m3 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.13
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    square via2 $x $y 0.14
+    square metal3 $x $y $::pad_half
+}
+
+# via2 on a leaf's metal2 strap (along x) or riser (along y); Magic's drc
+# counts only the top cell's metal2 in the via's surround, so it is
+# repeated here
+proc stack_m2_m3 {x y along} {
+    if {$along eq "x"} {
+        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    } else {
+        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    }
+    square via2 $x $y 0.14
+    square metal3 $x $y $::pad_half
+}
+
+# metal4 riser from a via3 on (x, y1) to a via3 on (x, y2)
+proc riser {x y1 y2} {
+    set half [expr {$::riser_width / 2.0}]
+    square via3 $x $y1 0.16
+    square via3 $x $y2 0.16
+    vertical metal4 $x $half [expr {min($y1, $y2) - $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc add_pin {name layer rect} {
+    dict set ::pins $name [list $layer $rect]
+}
+
+proc draw_pins {names} {
+    foreach name $names {
+        if {![dict exists $::pins $name]} {fail "port $name not drawn"}
+        lassign [dict get $::pins $name] layer rect
+        pin $name $layer {*}$rect
+    }
+}
+
+# select tracks: net -> y and the x of every contact on it
+proc add_track {net y} {
+    dict set ::tracks $net [dict create y $y xs {}]
+}
+
+proc tap_track {net x} {
+    dict with ::tracks $net {lappend xs $x}
+}
+
+proc draw_tracks {} {
+    set half [expr {$::track_width / 2.0}]
+    dict for {net track} $::tracks {
+        dict with track {}
+        if {$xs eq ""} {fail "track $net has no contact"}
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $::track_overhang}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + $::track_overhang, $x1 + $::track_length)}]
+        rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        add_pin $net metal3 [list $x1 [expr {$y - $half}] [expr {$x1 + $::pin_length}] [expr {$y + $half}]]
+    }
+}
+
+# a gate bus to the track of net: via1 just past the bus's end, then a
+# metal2 drop
+proc drop {bus net} {
+    lassign [centre $bus] x
+    set top [lindex $bus 3]
+    set via [expr {$top + 0.16}]
+    rect metal1 [expr {$x - 0.13}] [expr {$top - 0.1}] [expr {$x + 0.13}] [expr {$via + 0.16}]
+    square via1 $x $via 0.13
+    set y [dict get $::tracks $net y]
+    rect metal2 [expr {$x - 0.14}] $top [expr {$x + 0.14}] [expr {$y + 0.185}]
+    square via2 $x $y 0.14
+    tap_track $net $x
+}
+
+# the ring pins of a gate extended on metal1 to the rails below and above
+proc power {ports vss_rail vdd_rail} {
+    lassign [dict get $ports vss] x1 y1 x2 y2
+    rect metal1 $x1 [lindex $vss_rail 1] $x2 $y2
+    lassign [dict get $ports vdd] x1 y1 x2 y2
+    rect metal1 $x1 $y1 $x2 [lindex $vdd_rail 3]
+}
+
+# the radix-4 tree: tgate_out gates in one row centred on y = 0 from x = 0,
+# each group's four first-level gates with its second-level gate, flipped,
+# in the middle, so that one metal2 bar at the height of the b straps is the
+# group's inner node. The select tracks run above the vdd rail.
+proc draw_tree {inputs out flank} {
+    global leaves radix gate_gap rail_gap rail_width channel_margin track_pitch track_width input_width pad_half pin_length riser_width
+    lassign [dict get $leaves tgate_out bounds] lx1 ly1 lx2 ly2
+    set pitch [expr {$lx2 - $lx1 + $gate_gap}]
+    set width [expr {($radix + 1) * $radix * $pitch - $gate_gap}]
+    set vss_rail [list [expr {-$flank}] [expr {$ly1 - $rail_gap - $rail_width}] $width [expr {$ly1 - $rail_gap}]]
+    set vdd_rail [list 0 [expr {$ly2 + $rail_gap}] [expr {$width + $flank}] [expr {$ly2 + $rail_gap + $rail_width}]]
+    set bottom [lindex $vss_rail 1]
+
+    # first level nearest the gates
+    set y [expr {[lindex $vdd_rail 3] + $channel_margin + $track_width / 2.0}]
+    foreach level {0 1} {
+        foreach polarity {s sb} {
+            for {set j 0} {$j < $radix} {incr j} {
+                add_track ${polarity}${level}_$j $y
+                set y [expr {$y + $track_pitch}]
+            }
+        }
+    }
+    set channel_top [expr {$y - $track_pitch + $track_width / 2.0}]
+
+    set vout_xs {}
+    for {set g 0} {$g < $radix} {incr g} {
+        set bar {}
+        foreach j {0 1 2 3} slot {0 1 3 4} {
+            set x [expr {(($radix + 1) * $g + $slot) * $pitch - $lx1}]
+            set ports [place tgate_out gate_1_${g}_$j $x 0 0]
+
+            # input down to the bottom edge on metal3
+            lassign [centre [dict get $ports a]] ax ay
+            stack_m2_m3 $ax $ay x
+            set half [expr {$input_width / 2.0}]
+            rect metal3 [expr {$ax - $half}] $bottom [expr {$ax + $half}] [expr {$ay + $pad_half}]
+            add_pin [lindex $inputs [expr {$radix * $g + $j}]] metal3 \
+                [list [expr {$ax - $half}] $bottom [expr {$ax + $half}] [expr {$bottom + $pin_length}]]
+
+            lassign [dict get $ports b] bx1 by1 bx2 by2
+            lappend bar $bx1 $bx2
+            drop [dict get $ports en] s0_$j
+            drop [dict get $ports enb] sb0_$j
+            power $ports $vss_rail $vdd_rail
+        }
+
+        set x [expr {(($radix + 1) * $g + 2) * $pitch - $lx1}]
+        set ports [place tgate_out gate_2_$g $x 0 1]
+        lassign [dict get $ports a] - ay1 - ay2
+        if {$ay1 != $by1 || $ay2 != $by2} {fail "tgate_out straps a and b are not mirror images"}
+
+        # inner node
+        rect metal2 [tcl::mathfunc::min {*}$bar] $by1 [tcl::mathfunc::max {*}$bar] $by2
+
+        # output up to the vout line on metal4
+        lassign [centre [dict get $ports b]] ox oy
+        stack_m2_m3 $ox $oy x
+        square via3 $ox $oy 0.16
+        lappend vout_xs $ox
+        drop [dict get $ports en] s1_$g
+        drop [dict get $ports enb] sb1_$g
+        power $ports $vss_rail $vdd_rail
+    }
+
+    set right [expr {$width + $flank}]
+    set half [expr {$riser_width / 2.0}]
+    set vout [list [expr {[lindex $vout_xs 0] - $half}] [expr {$oy - $half}] $right [expr {$oy + $half}]]
+    rect metal4 {*}$vout
+    add_pin $out metal4 [list [expr {$right - $pin_length}] [lindex $vout 1] $right [lindex $vout 3]]
+
+    rect metal1 {*}$vss_rail
+    rect metal1 {*}$vdd_rail
+    return [dict create width $width vss_rail $vss_rail vdd_rail $vdd_rail channel_top $channel_top]
+}
+
+# decoder4: a row of nor2 and nand2 gates from x0 with its origin on y0 and
+# its four input tracks above it, pins on metal4 at the top. inputs name p0,
+# p1, n0 and n1, outputs s0..s3 and sb0..sb3. Returns the rails and the
+# centre of every output's metal3 pad.
+proc draw_decoder {prefix x0 y0 inputs outputs} {
+    global leaves gate_gap rail_gap rail_width channel_margin track_pitch track_width bar_inset pin_length riser_width riser_space
+    set gates {
+        nor2 p0 p1 s0  nand2 n0 n1 sb0  nor2 n0 p1 s1  nand2 p0 n1 sb1
+        nor2 p0 n1 s2  nand2 n0 p1 sb2  nor2 n0 n1 s3  nand2 p0 p1 sb3
+    }
+    set names [dict create]
+    foreach generic {p0 p1 n0 n1 s0 s1 s2 s3 sb0 sb1 sb2 sb3} name [concat $inputs $outputs] {
+        dict set names $generic $name
+    }
+
+    lassign [dict get $leaves nand2 bounds] - ly1 - ly2
+    lassign [dict get $leaves nor2 bounds] - other_y1 - other_y2
+    set ly1 [expr {min($ly1, $other_y1)}]
+    set ly2 [expr {max($ly2, $other_y2)}]
+    set vss_rail [list $x0 [expr {$y0 + $ly1 - $rail_gap - $rail_width}] $x0 [expr {$y0 + $ly1 - $rail_gap}]]
+    set vdd_rail [list $x0 [expr {$y0 + $ly2 + $rail_gap}] $x0 [expr {$y0 + $ly2 + $rail_gap + $rail_width}]]
+
+    set y [expr {[lindex $vdd_rail 3] + $channel_margin + $track_width / 2.0}]
+    set track_ys [dict create]
+    foreach generic {p0 p1 n0 n1} {
+        dict set track_ys $generic $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set top [expr {$y - $track_pitch + $track_width / 2.0 + $pin_length}]
+
+    set left $x0
+    set input_xs [dict create]
+    set pads [dict create]
+    set index 0
+    foreach {type a b out} $gates {
+        lassign [dict get $leaves $type bounds] gx1 - gx2
+        set x [expr {$left - $gx1}]
+        set ports [place $type ${prefix}_$out $x $y0 0]
+        set left [expr {$x + $gx2 + $gate_gap}]
+
+        # inputs up to their tracks
+        set a_x [expr {[lindex [dict get $ports a] 0] + $bar_inset}]
+        set b_x [expr {[lindex [dict get $ports b] 2] - $bar_inset}]
+        if {$b_x - $a_x < $riser_width + $riser_space} {fail "$type inputs too close for two metal4 risers"}
+        foreach generic [list $a $b] input_x [list $a_x $b_x] port {a b} {
+            lassign [centre [dict get $ports $port]] - input_y
+            stack_m1_m3 $input_x $input_y
+            riser $input_x $input_y [dict get $track_ys $generic]
+            dict lappend input_xs $generic $input_x
+        }
+
+        lassign [centre [dict get $ports y]] out_x out_y
+        stack_m2_m3 $out_x $out_y y
+        dict set pads [dict get $names $out] [list $out_x $out_y]
+
+        power $ports $vss_rail $vdd_rail
+
+        # a pin between the vss ring and the a riser of each of the first
+        # four gates
+        if {$index < 4} {
+            set generic [lindex {p0 p1 n0 n1} $index]
+            set pin_x [expr {round(([lindex [dict get $ports vss] 2] + $a_x) / 2.0 / $::grid) * $::grid}]
+            set track [dict get $track_ys $generic]
+            set half [expr {$riser_width / 2.0}]
+            square via3 $pin_x $track 0.16
+            vertical metal4 $pin_x $half [expr {$track - $half}] $top
+            dict lappend input_xs $generic $pin_x
+            add_pin [dict get $names $generic] metal4 \
+                [list [expr {$pin_x - $half}] [expr {$top - $pin_length}] [expr {$pin_x + $half}] $top]
+        }
+        incr index
+    }
+    set right [expr {$left - $gate_gap}]
+
+    set half [expr {$track_width / 2.0}]
+    dict for {generic xs} $input_xs {
+        set y [dict get $track_ys $generic]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - $::track_overhang}] [expr {$y - $half}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $::track_overhang}] [expr {$y + $half}]
+    }
+
+    lset vss_rail 2 $right
+    lset vdd_rail 2 $right
+    return [dict create right $right top $top vss_rail $vss_rail vdd_rail $vdd_rail pads $pads]
+}
+
+set cell $env(PRISTA_CELL)
+set radix [size_of [read_sizes output_tree] radix]
+if {$radix != 4} {fail "output_tree radix $radix: only radix 4 is drawn"}
+
+# leaves as written, with their generated devices
+set ports {tgate_out {a b en enb vdd vss} nand2 {a b y vdd vss} nor2 {a b y vdd vss}}
+set needs {output_tree {tgate_out} decoder4 {nand2 nor2} output {tgate_out nand2 nor2}}
+if {![dict exists $needs $cell]} {fail "no layout for $cell"}
+gds readonly true
+set leaves [dict create]
+foreach name [dict get $needs $cell] {
+    dict set leaves $name [leaf $name [dict get $ports $name]]
+}
+set tracks [dict create]
+set pins [dict create]
+start_cell $cell
+
+switch $cell {
+    output_tree {
+        set inputs [numbered in 16]
+        set tree [draw_tree $inputs out 0]
+        draw_tracks
+        add_pin vss metal1 [rail_end [dict get $tree vss_rail] left]
+        add_pin vdd metal1 [rail_end [dict get $tree vdd_rail] right]
+        set selects [concat [numbered s0_ 4] [numbered sb0_ 4] [numbered s1_ 4] [numbered sb1_ 4]]
+        draw_pins [concat $inputs out $selects vdd vss]
+    }
+    decoder4 {
+        set outputs {s0 s1 s2 s3 sb0 sb1 sb2 sb3}
+        set decoder [draw_decoder decoder 0 0 {dp0 dp1 dn0 dn1} $outputs]
+        dict with decoder {}
+        rect metal1 {*}$vss_rail
+        rect metal1 {*}$vdd_rail
+        dict for {name pad} $pads {
+            lassign $pad x y
+            square via3 $x $y 0.16
+            square metal4 $x $y $pad_half
+            add_pin $name metal4 [list [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]]
+        }
+        add_pin vss metal1 [rail_end $vss_rail left]
+        add_pin vdd metal1 [rail_end $vdd_rail right]
+        draw_pins [concat {dp0 dp1 dn0 dn1} $outputs vdd vss]
+    }
+    output {
+        set inputs [numbered i 16]
+        set tree [draw_tree $inputs vout $flank]
+        set width [dict get $tree width]
+        set right [expr {$width + $flank}]
+
+        # decoders side by side over the middle of the tree, clear of the
+        # drops
+        set gates_width 0
+        foreach type {nor2 nand2} {
+            lassign [dict get $leaves $type bounds] x1 - x2
+            set gates_width [expr {$gates_width + 4 * ($x2 - $x1 + $gate_gap)}]
+        }
+        set span [expr {2 * ($gates_width - $gate_gap) + $decoder_gap}]
+        if {$span > $width} {fail "decoders wider than the tree"}
+        set x0 [expr {round(($width - $span) / 2.0 / 0.01) * 0.01}]
+        lassign [dict get $leaves nand2 bounds] - ly1
+        set y0 [expr {[dict get $tree channel_top] + $channel_margin - $ly1}]
+        set decoders {}
+        foreach d {0 1} {
+            set low [expr {2 * $d}]
+            set high [expr {2 * $d + 1}]
+            set outputs [concat [numbered s${d}_ 4] [numbered sb${d}_ 4]]
+            set decoder [draw_decoder decoder_$d $x0 $y0 [list dp$low dp$high dn$low dn$high] $outputs]
+            lappend decoders $decoder
+            set x0 [expr {[dict get $decoder right] + $decoder_gap}]
+
+            # outputs down to their tracks
+            dict for {net pad} [dict get $decoder pads] {
+                lassign $pad x y
+                riser $x $y [dict get $tracks $net y]
+                tap_track $net $x
+            }
+        }
+        draw_tracks
+
+        # rails, vss joined on the left and vdd on the right
+        set vss_rail [dict get [lindex $decoders 0] vss_rail]
+        set vdd_rail [dict get [lindex $decoders 0] vdd_rail]
+        rect metal1 [expr {-$flank}] [lindex $vss_rail 1] [dict get [lindex $decoders 1] right] [lindex $vss_rail 3]
+        rect metal1 [lindex $vdd_rail 0] [lindex $vdd_rail 1] $right [lindex $vdd_rail 3]
+        set vss_riser [list [expr {-$flank}] [lindex [dict get $tree vss_rail] 1] [expr {$rail_width - $flank}] [lindex $vss_rail 3]]
+        set vdd_riser [list [expr {$right - $rail_width}] [lindex [dict get $tree vdd_rail] 1] $right [lindex $vdd_rail 3]]
+        rect metal1 {*}$vss_riser
+        rect metal1 {*}$vdd_riser
+        foreach name {vss vdd} riser [list $vss_riser $vdd_riser] {
+            lassign $riser x1 - x2
+            lassign [centre $riser] - middle
+            add_pin $name metal1 [list $x1 [expr {$middle - $pin_length / 2.0}] $x2 [expr {$middle + $pin_length / 2.0}]]
+        }
+        draw_pins [concat $inputs vout [numbered dp 4] [numbered dn 4] vdd vss]
+    }
+}
+
+finish_cell $cell

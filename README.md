@@ -65,9 +65,9 @@ With vdd at 0 and vrefp at 1.2 V every pfet of the selection conducts and its ju
 | `main_string` | 16 segments of res_xhigh_po_5p73, L 5.4 µm, taps t0 to t16, four dummies | drawn; drc, lvs and pex pass in CI |
 | `interp_string` | 15 units of res_xhigh_po_0p69 of 35 kΩ in one guarded row with a dummy at each end, and the two end pieces in guarded arrays of their own on either side, each between two dummies of its length | drawn; drc, lvs and pex pass in CI |
 | `bit_buffers` | both phases of d[7:0], eight input_inverter and inverter pairs in one row, the pins on the bottom edge and both phases on the top edge | drawn; drc, lvs and pex pass in CI |
-| `decoder16`, `decoder4` | 4-to-16 decoder of d[7:4] for the selection, 2-to-4 decoders of the output tree | schematic only |
+| `decoder16`, `decoder4` | 4-to-16 decoder of d[7:4] for the selection, 2-to-4 decoders of the output tree | drawn inside `selection` and `output` |
 | `selection` | single-level 16:1 selections of the segment's lower and upper tap (`lower_tree`, `upper_tree`) with `decoder16`, 16 rows of a lower gate, an upper gate and the line's NOR2 and NAND2, taps t0 to t16 on the west edge, bottom and top on the south edge | drawn; drc, lvs and pex pass in CI |
-| `output_tree`, `output` | radix-4 output tree from the interpolating taps to vout, with two `decoder4` | schematic only |
+| `output` | radix-4 output tree (`output_tree`) of 20 `tgate_out` in one row, with its two `decoder4` above it; i0 to i15 on the bottom edge, vout on the right edge, dp0 to dp3 and dn0 to dn3 on the top edge | drawn; drc, lvs and pex pass in CI |
 | `dac8` | the whole DAC | schematic only; its rows run on the schematic in CI |
 
 The radix of each tree (2, 4 or 16) is a field of the sizes file, and `prista size` chooses the output tree's.
