@@ -339,6 +339,62 @@ makes 48 static runs (four corners, 40 samples at tt and the four crossings of
 dnl_cold and dnl_low_supply), about 24 minutes of one core on the new
 schematic; the two-core CI time is written in the README.
 
+Other specifications
+--------------------
+
+Two specifications written here, ``tests/cases/spec_vref1.toml`` (vrefp
+1.0 V) and ``tests/cases/spec_load1p.toml`` (a 1 pF load), each otherwise
+``specs/dac8.toml``, were sized and run through the static and settle benches
+at the four corners on 2026-12-25 with the commands of the README (sizing and
+verifying another specification), on the code of commit d828e9b. Every figure
+is in LSB of the run's own references.
+
+**vrefp 1.0 V.** ``prista size`` chose main segments of l 4.5 µm (1618 Ω), r of
+35 kΩ, 60/240 µm selection gates and a radix-4 output tree of 2.5/10 µm.
+
+========  ==========  ==========  ========  ==============  ==============  ===================
+corner    DNL (LSB)   INL (LSB)   iref      0 to 255 (ns)   255 to 0 (ns)   slowest into 16k+8
+                                  (µA)                                      (ns, step)
+========  ==========  ==========  ========  ==============  ==============  ===================
+tt        0.3268      0.3105      38.64     71.3            60.9            551.3 (0 to 232)
+ss        0.3270      0.3108      33.62     91.0            73.1            647.0 (0 to 248)
+ss_rlow   0.3262      0.3102      45.41     72.8            54.5            485.7 (0 to 248)
+ff        0.3265      0.3102      45.41     56.3            49.3            462.7 (0 to 216)
+========  ==========  ==========  ========  ==============  ==============  ===================
+
+The same run gave dnl_cold 0.3273 LSB (ss, −40 °C) and dnl_low_supply
+0.3272 LSB (ss, 1.62 V, −40 °C, the worst of its eight runs), so every binding
+row with a bench holds. The static post script, which read 1.2 V before, gives
+an offset of 0.314 LSB and a gain error of 0.37 LSB at tt, in LSB of 1.0 V.
+
+This specification first ran on a gate table measured every 75 mV, where its
+taps (62.5 mV apart) fall between the measured points. ``prista size`` then
+chose 40/160 µm gates with r of 37.5 kΩ, and the static bench at ss_rlow,
+1.62 V and −40 °C gave 0.585 LSB at the step into 224 against the model's
+0.316 LSB, because a straight line between the points at 0.825 and 0.900 V
+misses the peak of the gate's resistance between them. The probes now measure
+every 25 mV (*Transmission gate and segment probes*, on-resistance), and the
+design above was sized on that table.
+
+**A 1 pF load.** ``prista size`` kept the sizes of dac8 and set the settle
+bench's time a code to 2 µs, 1.5 times the model's slowest step (1167 ns at
+ss) rounded up to 0.25 µs. The static figures are those of dac8, since the load does not
+enter them. The settle bench gave:
+
+========  ==============  ==============  ===================
+corner    0 to 255 (ns)   255 to 0 (ns)   slowest into 16k+8
+                                          (ns, step)
+========  ==============  ==============  ===================
+tt        98.3            86.8            1000.2 (0 to 216)
+ss        117.8           101.8           1171.7 (0 to 200)
+ss_rlow   92.0            76.8            879.0 (0 to 200)
+ff        80.9            72.3            839.4 (0 to 216)
+========  ==============  ==============  ===================
+
+Row ``settling`` holds at every corner, 117.8 ns at ss against 200 ns; with a
+window of 1 µs the slowest steps at tt and ss would not have settled in it.
+dnl_cold and dnl_low_supply gave 0.3236 and 0.3234 LSB.
+
 Earlier design points
 ---------------------
 

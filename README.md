@@ -89,4 +89,5 @@ The radix of each tree (2, 4 or 16) is a field of the sizes file, and `prista si
 | `doc/probes.rst` | on-resistance and capacitance of both transmission gates, and the temperature behaviour of one main segment |
 | `doc/model.rst` | the sizing model, its search, and its figures against ngspice |
 | `specs/dac8_sizing.md` | the sizing report, each predicted figure against its limit at every corner |
-| `doc/schematic_results.rst` | static, settling, transition, pin and power-up figures of the dac8 schematic at every corner and crossing, and the time of one static run |
+| `doc/schematic_results.rst` | static, settling, transition, pin and power-up figures of the dac8 schematic at every corner and crossing, the time of one static run, and two other specifications sized end to end |
+| `doc/cells.rst` | every drawn cell below the top, its area and floorplan, and the static bench with the extracted selection |
