@@ -10,13 +10,13 @@ GDSDIR ?= build/gds
 CHECK_CASES ?= $(sort $(wildcard tests/cases/model_*.json))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := tgate tgate_out inverter input_inverter nand2 nor2 main_string interp_string bit_buffers selection output
+CELLS := tgate tgate_out inverter input_inverter nand2 nor2 main_string interp_string bit_buffers selection output dac8
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice) $(NETDIR)/conditions.spice
 GDS := $(CELLS:%=$(GDSDIR)/%.gds)
 
-.PHONY: all venv size netlist rebuilt layout test pytest signoff model-check lock clean
+.PHONY: all venv size netlist rebuilt layout extracted test pytest signoff model-check lock clean
 
-all: netlist layout
+all: netlist layout extracted
 
 venv: $(VENV)/.done
 
@@ -54,6 +54,7 @@ $(GDSDIR)/interp_string.gds: SCRIPT = layout/interp_string.tcl
 $(GDSDIR)/bit_buffers.gds: SCRIPT = layout/bit_buffers.tcl
 $(GDSDIR)/selection.gds: SCRIPT = layout/selection.tcl
 $(GDSDIR)/output.gds: SCRIPT = layout/output.tcl
+$(GDSDIR)/dac8.gds: SCRIPT = layout/dac8.tcl
 $(GDSDIR)/tgate.gds $(GDSDIR)/tgate_out.gds: layout/mos.tcl layout/tgate.tcl
 $(GDSDIR)/inverter.gds $(GDSDIR)/input_inverter.gds: layout/mos.tcl layout/inverter.tcl
 $(GDSDIR)/main_string.gds: layout/main_string.tcl
@@ -64,6 +65,7 @@ $(GDSDIR)/interp_string.gds: layout/interp_string.tcl prista/cells.py prista/kit
 $(GDSDIR)/bit_buffers.gds: layout/mos.tcl layout/bit_buffers.tcl $(GDSDIR)/inverter.gds $(GDSDIR)/input_inverter.gds
 $(GDSDIR)/selection.gds: layout/mos.tcl layout/selection.tcl $(GDSDIR)/tgate.gds $(GDSDIR)/nand2.gds $(GDSDIR)/nor2.gds
 $(GDSDIR)/output.gds: layout/mos.tcl layout/output.tcl $(GDSDIR)/tgate_out.gds $(GDSDIR)/nand2.gds $(GDSDIR)/nor2.gds
+$(GDSDIR)/dac8.gds: layout/mos.tcl layout/dac8.tcl $(GDSDIR)/main_string.gds $(GDSDIR)/selection.gds $(GDSDIR)/interp_string.gds $(GDSDIR)/output.gds $(GDSDIR)/bit_buffers.gds
 
 # one Magic run a cell, in a folder of its own; SIZES and GDSDIR may be absolute or relative
 $(GDSDIR)/%.gds: $(SIZES)
@@ -77,6 +79,13 @@ $(GDSDIR)/%.gds: $(SIZES)
 		|| { tail -n 30 magic.out; rm -f $(abspath $@); exit 1; }
 	test -s $@
 
+# Magic's extraction of dac8 with the fingers of each transistor joined, which the benches simulate
+extracted: build/extracted/dac8_merged.spice
+
+build/extracted/dac8_merged.spice: $(GDSDIR)/dac8.gds $(NETLISTS) prista/merge.py $(VENV)/.done
+	signoff extract signoff/dac8.toml dac8 -D bench_netlist= -D gds=$(GDSDIR) -D netlists=$(NETDIR)
+	$(PY) -m prista.merge build/extracted/dac8.spice $@
+
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q tests
 
@@ -84,7 +93,7 @@ pytest: $(VENV)/.done
 model-check: $(VENV)/.done
 	$(PY) -m prista.check $(SPEC) $(CHECK_CASES)
 
-signoff: rebuilt layout
+signoff: rebuilt layout extracted
 	signoff run signoff/dac8.toml
 
 test: pytest signoff

@@ -1,0 +1,461 @@
+source $env(PRISTA_ROOT)/layout/mos.tcl
+
+# routing in um
+set edge_trunk 1.0
+set tap_width 0.8
+set tap_pitch 1.4
+set reference_width 2.3
+set bus_width 2.0
+set bus_gap 0.3
+set track_pitch 0.7
+set track_width 0.34
+set track_overhang 0.3
+set line_width 0.3
+set riser_width 0.33
+set pin_length 0.5
+set cell_gap 0.5
+
+set segments [fingers_of [read_sizes main_string] segments]
+set taps [fingers_of [read_sizes interp_string] taps]
+set select_radix [fingers_of [read_sizes select_tree] radix]
+set output_radix [fingers_of [read_sizes output_tree] radix]
+if {$segments != 16 || $taps != 16 || $select_radix != 16 || $output_radix != 4} {
+    fail "no layout for $segments segments of $taps taps"
+}
+set cell $env(PRISTA_CELL)
+if {$cell ne "dac8"} {fail "no layout for $cell"}
+
+proc numbered {prefix count} {
+    set names {}
+    for {set k 0} {$k < $count} {incr k} {lappend names $prefix$k}
+    return $names
+}
+
+proc centre {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc horizontal {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc vertical {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# Magic's via2 and via3 are 0.28 and 0.32 um squares; its drc counts only
+# the top cell's metal in a via's surround, so the pads are drawn here even
+# over a leaf's own metal.
+# On a track the track itself is the via's upper metal.
+proc via2 {x y along {pad 0.26}} {
+    if {$along eq "x"} {
+        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    } else {
+        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    }
+    square via2 $x $y 0.14
+    if {$pad > 0} {square metal3 $x $y $pad}
+}
+
+proc via3 {x y {pad 0.22}} {
+    square via3 $x $y 0.16
+    if {$pad > 0} {
+        square metal3 $x $y $pad
+        square metal4 $x $y $pad
+    }
+}
+
+# a leaf's bounds and every rectangle of each of its port labels, in um
+proc leaf {name} {
+    set path [file join [file dirname $::env(PRISTA_GDS)] $name.gds]
+    if {![file exists $path]} {fail "no $path; build the cells below dac8 first"}
+    gds read $path
+    load $name
+    select top cell
+    set bounds [lmap value [box values] {expr {$value * $::grid}}]
+    select area label
+    set ports [dict create]
+    foreach text [setlabel text] rectangle [setlabel box] {
+        set rectangle [lmap value $rectangle {expr {$value * $::grid}}]
+        if {[dict exists $ports $text] && $rectangle in [dict get $ports $text]} continue
+        dict lappend ports $text $rectangle
+    }
+    select clear
+    return [dict create bounds $bounds ports $ports]
+}
+
+# a leaf point in the parent, for an instance turned by orientation (R0,
+# R90 clockwise, R180, or MY mirrored left to right) with the lower left
+# corner of its turned bounds at (x, y)
+proc turned {name orientation x y px py} {
+    lassign [dict get $::leaves $name bounds] bx1 by1 bx2 by2
+    switch $orientation {
+        R0 {return [list [expr {$x + $px - $bx1}] [expr {$y + $py - $by1}]]}
+        R90 {return [list [expr {$x + $py - $by1}] [expr {$y - $px + $bx2}]]}
+        R180 {return [list [expr {$x - $px + $bx2}] [expr {$y - $py + $by2}]]}
+        MY {return [list [expr {$x - $px + $bx2}] [expr {$y + $py - $by1}]]}
+    }
+    fail "no orientation $orientation"
+}
+
+proc turned_rect {name orientation x y rect} {
+    lassign $rect x1 y1 x2 y2
+    lassign [turned $name $orientation $x $y $x1 $y1] ax ay
+    lassign [turned $name $orientation $x $y $x2 $y2] bx by
+    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+}
+
+proc extent {name orientation} {
+    lassign [dict get $::leaves $name bounds] bx1 by1 bx2 by2
+    if {$orientation eq "R90"} {return [list [expr {$by2 - $by1}] [expr {$bx2 - $bx1}]]}
+    return [list [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
+}
+
+# an instance placed; returns each port's rectangles in the parent, sorted
+# from low to high
+proc place {name instance orientation x y} {
+    box values 0 0 0 0
+    getcell $name
+    identify $instance
+    switch $orientation {
+        R90 {clockwise 90}
+        R180 {clockwise 180}
+        MY {sideways}
+    }
+    select cell $instance
+    lassign [box values] x1 y1
+    set dx [expr {[internal $x] - $x1}]
+    set dy [expr {[internal $y] - $y1}]
+    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
+    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
+    select clear
+    set ports [dict create]
+    dict for {port rects} [dict get $::leaves $name ports] {
+        set placed [lmap rect $rects {turned_rect $name $orientation $x $y $rect}]
+        dict set ports $port [lsort -real -index 1 [lsort -real -index 0 $placed]]
+    }
+    return $ports
+}
+
+proc pin_rect {ports name {which 0}} {
+    if {![dict exists $ports $name]} {fail "no port $name"}
+    set rects [dict get $ports $name]
+    if {$which eq "end"} {return [lindex $rects end]}
+    return [lindex $rects $which]
+}
+
+# tracks of a channel: each net an interval of x, packed low to high so that
+# intervals on one track keep a metal3 space apart
+proc pack {intervals} {
+    set order [lsort -real -index 1 $intervals]
+    set ends {}
+    set assigned [dict create]
+    foreach item $order {
+        lassign $item net x1 x2
+        set track -1
+        foreach end $ends index [lsearch -all $ends *] {
+            if {$end + 0.3 + $::track_width < $x1} {set track $index; break}
+        }
+        if {$track < 0} {
+            set track [llength $ends]
+            lappend ends $x2
+        } else {
+            lset ends $track $x2
+        }
+        dict set assigned $net $track
+    }
+    return [list [llength $ends] $assigned]
+}
+
+proc add_pin {name layer rect} {
+    dict set ::pins $name [list $layer $rect]
+}
+
+# leaves
+gds readonly true
+set leaves [dict create]
+foreach name {main_string selection interp_string output bit_buffers} {
+    dict set leaves $name [leaf $name]
+}
+set pins [dict create]
+start_cell $cell
+
+# placement
+# Rows from the south: the bit buffers, the phase channel, the output turned
+# half round so that its phases face the buffers and its inputs face north,
+# the fan channel with bottom and top, then the selection. West of the
+# selection stand the interpolating string, mirrored so that its order is
+# the output's, and the main string, turned clockwise so that t8..t16 face
+# the selection's west edge and t0..t8 face west.
+lassign [extent bit_buffers R0] buffers_width buffers_height
+lassign [extent output R180] output_width output_height
+lassign [extent interp_string MY] interp_width interp_height
+lassign [extent main_string R90] main_width main_height
+lassign [extent selection R0] select_width select_height
+
+set interp_x [expr {$edge_trunk + 0.2}]
+set select_x [expr {$interp_x + $interp_width + $cell_gap}]
+set main_x [expr {$edge_trunk + $reference_width - 0.3}]
+set right [expr {$select_x + $select_width}]
+set output_x $edge_trunk
+set buffers_x [expr {$right - 3.5 - $buffers_width}]
+if {$main_x + $main_width + 3 * $tap_pitch > $select_x} {fail "no room for the tap jogs"}
+if {$output_x + $output_width > $right} {fail "output wider than the selection row"}
+
+# phase tracks
+# The buffers' phases rise on metal2 to metal3 tracks; d0..d3's go on up to
+# the output on metal4, d4..d7's on metal2 past the output's east end to
+# the selection.
+set buffer_ports [dict get [dict get $leaves bit_buffers] ports]
+set select_leaf [dict get [dict get $leaves selection] ports]
+set phase_intervals {}
+set phase_from [dict create]
+set phase_to [dict create]
+foreach polarity {dp dn} {
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set net $polarity$bit
+        lassign [centre [lindex [dict get $buffer_ports $net] 0]] bx
+        set bx [expr {$bx + $buffers_x}]
+        if {$bit < 4} {
+            set rect [lindex [dict get [dict get [dict get $leaves output] ports] $net] 0]
+            lassign [turned_rect output R180 $output_x 0 $rect] x1 - x2
+            set tx [expr {($x1 + $x2) / 2.0}]
+        } else {
+            set rect [lindex [dict get $select_leaf $polarity[expr {$bit - 4}]] 0]
+            lassign [centre $rect] tx
+            set tx [expr {$tx + $select_x}]
+        }
+        dict set phase_from $net $bx
+        dict set phase_to $net $tx
+        lappend phase_intervals [list $net [expr {min($bx, $tx) - $track_overhang}] [expr {max($bx, $tx) + $track_overhang}]]
+    }
+}
+lassign [pack $phase_intervals] phase_tracks phase_track
+set phase_y0 [expr {$buffers_height + 0.8}]
+set output_y [expr {$phase_y0 + ($phase_tracks - 1) * $track_pitch + 0.8}]
+set output_top [expr {$output_y + $output_height}]
+
+# fan tracks
+# i0..i15 drop from the interpolating string on metal2 to metal3 tracks and
+# on to the output on metal4.
+set interp_leaf [dict get [dict get $leaves interp_string] ports]
+set fan_intervals {}
+set fan_from [dict create]
+set fan_to [dict create]
+for {set k 0} {$k < $taps} {incr k} {
+    set net i$k
+    lassign [turned_rect interp_string MY $interp_x 0 [lindex [dict get $interp_leaf $net] 0]] x1 - x2
+    set ix [expr {($x1 + $x2) / 2.0}]
+    lassign [turned_rect output R180 $output_x 0 [lindex [dict get [dict get [dict get $leaves output] ports] $net] 0]] x1 - x2
+    set ox [expr {($x1 + $x2) / 2.0}]
+    dict set fan_from $net $ix
+    dict set fan_to $net $ox
+    lappend fan_intervals [list $net [expr {min($ix, $ox) - $track_overhang}] [expr {max($ix, $ox) + $track_overhang}]]
+}
+lassign [pack $fan_intervals] fan_tracks fan_track
+set fan_y0 [expr {$output_top + 1.0}]
+set fan_top [expr {$fan_y0 + ($fan_tracks - 1) * $track_pitch}]
+set select_y [expr {$fan_top + $track_width / 2.0 + $bus_gap + 0.05 + $bus_width + $bus_gap}]
+set select_y [expr {ceil($select_y / 0.01) * 0.01}]
+set top_edge [expr {$select_y + $select_height}]
+
+# the main string as high as the selection's vdd rail allows
+set rail_low [expr {$select_y + [lindex [pin_rect $select_leaf vdd] 1]}]
+set main_y [expr {floor(($rail_low - 0.4 - $main_height) / 0.01) * 0.01}]
+
+set buffer [place bit_buffers buffers R0 $buffers_x 0]
+set out [place output output R180 $output_x $output_y]
+set interp [place interp_string interp MY $interp_x $select_y]
+set main [place main_string main R90 $main_x $main_y]
+set select [place selection select R0 $select_x $select_y]
+
+# phase channel
+dict for {net track} $phase_track {
+    set y [expr {$phase_y0 + $track * $track_pitch}]
+    set bx [dict get $phase_from $net]
+    set tx [dict get $phase_to $net]
+    horizontal metal3 [expr {min($bx, $tx) - $track_overhang}] [expr {max($bx, $tx) + $track_overhang}] $y $track_width
+    set pin [pin_rect $buffer $net]
+    vertical metal2 $bx [expr {[lindex $pin 1]}] [expr {$y + 0.185}] [expr {[lindex $pin 2] - [lindex $pin 0]}]
+    via2 $bx $y y 0
+    if {[string index $net end] < 4} {
+        set pin [pin_rect $out $net]
+        via3 $tx $y 0
+        vertical metal4 $tx [expr {$y - 0.165}] [lindex $pin 3] $riser_width
+    } else {
+        set bit [expr {[string range $net 2 end] - 4}]
+        set pin [pin_rect $select [string range $net 0 1]$bit]
+        via2 $tx $y y 0
+        vertical metal2 $tx [expr {$y - 0.185}] [lindex $pin 3] $line_width
+    }
+}
+
+# fan channel
+dict for {net track} $fan_track {
+    set y [expr {$fan_y0 + $track * $track_pitch}]
+    set ix [dict get $fan_from $net]
+    set ox [dict get $fan_to $net]
+    horizontal metal3 [expr {min($ix, $ox) - $track_overhang}] [expr {max($ix, $ox) + $track_overhang}] $y $track_width
+    set pin [pin_rect $interp $net]
+    vertical metal2 $ix [expr {$y - 0.185}] [lindex $pin 3] $line_width
+    via2 $ix $y y 0
+    set pin [pin_rect $out $net]
+    set landing [expr {[lindex $pin 3] + 0.25}]
+    rect metal3 [lindex $pin 0] [lindex $pin 1] [lindex $pin 2] [expr {$landing + 0.22}]
+    via3 $ox $landing 0
+    via3 $ox $y 0
+    vertical metal4 $ox [expr {$landing - 0.165}] [expr {$y + 0.165}] $riser_width
+}
+
+# bottom and top
+# Side by side over the fan's metal2: bottom on metal3 to the interpolating
+# string's east end, top on metal4 to its west end.
+set bus_high [expr {$select_y - $bus_gap}]
+set bus_low [expr {$bus_high - $bus_width}]
+lassign [pin_rect $select bottom] sx1 - sx2 sy2
+lassign [pin_rect $interp bottom] ix1 - ix2 iy2
+set stub_x [expr {$ix1 + 0.15}]
+rect metal3 $sx1 $bus_low $sx2 $sy2
+rect metal3 [expr {$stub_x - 0.3}] $bus_low $sx2 $bus_high
+rect metal2 $ix1 [expr {$bus_low + 0.2}] [expr {$ix1 + 0.3}] $iy2
+rect via2 [expr {$stub_x - 0.14}] [expr {$bus_low + 0.3}] [expr {$stub_x + 0.14}] [expr {$bus_high - 0.3}]
+lassign [pin_rect $select top] sx1 - sx2 sy2
+lassign [pin_rect $interp top] ix1 - ix2 iy2
+set stub_x [expr {($ix1 + $ix2) / 2.0}]
+rect metal3 $sx1 $bus_low $sx2 $sy2
+rect via3 [expr {$sx1 + 0.1}] [expr {$bus_low + 0.1}] [expr {$sx2 - 0.1}] [expr {$bus_high - 0.1}]
+rect metal4 [expr {$stub_x - 0.3}] $bus_low $sx2 $bus_high
+rect metal2 [expr {$stub_x - 0.15}] [expr {$bus_low + 0.2}] [expr {$stub_x + 0.15}] $iy2
+rect via2 [expr {$stub_x - 0.14}] [expr {$bus_low + 0.3}] [expr {$stub_x + 0.14}] [expr {$bus_high - 0.3}]
+rect metal3 [expr {$stub_x - 0.3}] $bus_low [expr {$stub_x + 1.3}] $bus_high
+rect via3 [expr {$stub_x + 0.45}] [expr {$bus_low + 0.15}] [expr {$stub_x + 1.15}] [expr {$bus_high - 0.15}]
+
+# main taps
+# t8..t16 leave the east face on metal2 and jog on metal3 to the selection's
+# taps; t0..t7 leave the west face on metal3 over the string, run down on
+# metal4 and in on metal3. Every tap lands on the selection's metal2 strap
+# just inside its west edge.
+set landing_x [expr {$select_x + 0.8}]
+proc land {y} {
+    set x $::select_x
+    rect metal2 [expr {$x + 0.1}] [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {$y + 0.2}]
+    rect via2 [expr {$x + 0.15}] [expr {$y - 0.14}] [expr {$x + 0.95}] [expr {$y + 0.14}]
+}
+proc select_tap {k} {
+    lassign [centre [pin_rect $::select t$k]] - y
+    return $y
+}
+lassign [pin_rect $main t16 end] fx1 fy1 fx2 fy2
+set east_face $fx2
+set jog_far [expr {$select_x - 1.0 - $tap_width / 2.0}]
+set jog_near [expr {$jog_far - 1.6}]
+for {set k 8} {$k <= 16} {incr k} {
+    lassign [pin_rect $main t$k end] fx1 fy1 fx2 fy2
+    set from_y [expr {($fy1 + $fy2) / 2.0}]
+    set to_y [select_tap $k]
+    lassign [pin_rect $select t$k] - sy1 - sy2
+    if {$k == 16} {
+        # vrefp up to the north edge from the string's end, and the tap
+        # from it to the selection
+        set riser [list [expr {$fx2 - 0.1}] $fy1 [expr {$fx2 - 0.1 + $reference_width}] $top_edge]
+        rect metal2 {*}$riser
+        horizontal metal2 [lindex $riser 2] [expr {$select_x + 0.6}] $to_y $tap_width
+        lassign $riser x1 - x2
+        add_pin vrefp metal2 [list $x1 [expr {$top_edge - $pin_length}] $x2 $top_edge]
+        set vrefp_riser $riser
+        continue
+    }
+    if {abs($from_y - $to_y) < 0.6} {
+        rect metal2 [expr {$fx2 - 0.1}] [expr {min($fy1, $sy1)}] [expr {$select_x + 0.6}] [expr {max($fy2, $sy2)}]
+        continue
+    }
+    set x [expr {$k == 15 ? $jog_near : $jog_far}]
+    horizontal metal2 [expr {$fx2 - 0.1}] [expr {$x + $tap_width / 2.0}] $from_y $tap_width
+    via2 $x $from_y x
+    vertical metal3 $x [expr {min($from_y, $to_y) - $tap_width / 2.0}] [expr {max($from_y, $to_y) + $tap_width / 2.0}] $tap_width
+    horizontal metal3 [expr {$x - $tap_width / 2.0}] [expr {$landing_x + 0.3}] $to_y $tap_width
+    land $to_y
+}
+for {set k 0} {$k < 8} {incr k} {
+    lassign [pin_rect $main t$k] fx1 fy1 fx2 fy2
+    set from_y [expr {($fy1 + $fy2) / 2.0}]
+    set to_y [select_tap $k]
+    set face_x [expr {$fx1 + 0.25}]
+    set x [expr {$main_x + 1.6 + $k * $tap_pitch}]
+    via2 $face_x $from_y x
+    horizontal metal3 [expr {$face_x - 0.26}] [expr {$x + $tap_width / 2.0}] $from_y $tap_width
+    via3 $x $from_y
+    vertical metal4 $x [expr {$from_y + $tap_width / 2.0}] [expr {$to_y - $tap_width / 2.0}] $tap_width
+    via3 $x $to_y
+    horizontal metal3 [expr {$x - $tap_width / 2.0}] [expr {$landing_x + 0.3}] $to_y $tap_width
+    land $to_y
+    if {$k == 0} {
+        # vrefn up to the north edge from the string's end
+        set riser [list [expr {$fx1 + 0.3 - $reference_width}] $fy1 [expr {$fx1 + 0.3}] $top_edge]
+        rect metal2 {*}$riser
+        lassign $riser x1 - x2
+        add_pin vrefn metal2 [list $x1 [expr {$top_edge - $pin_length}] $x2 $top_edge]
+        set vrefn_riser $riser
+    }
+}
+
+# supplies
+# vdd runs up the west edge from the buffers' rail past the output's vdd
+# side to the selection's north rail; vss comes from the selection's west
+# side to the strings' guard rings, from its south rail to the output, and
+# up the east side from the buffers' rail.
+rect metal1 0 [lindex [pin_rect $buffer vdd] 1] $edge_trunk $top_edge
+lassign [pin_rect $buffer vdd] x1 y1 x2 y2
+rect metal1 0 $y1 [expr {$x1 + 0.5}] $y2
+rect metal1 0 [expr {$y2 - 1.0}] [expr {$x1 - 0.3}] $y2
+lassign [pin_rect $select vdd] x1 y1 x2 y2
+rect metal1 0 $y1 [expr {$x1 + 0.5}] $y2
+add_pin vdd metal1 [list 0 $y1 $edge_trunk $y2]
+
+set select_vss_x [expr {$select_x + 1.33}]
+lassign [pin_rect $interp vss end] x1 y1 x2 y2
+rect metal1 [expr {$x2 - 0.1}] [expr {$y1 + 0.3}] $select_vss_x [expr {$y2 - 0.3}]
+lassign [pin_rect $main vss] x1 y1 x2 y2
+rect metal1 [expr {$x2 - 0.3}] $y1 $select_vss_x $y2
+rect metal1 [expr {$east_face + 0.3}] [expr {$y2 - 1.0}] $select_vss_x $y2
+lassign [pin_rect $out vss] x1 y1 x2 y2
+rect metal1 [expr {$x2 - 1.5}] [expr {$output_top - 0.3}] $x2 [expr {$select_y + 0.5}]
+
+set east_x1 [expr {$right - 2.4}]
+set east_x2 [expr {$right - 1.4}]
+lassign [pin_rect $buffer vss] x1 y1 x2 y2
+rect metal1 [expr {$x2 - 0.5}] $y1 $east_x2 $y2
+rect metal1 $east_x1 0 $east_x2 [expr {$select_y + 0.5}]
+add_pin vss metal1 [list $east_x1 0 $east_x2 $y2]
+
+# pins
+foreach net [numbered d 8] {
+    lassign [pin_rect $buffer $net] x1 y1 x2 y2
+    add_pin $net metal2 [list $x1 0 $x2 $y2]
+}
+lassign [pin_rect $out vout] x1 y1 x2 y2
+rect metal4 0 $y1 $x2 $y2
+add_pin vout metal4 [list 0 $y1 $pin_length $y2]
+
+set index 0
+foreach name [concat [numbered d 8] vrefp vrefn vout vdd vss] {
+    lassign [dict get $pins $name] layer rectangle
+    rect $layer {*}$rectangle
+    label $name c $layer
+    port make [incr index]
+    puts [format "dac8: pin %s %s %.3f %.3f %.3f %.3f" $name $layer {*}$rectangle]
+}
+foreach name {vrefp vrefn} riser [list $vrefp_riser $vrefn_riser] {
+    lassign $riser x1 y1 x2 y2
+    puts [format "dac8: %s metal2 %.2f um wide, %.2f um long" $name [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+puts [format "dac8: bounds %.3f %.3f" $right $top_edge]
+
+finish_cell $cell
