@@ -52,6 +52,9 @@ class Design:
     out_scale: float
     select_radix: int = 16
     out_radix: int = 2
+    # drawn reference wiring in series with the main string, vrefp to t16 and vrefn to t0
+    wire_p_ohm: float = 0.0
+    wire_n_ohm: float = 0.0
 
     def main_ohm(self, factor=1.0):
         return resistor(MAIN_DEVICE, self.main_l, factor)
@@ -148,9 +151,11 @@ def design_of(sizes, gates):
     try:
         main = sizes["main_string"]
         interp = sizes["interp_string"]
+        wiring = sizes.get("wiring", {})
         design = Design(main["l"], interp["r_ohm"], interp["path_ohm"],
                         scale_of(sizes, gates, "tgate"), scale_of(sizes, gates, "tgate_out"),
-                        sizes["select_tree"]["radix"], sizes["output_tree"]["radix"])
+                        sizes["select_tree"]["radix"], sizes["output_tree"]["radix"],
+                        float(wiring.get("vrefp_ohm", 0.0)), float(wiring.get("vrefn_ohm", 0.0)))
     except (KeyError, TypeError) as error:
         raise ModelError(f"sizes: missing {error}")
     if main.get("device") != MAIN_DEVICE or interp.get("device") != UNIT_DEVICE:
@@ -179,10 +184,10 @@ def curve(design, gates, condition, vref, bits=8, main_bits=4, coefficients=True
                                           design.tree_scale)
         branch = lower + 2 * end + (taps - 1) * unit + upper
         loaded = main * branch / (main + branch)
-        current = span / ((segments - 1) * main + loaded)
+        current = span / ((segments - 1) * main + loaded + design.wire_p_ohm + design.wire_n_ohm)
         through = current * loaded / branch
         codes = slice(k * taps, (k + 1) * taps)
-        vout[codes] = vrefn + current * k * main + through * (lower + end + unit * numpy.arange(taps))
+        vout[codes] = vrefn + current * (design.wire_n_ohm + k * main) + through * (lower + end + unit * numpy.arange(taps))
         iref[codes] = current
     return vout, iref
 
@@ -267,9 +272,14 @@ def block(design, gates, condition, code, vref, load, guess, bits=8, main_bits=4
     main = design.main_ohm(factor)
     unit = resistor(UNIT_DEVICE, design.unit_l(), factor)
     end = resistor(UNIT_DEVICE, design.end_l(), factor)
-    net = Network({"t0": vrefn, f"t{segments}": vref})
-
-    # main string between the references
+    # main string between the references, through their wiring where it is drawn
+    low = "vrefn" if design.wire_n_ohm > 0 else "t0"
+    high = "vrefp" if design.wire_p_ohm > 0 else f"t{segments}"
+    net = Network({low: vrefn, high: vref})
+    if design.wire_n_ohm > 0:
+        net.resistor("vrefn", "t0", design.wire_n_ohm)
+    if design.wire_p_ohm > 0:
+        net.resistor(f"t{segments}", "vrefp", design.wire_p_ohm)
     for index in range(segments):
         net.resistor(f"t{index}", f"t{index + 1}", main)
 

@@ -88,6 +88,13 @@ def load(path):
         if not isinstance(spec.get(key), str) or not spec[key]:
             raise SpecError(f"{key}: missing path")
     spec["paths"] = {key: base / spec[key] for key in PATHS}
+    wiring = spec.get("wiring", {})
+    if not isinstance(wiring, dict) or set(wiring) - {"vrefp_ohm", "vrefn_ohm"}:
+        raise SpecError("wiring: only vrefp_ohm and vrefn_ohm are known")
+    for key in ("vrefp_ohm", "vrefn_ohm"):
+        if number(dict(wiring, **{key: wiring.get(key, 0.0)}), key, "wiring.") < 0:
+            raise SpecError(f"wiring.{key}: must not be negative")
+    spec["wiring"] = {"wire_p_ohm": float(wiring.get("vrefp_ohm", 0.0)), "wire_n_ohm": float(wiring.get("vrefn_ohm", 0.0))}
     hot = spec.get("hot")
     if not isinstance(hot, dict) or hot.get("res") not in model.SHEET:
         raise SpecError("hot.res: missing or not one of typical, high, low")
@@ -305,7 +312,7 @@ def centred_path(spec, length, unit, scale):
     conditions = list(spec["corners"]) + [condition for condition, binds in spec["crossings"] if binds]
 
     def worst(path):
-        design = model.Design(length, unit, path, scale, 1, SELECT_RADIX)
+        design = model.Design(length, unit, path, scale, 1, SELECT_RADIX, **spec["wiring"])
         return max(static_figures(spec, design, condition)["dnl_lsb"] for condition in conditions)
 
     low, high = 0.0, top
@@ -366,13 +373,13 @@ def search(spec, progress=None):
             path = centred_path(spec, length, unit, scale)
             if path is None:
                 continue
-            design = model.Design(length, unit, path, scale, 1, SELECT_RADIX)
+            design = model.Design(length, unit, path, scale, 1, SELECT_RADIX, **spec["wiring"])
             statics = predict_static(spec, design)
             if not note(judge(spec, statics, None)):
                 continue
             for radix in OUT_RADICES:
                 for out in OUT_SCALES:
-                    design = model.Design(length, unit, path, scale, out, SELECT_RADIX, radix)
+                    design = model.Design(length, unit, path, scale, out, SELECT_RADIX, radix, **spec["wiring"])
                     settles = predict_settling(spec, design)
                     if note(judge(spec, statics, settles)):
                         slowest = max(fs_settle(times) for times in settles.values())
@@ -429,6 +436,7 @@ def sizes_of(design, spec, source="specs/dac8.toml", hold_us=HOLD_MIN_US):
         "nor2": logic(max(1, 0.4 * scale), max(1, 0.4 * scale)),
         "select_tree": {"radix": design.select_radix},
         "output_tree": {"radix": design.out_radix},
+        "wiring": {"vrefp_ohm": design.wire_p_ohm, "vrefn_ohm": design.wire_n_ohm},
         "conditions": {"vrefp": spec["vref"], "vrefn": spec["vrefn"], "load_pf": spec["load_pf"], "hold_us": hold_us},
     }
 

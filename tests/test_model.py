@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import json
 import math
 import pathlib
@@ -45,6 +46,21 @@ def test_reference_current_by_hand():
     assert iref.max() * 1e6 == pytest.approx(37.398, abs=0.001)
     plan = 1.2 / (16 * 2006.064 - 2006.064**2 / (16 * 25012.518))
     assert iref.max() == pytest.approx(plan, rel=2e-4)
+
+
+def test_reference_wiring_by_hand():
+    # 50 ohm of wiring at each end: I = 1.2 / (15 * 2006.06 + 1996.01 + 100) = 37.281 uA, and code 0 sits
+    # 50 ohm * I = 1.864 mV higher than without it, plus the path's share, (R_m || R_F) / R_F * (P + R_a)
+    wired = dataclasses.replace(FIRST, wire_p_ohm=50.0, wire_n_ohm=50.0)
+    gates = flat_gates(725.0)
+    vout, iref = model.curve(wired, gates, TYPICAL, 1.2)
+    assert iref.max() * 1e6 == pytest.approx(1.2 / (15 * 2006.064 + 1996.01 + 100) * 1e6, abs=0.001)
+    branch = 2 * 2900 + 2 * 8608.60 + 15 * 25012.52
+    loaded = 2006.064 * branch / (2006.064 + branch)
+    assert vout[0] == pytest.approx(iref[0] * (50 + loaded / branch * (2900 + 8608.60)), rel=1e-4)
+    # and the block's network at code 0 holds the same point
+    net, volts = model.solve(wired, gates, TYPICAL, 0, 1.2, 0.5e-12)
+    assert volts["vout"] == pytest.approx(vout[0], rel=1e-3)
 
 
 def test_boundary_dnl_by_hand():
@@ -253,6 +269,8 @@ def write_spec(tmp_path, root, change=None, limits_change=None):
     (lambda text: text.replace("vrefn = 0.0", "vrefn = 1.2"), "vrefn: must lie from 0 up to below vref"),
     (lambda text: text.replace("vrefn = 0.0", "vrefn = -0.1"), "vrefn: must lie from 0 up to below vref"),
     (lambda text: text.replace('gates = "gates.json"', 'gates = "."'), "no such gate table"),
+    (lambda text: text.replace("vrefp_ohm = 4.8", "vrefp_ohm = -1"), "wiring.vrefp_ohm: must not be negative"),
+    (lambda text: text.replace("vrefn_ohm = 4.8", "vrefn_ohm = 4.8\nvrefx_ohm = 1"), "wiring: only vrefp_ohm and vrefn_ohm"),
 ])
 def test_garbled_spec(tmp_path, root, change, words):
     path = write_spec(tmp_path, root, change)
