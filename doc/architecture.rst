@@ -64,12 +64,14 @@ folder or file              contents
                             (``netlist.py``), sizing model (``model.py``), search and report
                             (``size.py``), post scripts of the benches (``static.py``,
                             ``settle.py``, ``decoder.py``), the model check (``check.py``), the
-                            settle comparison (``converge.py``) and the probe reader (``devices.py``)
+                            settle comparison (``converge.py``), the probe reader (``devices.py``),
+                            and the finger merge and netlist swap of extractions (``merge.py``,
+                            ``swap.py``)
 ``netlist/``                the committed netlists of every cell and ``conditions.spice``
 ``benches/``                ngspice decks: the row benches ``static.sp`` and ``settle.sp``, and
                             the probes and studies ``ron.sp``, ``cap.sp``, ``rtemp.sp``,
                             ``decoder.sp``, ``pins.sp`` and ``unpowered.sp``
-``layout/``                 Magic Tcl scripts of the drawn cells
+``layout/``                 Magic Tcl scripts of every drawn cell, the top cell ``dac8.tcl`` among them
 ``signoff/``                the sign-off configuration ``dac8.toml``, the locked limits
                             ``dac8.limits.toml``, the probe configuration ``probes.toml``, and
                             ``pending``, the list of what is not met yet
@@ -101,9 +103,13 @@ settle.fs_settle_ns      settling, settling_fast     ``benches/           ``pris
 settle.worst_settle_ns   worst_settling (stretch)    same                 same                     ``model.step`` on the steps      settling
                                                                                                    into the codes 16k+8
 fft.sfdr_db              sfdr                        not written yet      none                     ``model.sfdr_db``                not measured
-dac8.area_um2            area (stretch)              layout, not drawn    signoff                  ``size.area``, to rank           not measured
+dac8.area_um2            area (stretch)              ``layout/dac8.tcl``  signoff                  ``size.area``, to rank           *dac8 after extraction*
                                                                                                    candidates only
 =======================  ==========================  ===================  =======================  ===============================  ==========================
+
+Every row is judged on the extracted top cell, whose figures stand in *dac8
+after extraction*, figures; the results column names the section of *dac8 on the
+schematic* that gives the schematic's.
 
 Figures that gate no row: the settle bench's vrefp current and vout excursion
 on the full-scale steps and the mid-scale carry (*dac8 on the schematic*,

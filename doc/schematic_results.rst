@@ -18,8 +18,8 @@ bit buffers                 ``input_inverter`` 1/2.5 µm then ``inverter`` 4/10 
 decoder gates               ``nand2`` 2/8 µm, ``nor2`` 2/2 µm, L 0.15 µm throughout
 ==========================  ==================================================================
 
-No layout of ``dac8`` exists yet, so none of these figures is signed off. Every
-run below was made on 2026-12-25 with ngspice 45, the combined sky130A library
+The rows of the specification are judged on the extracted layout (*dac8 after
+extraction*); the schematic's figures below are the design's own. Every run below was made on 2026-12-25 with ngspice 45, the combined sky130A library
 and signoff's start-up file (``set num_threads=1``), with the benches of commit
 352502d, unless a section says otherwise.
 

@@ -1,6 +1,6 @@
 """make model-check: the sizing model against ngspice at tt, on one or more designs.
 
-    python -m prista.check SPEC [SIZES ...]
+    python -m prista.check SPEC [SIZES ...] [--cases-only]
 
 The first design is the one that SPEC's sizes file holds; each SIZES file given after it is another
 design of the same specification (its rows, corners and gate table), with its own references and
@@ -8,7 +8,7 @@ load from its "conditions". For each design the netlists are written into
 build/model-check/NAME/netlist, the static and settle benches run at tt on them through signoff sim,
 and the model's figures are compared with ngspice's: the reference current, both full-scale steps,
 and the slowest step from 0 and from 255 into the codes 16k+8. Every ratio, model over ngspice,
-must lie within 1/1.5 and 1.5.
+must lie within 1/1.5 and 1.5. With --cases-only the design of SPEC's sizes file is left out.
 """
 
 import json
@@ -152,15 +152,18 @@ def designs_of(root, spec, paths):
 
 
 def main(argv=None):
-    args = argv if argv is not None else sys.argv[1:]
+    args = list(argv if argv is not None else sys.argv[1:])
     root = pathlib.Path.cwd()
-    if not args:
-        print("model-check: usage: python -m prista.check SPEC [SIZES ...]", file=sys.stderr)
+    cases_only = "--cases-only" in args
+    args = [arg for arg in args if arg != "--cases-only"]
+    if not args or (cases_only and len(args) < 2):
+        print("model-check: usage: python -m prista.check SPEC [SIZES ...] [--cases-only], with a SIZES "
+              "file for --cases-only", file=sys.stderr)
         return 1
     try:
         tools()
         spec = size.load(args[0])
-        designs = designs_of(root, spec, [spec["paths"]["sizes"]] + args[1:])
+        designs = designs_of(root, spec, ([] if cases_only else [spec["paths"]["sizes"]]) + args[1:])
         corner = next(corner for corner in spec["corners"] if corner.name == CORNER)
         simulated = simulate(root, {name: folder for name, (_, folder) in designs.items()}, corner)
         predicted = {name: predict(spec, sizes, settle.FULL_SCALE + settle.INTO_MIDDLE)

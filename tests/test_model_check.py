@@ -1,6 +1,7 @@
 import json
 import pathlib
 import subprocess
+import sys
 
 import pytest
 
@@ -16,11 +17,19 @@ def spec():
 
 
 def test_model_against_ngspice(root):
-    # the static and settling benches at tt on the committed netlists and on every design of
-    # tests/cases/model_*.json, two signoff sim runs a design
-    done = subprocess.run(["make", "-s", "model-check"], cwd=root, capture_output=True, text=True)
+    # the static and settling benches at tt on every design of tests/cases/model_*.json, two signoff sim
+    # runs a design; the committed design runs in signoff's clean run of the fault halved_settling_rc
+    cases = sorted(str(path) for path in (root / "tests" / "cases").glob("model_*.json"))
+    done = subprocess.run([sys.executable, "-m", "prista.check", "specs/dac8.toml", *cases, "--cases-only"],
+                          cwd=root, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "every ratio within 1/1.5 and 1.5, on 6 designs" in done.stdout
+    assert f"every ratio within 1/1.5 and 1.5, on {len(cases)} designs" in done.stdout
+    assert len(cases) >= 4 and "dac8_sizes" not in done.stdout
+
+
+def test_cases_only_needs_a_case(capsys):
+    assert check.main(["specs/dac8.toml", "--cases-only"]) == 1
+    assert "with a SIZES file for --cases-only" in capsys.readouterr().err
 
 
 # the comparison of make model-check, on made-up figures

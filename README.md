@@ -9,7 +9,7 @@ On a fresh machine, from the project's root:
     make
     make test
 
-`make` creates the virtual environment `.venv` with the command `.venv/bin/prista`, writes every netlist and `conditions.spice` under `netlist/` from `specs/dac8_sizes.json`, and draws every layout into `build/gds/`. `make test` runs the unit tests, among them the sizing model against ngspice, and then `signoff run signoff/dac8.toml`, and fails when either fails.
+`make` creates the virtual environment `.venv` with the command `.venv/bin/prista`, writes every netlist and `conditions.spice` under `netlist/` from `specs/dac8_sizes.json`, draws every layout into `build/gds/`, and writes the extracted netlist of dac8 that the benches simulate, `build/extracted/dac8_merged.spice`. `make test` runs the unit tests, among them the sizing model against ngspice, and then `signoff run signoff/dac8.toml`, and fails when either fails.
 
 The sizes file comes from the sizing model. `make size` runs `prista size specs/dac8.toml`, which writes `specs/dac8_sizes.json` and the sizing report `specs/dac8_sizing.md`, or refuses the specification with one line naming what is wrong and writes nothing; a following `make` rebuilds the netlists and layouts from the new sizes. `make model-check` compares the model's settling and reference current with ngspice at tt, on dac8 and on the designs `tests/cases/model_*.json`.
 
@@ -68,13 +68,13 @@ With vdd at 0 and vrefp at 1.2 V every pfet of the selection conducts and its ju
 | `decoder16`, `decoder4` | 4-to-16 decoder of d[7:4] for the selection, 2-to-4 decoders of the output tree | drawn inside `selection` and `output` |
 | `selection` | single-level 16:1 selections of the segment's lower and upper tap (`lower_tree`, `upper_tree`) with `decoder16`, 16 rows of a lower gate, an upper gate and the line's NOR2 and NAND2, taps t0 to t16 on the west edge, bottom and top on the south edge | drawn; drc, lvs and pex pass in CI |
 | `output` | radix-4 output tree (`output_tree`) of 20 `tgate_out` in one row, with its two `decoder4` above it; i0 to i15 on the bottom edge, vout on the right edge, dp0 to dp3 and dn0 to dn3 on the top edge | drawn; drc, lvs and pex pass in CI |
-| `dac8` | the whole DAC | schematic only; its rows run on the schematic in CI |
+| `dac8` | the whole DAC: the five cells above placed and routed in 145.11 × 193.71 µm, pins on the edge | drawn; drc, lvs and pex pass in CI, and every row runs on its extraction |
 
 The radix of each tree (2, 4 or 16) is a field of the sizes file, and `prista size` chooses the output tree's.
 
 ## Pending
 
-`dac8` has no layout yet, so every row of the specification is still open. The schematic sized by `prista size` meets every binding row that has a bench at the four corners, in 40 mismatch samples, and the project's own rows `dnl_cold` (ss and ss_rlow at −40 °C) and `dnl_low_supply` (ss_rlow at 1.62 V, 27 °C and −40 °C); sfdr waits for the FFT bench (*dac8 on the schematic*). `signoff/pending` lists each open row with its reason and schematic figure, and every part of the first release not built yet. `.ci/run` prints the list at its end.
+Every binding row of the specification that has a bench is met after extraction at the four corners, over the 40 mismatch samples and in the project's own rows `dnl_cold` and `dnl_low_supply` (*dac8 after extraction*). `signoff/pending` lists what is still open: sfdr, whose FFT bench is not written, the stretch rows settling_fast and worst_settling, the two long-segment faults, three crossings, and the wire resistance that the benches do not simulate. `.ci/run` prints the list at its end. No release is cut while it holds a row.
 
 ## CI
 
@@ -90,4 +90,5 @@ The radix of each tree (2, 4 or 16) is a field of the sizes file, and `prista si
 | `doc/model.rst` | the sizing model, its search, and its figures against ngspice |
 | `specs/dac8_sizing.md` | the sizing report, each predicted figure against its limit at every corner |
 | `doc/schematic_results.rst` | static, settling, transition, pin and power-up figures of the dac8 schematic at every corner and crossing, the time of one static run, and two other specifications sized end to end |
+| `doc/extracted_results.rst` | the top cell, what its extraction holds, and every row's figure after extraction beside the schematic's |
 | `doc/cells.rst` | every drawn cell below the top, its area and floorplan, and the static bench with the extracted selection |
