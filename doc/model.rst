@@ -49,8 +49,10 @@ resistors                   R = slope·l·f + heads, from the length fits of the
 transfer curve              segment k loaded by R_F = P_lower + R_a + 15·r + R_b + P_upper, where each
                             path P is one selection gate at the tap's voltage for the single-level
                             selection (log2(16)/log2(radix) gates for a tree of another radix);
-                            I = V_ref / (15·R_m + R_m‖R_F),
-                            v(16k + s) = I·k·R_m + I·(R_m‖R_F)/R_F·(P_lower + R_a + s·r)
+                            I = (V_refp − V_refn) / (15·R_m + R_m‖R_F + R_wp + R_wn),
+                            v(16k + s) = V_refn + I·(R_wn + k·R_m) + I·(R_m‖R_F)/R_F·(P_lower + R_a + s·r),
+                            with R_wp and R_wn the drawn reference wiring of the specification's
+                            ``[wiring]``
 reference current           the largest I over the codes, which is the lecture's power rule for the
                             segmented string, V_ref / (2^M·R_m − R_m²/(2^L·r)) when P meets its design
 end pieces                  R_a = R_b = (r − R_m − 2·P_design)/2, the loading correction R_F = 16·r − R_m
