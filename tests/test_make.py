@@ -12,9 +12,9 @@ def make(root, *args, env=None):
 
 
 def test_size_takes_the_specification(root):
-    done = make(root, "-n", "size", "SPEC=/tmp/other/spec.toml")
+    done = make(root, "-n", "size", "SPEC=other/spec.toml")
     assert done.returncode == 0, done.stderr
-    assert ".venv/bin/prista size /tmp/other/spec.toml" in done.stdout
+    assert ".venv/bin/prista size other/spec.toml" in done.stdout
 
 
 def test_layout_with_absolute_sizes(tmp_path, root):

@@ -78,7 +78,7 @@ Every binding row of the specification that has a bench is met after extraction 
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test` and prints `signoff/pending` and its own run time. On a clean clone of commit d828e9b in a folder beside `../shared`, with an empty HOME and confined to two cores (`taskset -c 0,1`), it took 2385 s on 2026-12-25 (pytest 332 passed in 1099 s, of which `make model-check` on six designs is most; then the whole `signoff run`, with the spec benches in 994 s and the halved-RC fault in 253 s), exit 0, ending in `SIGNOFF OPEN` with only the rows of `signoff/pending` open.
+`.ci/run` installs what it uses, runs `make test` and prints `signoff/pending` and its own run time. On a clean clone of commit d828e9b, with an empty HOME and confined to two cores (`taskset -c 0,1`), it took 2385 s on 2026-12-25 (pytest 332 passed in 1099 s, of which `make model-check` on six designs is most; then the whole `signoff run`, with the spec benches in 994 s and the halved-RC fault in 253 s), exit 0, ending in `SIGNOFF OPEN` with only the rows of `signoff/pending` open.
 
 ## Documents
 
