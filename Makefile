@@ -93,8 +93,10 @@ pytest: $(VENV)/.done
 model-check: $(VENV)/.done
 	$(PY) -m prista.check $(SPEC) $(CHECK_CASES)
 
+# the whole sign-off, then pex of dac8 with wire resistance, which no bench simulates
 signoff: rebuilt layout extracted
 	signoff run signoff/dac8.toml
+	signoff run signoff/dac8_rc.toml --only pex
 
 test: pytest signoff
 

@@ -19,10 +19,10 @@ Extraction
 ``signoff run signoff/dac8.toml`` checks drc on the kit's KLayout deck and
 Magic's full rules, lvs against ``netlist/dac8.spice`` (429 devices and 13 ports
 match), and pex on the netlist that the benches simulate (below), 5322 fF of
-wiring. Magic's extraction with wire resistance (``parasitics = "rc"`` for the
-cell) gave 5322 fF and 40026 resistors of wiring and passed pex in a run of a
-configuration of its own, made while the cell was drawn on 2026-12-25 and not
-part of CI. The benches do not simulate that netlist. Magic writes every finger of a transistor as a device of its own, and
+wiring. ``make signoff`` then runs ``signoff run signoff/dac8_rc.toml --only pex``,
+whose dac8 is extracted with wire resistance (``parasitics = "rc"``): 5322 fF
+and 39977 resistors of wiring, passing pex in 39 s (2026-12-25). The benches do
+not simulate that netlist. Magic writes every finger of a transistor as a device of its own, and
 with the wire resistance splitting every net, one operating point of the
 selection alone took 3.5 minutes (*dac8 cells as drawn*, the selection
 extracted). ``make extracted`` therefore takes Magic's extraction with
