@@ -19,12 +19,11 @@ A specification is a TOML file like `specs/dac8.toml`. Its paths (limits, gate t
 
     .venv/bin/prista size tests/cases/spec_vref1.toml
     make netlist SIZES=tests/cases/spec_vref1_sizes.json NETDIR=build/vref1/netlist
-    make layout SIZES=$PWD/tests/cases/spec_vref1_sizes.json GDSDIR=build/vref1/gds
     signoff sim signoff/dac8.toml static settle --corner tt,ss,ss_rlow,ff --schematic --samples 0 \
         -D netlists=build/vref1/netlist --out build/vref1/sim
     .venv/bin/python -m prista.check tests/cases/spec_vref1.toml
 
-The first writes `tests/cases/spec_vref1_sizes.json` and its report, the second the netlists of that design, the third its leaf layouts, and the fourth runs the static and settle benches on its schematic at the four corners, leaving each run's figures in its post log and every row's figure in `build/vref1/sim/spec/values.csv`. The last compares the model with ngspice at tt on that design, within 1.5 on every compared figure. `signoff run signoff/dac8.toml -D netlists=... -D gds=...` runs the whole sign-off on the other design. The settle bench holds each code for the time a code of the conditions file, which `prista size` sets to 1.5 times the model's slowest step into a code 16k+8, and at least 1 µs.
+The first writes `tests/cases/spec_vref1_sizes.json` and its report, the second the netlists of that design, and the third runs the static and settle benches on its schematic at the four corners, leaving each run's figures in its post log and every row's figure in `build/vref1/sim/spec/values.csv`. The last compares the model with ngspice at tt on that design, within 1.5 on every compared figure. `signoff run signoff/dac8.toml -D netlists=... -D gds=...` runs the whole sign-off on the other design. The settle bench holds each code for the time a code of the conditions file, which `prista size` sets to 1.5 times the model's slowest step into a code 16k+8, and at least 1 µs. The layouts do not yet follow other sizes: for this design, whose selection gates are 60/240 µm, `make layout SIZES=$PWD/tests/cases/spec_vref1_sizes.json GDSDIR=build/vref1/gds` draws every leaf cell, `interp_string` and `bit_buffers`, and then stops with one line each in `selection` (its NAND2 and NOR2 come out of different heights) and `output` (its decoders come out wider than the tree); `signoff/pending` lists it.
 
 ## Tools
 
