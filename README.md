@@ -77,7 +77,7 @@ Every binding row of the specification that has a bench is met after extraction 
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test` and prints `signoff/pending` and its own run time. On a clean clone of commit 958426e with an empty HOME, confined to two cores (`taskset -c 2,3`), it took 2291 s on 2026-12-25 (pytest 352 passed in 876 s, of which `make model-check` on the five designs of `tests/cases` is most; then the whole `signoff run`, with every row on the extracted top cell in 1137 s and the halved-RC fault in 211 s), exit 0, ending in `SIGNOFF OPEN` with only the rows of `signoff/pending` open.
+`.ci/run` installs what it uses, runs `make test` and prints `signoff/pending` and its own run time. On a clean clone of commit 0c54931 with an empty HOME, confined to two cores (`taskset -c 0,1`), it took 2022 s on 2026-12-25 (pytest 352 passed in 762 s, of which `make model-check` on the five designs of `tests/cases` is most; then the whole `signoff run`, with every row on the extracted top cell in 974 s and the halved-RC fault in 200 s, and pex with wire resistance in 41 s), exit 0, ending in `SIGNOFF OPEN` with only the rows of `signoff/pending` open.
 
 ## Documents
 
