@@ -11,7 +11,6 @@ and the slowest step from 0 and from 255 into the codes 16k+8. Every ratio, mode
 must lie within 1/1.5 and 1.5. With --cases-only the design of SPEC's sizes file is left out.
 """
 
-import json
 import os
 import pathlib
 import shutil

@@ -3,8 +3,8 @@
     python -m prista.merge EXTRACTED OUT
 
 Magic writes each finger of a multi-finger transistor as a device of its own, so an extracted dac8
-holds about nine times the devices of its schematic and ngspice solves each operating point some
-thirty times slower. Fingers that share their model, length, gate and bulk and join the same two
+holds six times the transistors of its schematic (the selection alone nine times), and on the
+selection ngspice solved each operating point about forty times slower. Fingers that share their model, length, gate and bulk and join the same two
 nets (in either order) are one transistor: they become one device with the summed width, nf the
 number of fingers, and on each of the two nets the summed area and perimeter of the diffusion that
 the fingers put there. Every other line is kept.

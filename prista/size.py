@@ -4,7 +4,6 @@ import json
 import math
 import os
 import pathlib
-import sys
 import tomllib
 
 from . import kit, model, settle, static
@@ -91,10 +90,11 @@ def load(path):
     wiring = spec.get("wiring", {})
     if not isinstance(wiring, dict) or set(wiring) - {"vrefp_ohm", "vrefn_ohm"}:
         raise SpecError("wiring: only vrefp_ohm and vrefn_ohm are known")
-    for key in ("vrefp_ohm", "vrefn_ohm"):
-        if number(dict(wiring, **{key: wiring.get(key, 0.0)}), key, "wiring.") < 0:
+    wiring = {key: 0.0 for key in ("vrefp_ohm", "vrefn_ohm")} | wiring
+    for key in wiring:
+        if number(wiring, key, "wiring.") < 0:
             raise SpecError(f"wiring.{key}: must not be negative")
-    spec["wiring"] = {"wire_p_ohm": float(wiring.get("vrefp_ohm", 0.0)), "wire_n_ohm": float(wiring.get("vrefn_ohm", 0.0))}
+    spec["wiring"] = {"wire_p_ohm": float(wiring["vrefp_ohm"]), "wire_n_ohm": float(wiring["vrefn_ohm"])}
     hot = spec.get("hot")
     if not isinstance(hot, dict) or hot.get("res") not in model.SHEET:
         raise SpecError("hot.res: missing or not one of typical, high, low")

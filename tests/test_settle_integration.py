@@ -54,3 +54,16 @@ def test_unsettled_step_disagrees():
     found = record("settle_integration_gear_2ns.json")
     found["steps"][5]["difference_ns"] = None
     assert not agrees(found)
+
+
+@pytest.mark.parametrize("difference, residual, holds", [(0.99, 0.0, True), (1.01, 0.0, False), (-1.01, 0.0, False),
+                                                          (0.0, 0.0099, True), (0.0, 0.0101, False)])
+def test_tolerance_near_its_limits(difference, residual, holds):
+    found = record("settle_integration_gear_2ns.json")
+    step = next(step for step in found["steps"] if step["from"] == 255)
+    step["difference_ns"] = difference
+    step["candidate_residual_lsb"] = residual
+    for other in found["steps"]:
+        if other is not step:
+            other["difference_ns"], other["candidate_residual_lsb"] = 0.0, 0.0
+    assert agrees(found) == holds
