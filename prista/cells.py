@@ -6,7 +6,7 @@ import hdl21 as h
 import sky130_hdl21 as sky
 import sky130_hdl21.primitives as prim
 
-from . import kit
+from . import devices, kit, model
 
 KIT = "sky130"
 
@@ -15,18 +15,17 @@ MOS = {
     "sky130_fd_pr__pfet_01v8": ("p", prim.PMOS_1p8V_STD),
 }
 
-# res_xhigh_po comes in fixed widths, named by the device
+# res_xhigh_po comes in fixed widths (prista.kit), one primitive each
 RES = {
-    "sky130_fd_pr__res_xhigh_po_0p35": (0.35, prim.PM_PREC_0p35),
-    "sky130_fd_pr__res_xhigh_po_0p69": (0.69, prim.PM_PREC_0p69),
-    "sky130_fd_pr__res_xhigh_po_1p41": (1.41, prim.PM_PREC_1p41),
-    "sky130_fd_pr__res_xhigh_po_2p85": (2.85, prim.PM_PREC_2p85),
-    "sky130_fd_pr__res_xhigh_po_5p73": (5.73, prim.PM_PREC_5p73),
+    "sky130_fd_pr__res_xhigh_po_0p35": prim.PM_PREC_0p35,
+    "sky130_fd_pr__res_xhigh_po_0p69": prim.PM_PREC_0p69,
+    "sky130_fd_pr__res_xhigh_po_1p41": prim.PM_PREC_1p41,
+    "sky130_fd_pr__res_xhigh_po_2p85": prim.PM_PREC_2p85,
+    "sky130_fd_pr__res_xhigh_po_5p73": prim.PM_PREC_5p73,
 }
 
 DIRECTIONS = {"in": h.Input, "out": h.Output, "io": h.Inout}
 SUPPLIES = [("vdd", "io"), ("vss", "io")]
-RADICES = (2, 4, 16)
 
 MIN_L = {"n": 0.15, "p": 0.15}
 MIN_FINGER_W = 0.42
@@ -65,7 +64,7 @@ def res_device(sizes, where):
     device = sizes.get("device", "")
     if device not in RES:
         raise SizeError(f"{where}.device: unknown device {device!r}")
-    width, resistor = RES[device]
+    width, resistor = kit.WIDTH_UM[device], RES[device]
     if "w" in sizes and abs(number(sizes, "w", where) - width) > 1e-9:
         raise SizeError(f"{where}.w: {device} is {width} um wide, got {sizes['w']}")
     return device, resistor
@@ -213,15 +212,14 @@ def levels(inputs, where):
 
 
 def radix_of(sizes, inputs, where):
-    """Radix of a tree from its sizes entry; it must divide the inputs into whole levels."""
+    """Radix of a tree from its sizes entry and the tree's depth; it must divide the inputs into whole levels."""
     radix = count(sizes, "radix", where, least=2)
-    if radix not in RADICES:
-        raise SizeError(f"{where}.radix: must be one of {', '.join(map(str, RADICES))}, got {radix}")
-    bits = levels(inputs, where)
-    per_level = levels(radix, where)
-    if bits % per_level:
+    if radix not in model.RADICES:
+        raise SizeError(f"{where}.radix: must be one of {', '.join(map(str, model.RADICES))}, got {radix}")
+    try:
+        return radix, model.depth(radix, levels(inputs, where))
+    except model.ModelError:
         raise SizeError(f"{where}.radix: {inputs} inputs do not make whole levels of {radix}")
-    return radix, bits // per_level
 
 
 def select_ports(radix, depth):
@@ -231,7 +229,7 @@ def select_ports(radix, depth):
 
 def tree(gate, radix, inputs, name):
     """inputs to out through levels of radix-to-1 gates; gate m of a group passes on s{level}_m."""
-    depth = round(math.log(inputs, radix))
+    depth = model.depth(radix, levels(inputs, name))
     ports = [(f"in{index}", "io") for index in range(inputs)] + [("out", "io")]
     ports += [(line, "in") for line in select_ports(radix, depth)]
     cell = new_module(name, ports + SUPPLIES)
@@ -326,7 +324,7 @@ def select_lines(cell, parts, radix, bits):
     """
     per_level = levels(radix, cell.name)
     lines = {}
-    for level in range(bits // per_level):
+    for level in range(model.depth(radix, bits)):
         phases = {f"{phase}{n}": getattr(cell, f"{phase}{level * per_level + n}")
                   for phase in ("dp", "dn") for n in range(per_level)}
         if radix == 2:
@@ -404,11 +402,9 @@ def dac8(sizes, parts, name="dac8"):
     return cell
 
 
-CELLS = ("main_string", "interp_string", "tgate", "tgate_out", "inverter", "input_inverter", "nand2", "nor2",
-         "select_tree", "output_tree", "conditions")
-
-# the gate tables that prista size reads were measured on taps from 0 to 1.2 V
-MAX_VREF = 1.2
+# the tables of a sizes file
+SIZE_KEYS = ("main_string", "interp_string", "tgate", "tgate_out", "inverter", "input_inverter", "nand2", "nor2",
+             "select_tree", "output_tree", "conditions")
 
 
 def conditions(sizes):
@@ -421,8 +417,8 @@ def conditions(sizes):
     vrefp = number(table, "vrefp", "conditions")
     load = number(table, "load_pf", "conditions")
     hold = number(table, "hold_us", "conditions")
-    if not vrefn < vrefp <= MAX_VREF:
-        raise SizeError(f"conditions: need vrefn < vrefp <= {MAX_VREF} V, got {vrefn} and {vrefp}")
+    if not vrefn < vrefp <= devices.MAX_VREF:
+        raise SizeError(f"conditions: need vrefn < vrefp <= {devices.MAX_VREF} V, got {vrefn} and {vrefp}")
     return vrefp, vrefn, load * 1e-12, hold * 1e-6
 
 
@@ -431,7 +427,7 @@ def check(sizes):
     if not isinstance(sizes, dict):
         raise SizeError("sizes: not a table")
     check_kit(sizes.get("kit"))
-    for key in CELLS:
+    for key in SIZE_KEYS:
         if not isinstance(sizes.get(key), dict):
             raise SizeError(f"{key}: missing")
 

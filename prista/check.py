@@ -1,16 +1,17 @@
 """make model-check: the sizing model against ngspice at tt, on one or more designs.
 
-    python -m prista.check SPEC [SIZES ...] [--cases-only]
-
 The first design is the one that SPEC's sizes file holds; each SIZES file given after it is another
 design of the same specification (its rows, corners and gate table), with its own references and
 load from its "conditions". For each design the netlists are written into
-build/model-check/NAME/netlist, the static and settle benches run at tt on them through signoff sim,
-and the model's figures are compared with ngspice's: the reference current, both full-scale steps,
-and the slowest step from 0 and from 255 into the codes 16k+8. Every ratio, model over ngspice,
-must lie within 1/1.5 and 1.5. With --cases-only the design of SPEC's sizes file is left out.
+build/model-check/NAME/netlist of the project, the static and settle benches run at tt on them through
+signoff sim, and the model's figures are compared with ngspice's: the reference current, both
+full-scale steps, and the slowest step from 0 and from 255 into the codes 16k+8. Every ratio, model
+over ngspice, must lie within 1/1.5 and 1.5. With --cases-only the design of SPEC's sizes file is left
+out. Paths are taken relative to the current folder, and the runs are made in the project that holds
+this package, from whatever folder the command starts.
 """
 
+import argparse
 import os
 import pathlib
 import shutil
@@ -22,6 +23,11 @@ from . import cells, model, netlist, settle, size, static, tables
 LIMIT = 1.5
 CORNER = "tt"
 BENCHES = ("static", "settle")
+
+
+# the project that holds this package, where signoff sim must run
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/dac8.toml"
 
 
 class CheckError(Exception):
@@ -52,7 +58,7 @@ def simulate(root, designs, corner):
             name, folder, bench = jobs.pop(0)
             out = folder / bench
             shutil.rmtree(out, ignore_errors=True)
-            command = ["signoff", "sim", "signoff/dac8.toml", bench, "--corner", CORNER, "--schematic",
+            command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--schematic",
                        "--samples", "0", "-j", "1", "-D", f"netlists={folder / 'netlist'}", "--out", str(out)]
             command += only_corner[bench]
             log = open(folder / f"{bench}.out", "w")
@@ -131,7 +137,7 @@ def disagreements(rows):
     return [f"{name} {ratio:.3f}" for name, _, _, ratio in rows if not 1 / LIMIT <= ratio <= LIMIT]
 
 
-def designs_of(root, spec, paths):
+def designs_of(root, paths):
     """Each design's name, its sizes and a fresh folder with its netlists, from the sizes files given."""
     found = {}
     for path in paths:
@@ -150,19 +156,29 @@ def designs_of(root, spec, paths):
     return found
 
 
+def arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="python -m prista.check", description="Compare the sizing model with ngspice at tt (make model-check).",
+        epilog="Each design's netlists and runs go into build/model-check/NAME of the project; exit 0 when every "
+               "ratio lies within 1/1.5 and 1.5.")
+    parser.add_argument("spec", help="the specification, whose sizes file is the first design")
+    parser.add_argument("sizes", nargs="*", help="sizes files of further designs under the same specification")
+    parser.add_argument("--cases-only", action="store_true", help="leave out the design of the specification's sizes file")
+    args = parser.parse_args(argv)
+    if args.cases_only and not args.sizes:
+        parser.error("--cases-only needs a SIZES file")
+    return args
+
+
 def main(argv=None):
-    args = list(argv if argv is not None else sys.argv[1:])
-    root = pathlib.Path.cwd()
-    cases_only = "--cases-only" in args
-    args = [arg for arg in args if arg != "--cases-only"]
-    if not args or (cases_only and len(args) < 2):
-        print("model-check: usage: python -m prista.check SPEC [SIZES ...] [--cases-only], with a SIZES "
-              "file for --cases-only", file=sys.stderr)
-        return 1
+    args = arguments(argv)
+    root = ROOT
     try:
+        if not (root / CONFIG).is_file():
+            raise CheckError(f"{root} holds no {CONFIG}, so it is not the project that this package belongs to")
         tools()
-        spec = size.load(args[0])
-        designs = designs_of(root, spec, ([] if cases_only else [spec["paths"]["sizes"]]) + args[1:])
+        spec = size.load(args.spec)
+        designs = designs_of(root, ([] if args.cases_only else [spec["paths"]["sizes"]]) + args.sizes)
         corner = next(corner for corner in spec["corners"] if corner.name == CORNER)
         simulated = simulate(root, {name: folder for name, (_, folder) in designs.items()}, corner)
         predicted = {name: predict(spec, sizes, settle.FULL_SCALE + settle.INTO_MIDDLE)

@@ -3,15 +3,17 @@
 import csv
 import json
 import math
-import os
 import pathlib
 import re
 import sys
-import tempfile
+
+from . import files
 
 GENERATOR = "prista.devices, from signoff sim of benches/ron.sp and benches/cap.sp (signoff/probes.toml); do not edit"
 TAPS = 49
 TAP_STEP = 0.025
+# the highest vrefp that the gate tables cover, in V
+MAX_VREF = round((TAPS - 1) * TAP_STEP, 3)
 GATES = {"wide": "tgate", "narrow": "tgate_out"}
 QUANTITIES = {"": "ron_ohm", "coff_": "c_off_f", "con_": "c_on_f"}
 RON_RUNS = ["tt", "ss", "ss_rlow", "ff", "ss_rlow_1v62_27", "ss_rlow_1v62_m40", "ss_rlow_m40"]
@@ -121,19 +123,6 @@ def dumps(document):
     return re.sub(r"\[\s+([^\[\]{}]*?)\s+\]", lambda match: "[" + re.sub(r",\s+", ", ", match[1]) + "]", text) + "\n"
 
 
-def write(path, text):
-    """Whole file or nothing: a temporary file in the same folder, renamed over the target."""
-    path = pathlib.Path(path)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-
-
 def rows():
     """The stretch rows of signoff/probes.toml, one for each figure that the two probes print."""
     lines = []
@@ -161,7 +150,7 @@ def main(argv=None):
         text = dumps(tables(folders, sizes))
     except DevicesError as error:
         sys.exit(f"prista.devices: {error}; nothing written")
-    write(out, text)
+    files.write_all([(out, text)])
     print(f"wrote {out}")
 
 

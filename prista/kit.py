@@ -1,4 +1,4 @@
-"""Resistance of the kit's res_xhigh_po against drawn length."""
+"""Width and resistance against drawn length of the kit's res_xhigh_po."""
 
 # slope (ohm/um) and intercept (ohm) of R = slope * l + intercept at tt and 27 C, drawn
 # through the ngspice points at l = 1 and 20 um of benches/rtable.sp; the points at 2, 5
@@ -9,6 +9,15 @@ XHIGH_PO = {
     "sky130_fd_pr__res_xhigh_po_1p41": (1477.13, 48.15),
     "sky130_fd_pr__res_xhigh_po_2p85": (715.83, 46.85),
     "sky130_fd_pr__res_xhigh_po_5p73": (352.49, 32.12),
+}
+
+# drawn width of each, in um, which the device's name also gives
+WIDTH_UM = {
+    "sky130_fd_pr__res_xhigh_po_0p35": 0.35,
+    "sky130_fd_pr__res_xhigh_po_0p69": 0.69,
+    "sky130_fd_pr__res_xhigh_po_1p41": 1.41,
+    "sky130_fd_pr__res_xhigh_po_2p85": 2.85,
+    "sky130_fd_pr__res_xhigh_po_5p73": 5.73,
 }
 
 LENGTH_GRID = 0.01

@@ -195,8 +195,8 @@ def curve(design, gates, condition, vref, bits=8, main_bits=4, coefficients=True
 def mismatch(design, bits=8, main_bits=4):
     """Sigma of INL at mid-scale and of a boundary step, in LSB."""
     interp_bits = bits - main_bits
-    width_main = kit_width(MAIN_DEVICE)
-    width_unit = kit_width(UNIT_DEVICE)
+    width_main = kit.WIDTH_UM[MAIN_DEVICE]
+    width_unit = kit.WIDTH_UM[UNIT_DEVICE]
     main = MATCH_UM / math.sqrt(width_main * design.main_l)
     unit = MATCH_UM / math.sqrt(width_unit * design.unit_l())
     end = MATCH_UM / math.sqrt(width_unit * design.end_l())
@@ -205,10 +205,6 @@ def mismatch(design, bits=8, main_bits=4):
     boundary = math.hypot(math.sqrt(2) * end * end_ohm / design.unit_ohm, unit)
     dnl = math.hypot(boundary, main)
     return {"sigma_inl_lsb": inl, "sigma_dnl_lsb": dnl, "sigma_main": main}
-
-
-def kit_width(device):
-    return float(device.rsplit("_", 1)[1].replace("p", "."))
 
 
 def sfdr_db(inl_lsb, bits=8):

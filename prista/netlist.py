@@ -3,11 +3,10 @@
 import io
 import json
 import os
-import sys
 
 import hdl21 as h
 
-from . import cells
+from . import cells, files
 
 GENERATOR = "prista.netlist"
 
@@ -17,13 +16,17 @@ class NetlistError(ValueError):
 
 
 def load(path):
+    if os.path.isdir(path):
+        raise NetlistError(f"{path}: a folder, not a sizes file")
     try:
         with open(path) as handle:
             return json.load(handle)
     except FileNotFoundError:
         raise NetlistError(f"{path}: no such sizes file")
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise NetlistError(f"{path}: not JSON ({error})")
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read the sizes file ({error.strerror or error})")
 
 
 def text(module, source):
@@ -60,9 +63,8 @@ def render(sizes, source):
 
 
 def write(source, folder):
+    """Every netlist of the sizes file source into folder, or none."""
     netlists = render(load(source), source)
     os.makedirs(folder, exist_ok=True)
-    for name, content in netlists.items():
-        with open(os.path.join(folder, f"{name}.spice"), "w") as handle:
-            handle.write(content)
+    files.write_all([(os.path.join(folder, f"{name}.spice"), content) for name, content in netlists.items()])
     return sorted(netlists)

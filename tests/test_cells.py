@@ -21,13 +21,13 @@ def devices(text):
 
 # the generators are tested on the plan's first design point, which prista size no longer writes
 @pytest.fixture
-def sizes(root):
+def first_point(root):
     return json.loads((root / "tests" / "cases" / "dac8_first_point.json").read_text())
 
 
 @pytest.fixture
-def rendered(sizes):
-    return netlist.render(sizes, "specs/dac8_sizes.json")
+def rendered(first_point):
+    return netlist.render(first_point, "specs/dac8_sizes.json")
 
 
 def test_committed_netlists_match_the_sizes_file(root):
@@ -113,28 +113,35 @@ def write_case(tmp_path, sizes):
         ("conditions", "hold_us", "1", "conditions.hold_us: not a number"),
     ],
 )
-def test_bad_size_is_refused_and_nothing_written(tmp_path, sizes, cell, key, value, message):
-    sizes[cell][key] = value
-    source, out = write_case(tmp_path, sizes)
+def test_bad_size_is_refused_and_nothing_written(tmp_path, first_point, cell, key, value, message):
+    first_point[cell][key] = value
+    source, out = write_case(tmp_path, first_point)
     with pytest.raises(cells.SizeError, match=re.escape(message)):
         netlist.write(str(source), str(out))
     assert not out.exists()
 
 
-def test_missing_size_is_named(tmp_path, sizes):
-    del sizes["inverter"]["wp"]
-    source, out = write_case(tmp_path, sizes)
+def test_missing_size_is_named(tmp_path, first_point):
+    del first_point["inverter"]["wp"]
+    source, out = write_case(tmp_path, first_point)
     with pytest.raises(cells.SizeError, match="inverter.wp: missing"):
         netlist.write(str(source), str(out))
     assert not out.exists()
 
 
-def test_wrong_kit_is_refused(tmp_path, sizes, capsys):
-    sizes["kit"] = "nokit"
-    source, out = write_case(tmp_path, sizes)
+def test_wrong_kit_is_refused(tmp_path, first_point, capsys):
+    first_point["kit"] = "nokit"
+    source, out = write_case(tmp_path, first_point)
     assert main(["netlist", str(source), "--out", str(out)]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_folder_as_sizes_file(tmp_path, capsys):
+    # the folder is named as the sizes file, not the output folder as unwritable
+    assert main(["netlist", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err.strip() == f"prista netlist: {tmp_path}: a folder, not a sizes file"
+    assert not (tmp_path / "out").exists()
 
 
 def test_missing_sizes_file(tmp_path, capsys):
@@ -241,9 +248,9 @@ RADICES = [(16, 2), (16, 4), (16, 16), (4, 4), (2, 2), (4, 16)]
 
 
 @pytest.fixture(params=RADICES, ids=lambda pair: f"select{pair[0]}_output{pair[1]}")
-def each_radix(request, sizes):
-    sizes["select_tree"]["radix"], sizes["output_tree"]["radix"] = request.param
-    return request.param, netlist.render(sizes, "specs/dac8_sizes.json")["dac8"]
+def each_radix(request, first_point):
+    first_point["select_tree"]["radix"], first_point["output_tree"]["radix"] = request.param
+    return request.param, netlist.render(first_point, "specs/dac8_sizes.json")["dac8"]
 
 
 @pytest.mark.parametrize("code", [0, 1, 15, 16, 127, 128, 207, 208, 254, 255])
@@ -322,17 +329,17 @@ def test_dac8_parts(rendered):
 
 
 @pytest.mark.parametrize("radix", [3, 8, 0])
-def test_bad_radix_is_refused(tmp_path, sizes, radix):
-    sizes["select_tree"]["radix"] = radix
-    source, out = write_case(tmp_path, sizes)
+def test_bad_radix_is_refused(tmp_path, first_point, radix):
+    first_point["select_tree"]["radix"] = radix
+    source, out = write_case(tmp_path, first_point)
     with pytest.raises(cells.SizeError, match="select_tree.radix"):
         netlist.write(str(source), str(out))
     assert not out.exists()
 
 
-def test_missing_radix_is_named(tmp_path, sizes):
-    del sizes["output_tree"]["radix"]
-    source, out = write_case(tmp_path, sizes)
+def test_missing_radix_is_named(tmp_path, first_point):
+    del first_point["output_tree"]["radix"]
+    source, out = write_case(tmp_path, first_point)
     with pytest.raises(cells.SizeError, match="output_tree.radix: missing"):
         netlist.write(str(source), str(out))
 
@@ -349,25 +356,25 @@ def test_end_pieces_follow_the_loading_correction(rendered):
     assert len([name for name in found if name.startswith("ri")]) == 15
 
 
-def test_negative_end_pieces_are_refused(tmp_path, sizes):
-    sizes["interp_string"]["r_ohm"] = 7000
-    source, out = write_case(tmp_path, sizes)
+def test_negative_end_pieces_are_refused(tmp_path, first_point):
+    first_point["interp_string"]["r_ohm"] = 7000
+    source, out = write_case(tmp_path, first_point)
     with pytest.raises(cells.SizeError, match="interp_string.r_ohm: end pieces come out negative"):
         netlist.write(str(source), str(out))
     assert not out.exists()
 
 
 @pytest.mark.parametrize("key", ["r_ohm", "path_ohm", "taps", "device"])
-def test_interp_string_entry_missing(tmp_path, sizes, key):
-    del sizes["interp_string"][key]
-    source, out = write_case(tmp_path, sizes)
+def test_interp_string_entry_missing(tmp_path, first_point, key):
+    del first_point["interp_string"][key]
+    source, out = write_case(tmp_path, first_point)
     with pytest.raises(cells.SizeError, match=f"interp_string.{key}"):
         netlist.write(str(source), str(out))
     assert not out.exists()
 
 
-def test_negative_tree_path_is_refused(tmp_path, sizes):
-    sizes["interp_string"]["path_ohm"] = -100
-    source, out = write_case(tmp_path, sizes)
+def test_negative_tree_path_is_refused(tmp_path, first_point):
+    first_point["interp_string"]["path_ohm"] = -100
+    source, out = write_case(tmp_path, first_point)
     with pytest.raises(cells.SizeError, match="interp_string.path_ohm: must be positive"):
         netlist.write(str(source), str(out))

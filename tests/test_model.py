@@ -261,8 +261,9 @@ def write_spec(tmp_path, root, change=None, limits_change=None):
     (lambda text: text.replace("vref = 1.2\n", ""), "vref: missing"),
     (lambda text: text.replace("bits = 8", 'bits = "eight"'), "bits: not a number"),
     (lambda text: text.replace("load_pf = 0.5", "load_pf = -0.5"), "load_pf: must be positive"),
-    (lambda text: text.replace("max_iref_ua = 60", "max_iref_ua = nan"), "hot.max_iref_ua: not a number"),
-    (lambda text: text.replace("[margin]", "[margins]"), "margin: missing"),
+    (lambda text: text.replace("temp = 125", "temp = nan"), "hot.temp: not a number"),
+    (lambda text: text.replace("[margin]", "[margins]"), "unknown key margins"),
+    (lambda text: text[:text.index("[margin]")], "margin: missing"),
     (lambda text: text.replace("vref = 1.2", "vref = 1.2\nvref = 1.3"), "not TOML"),
     (lambda text: text.replace('limits = "../signoff/dac8.limits.toml"', 'limits = "../signoff/none.toml"'), "no such limits file"),
     (lambda text: text.replace("vref = 1.2", "vref = 1.3"), "vref: 1.3 V is above 1.2 V"),
@@ -270,7 +271,8 @@ def write_spec(tmp_path, root, change=None, limits_change=None):
     (lambda text: text.replace("vrefn = 0.0", "vrefn = -0.1"), "vrefn: must lie from 0 up to below vref"),
     (lambda text: text.replace('gates = "gates.json"', 'gates = "."'), "no such gate table"),
     (lambda text: text.replace("vrefp_ohm = 4.8", "vrefp_ohm = -1"), "wiring.vrefp_ohm: must not be negative"),
-    (lambda text: text.replace("vrefn_ohm = 4.8", "vrefn_ohm = 4.8\nvrefx_ohm = 1"), "wiring: only vrefp_ohm and vrefn_ohm"),
+    (lambda text: text.replace("vrefn_ohm = 4.8", "vrefn_ohm = 4.8\nvrefx_ohm = 1"), "unknown key wiring.vrefx_ohm"),
+    (lambda text: "hot = 1\n" + text.replace('[hot]\nres = "low"\ntemp = 125\n', ""), "hot is not a table"),
 ])
 def test_garbled_spec(tmp_path, root, change, words):
     path = write_spec(tmp_path, root, change)

@@ -28,8 +28,38 @@ def test_model_against_ngspice(root):
 
 
 def test_cases_only_needs_a_case(capsys):
-    assert check.main(["specs/dac8.toml", "--cases-only"]) == 1
-    assert "with a SIZES file for --cases-only" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as stop:
+        check.main(["specs/dac8.toml", "--cases-only"])
+    assert stop.value.code == 2
+    assert "--cases-only needs a SIZES file" in capsys.readouterr().err
+
+
+def test_help_is_no_specification(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "prista.check", "--help"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout.startswith("usage: python -m prista.check [-h] [--cases-only] spec [sizes ...]")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_runs_in_the_project_from_another_folder(tmp_path, root, monkeypatch):
+    # the specification is found from the current folder, the designs are made in the project
+    monkeypatch.chdir(tmp_path)
+    seen = {}
+
+    def designs_of(where, paths):
+        seen.update(root=where, paths=paths)
+        raise check.CheckError("stopped before the netlists")
+
+    monkeypatch.setattr(check, "designs_of", designs_of)
+    spec = pathlib.Path("spec") / "dac8.toml"
+    spec.parent.mkdir()
+    for name in ("dac8.toml", "gates.json"):
+        (tmp_path / "spec" / name).write_text((root / "specs" / name).read_text())
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "dac8.limits.toml").write_text((root / "signoff" / "dac8.limits.toml").read_text())
+    assert check.main([str(spec), "other.json"]) == 1
+    assert seen == {"root": root, "paths": [spec.parent / "dac8_sizes.json", "other.json"]}
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["signoff", "spec"]
 
 
 # the comparison of make model-check, on made-up figures
@@ -105,7 +135,7 @@ def test_design_without_conditions_refused(root, spec):
 def test_two_designs_of_one_name_refused(tmp_path, root, spec):
     path = root / "specs" / "dac8_sizes.json"
     with pytest.raises(check.CheckError, match="a second design named dac8_sizes"):
-        check.designs_of(tmp_path, spec, [path, path])
+        check.designs_of(tmp_path, [path, path])
 
 
 def test_unreadable_results_fail(tmp_path):

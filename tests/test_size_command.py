@@ -8,6 +8,7 @@ import sys
 import pytest
 
 from prista import model, size
+from prista.__main__ import main
 
 
 def project_copy(tmp_path, root, change=None):
@@ -90,21 +91,68 @@ def test_both_or_neither(tmp_path, root, monkeypatch):
     assert outputs(tmp_path) == []
 
 
-def test_report_names_the_tighter_current_limit(tmp_path, root, monkeypatch):
-    # hot.max_iref_ua of 65 uA is looser than the row's 60 uA, so the report quotes the row
-    spec_path = project_copy(tmp_path, root, lambda text: text.replace("max_iref_ua = 60", "max_iref_ua = 65"))
+def test_hot_current_is_held_to_the_row(tmp_path, root, monkeypatch):
+    # the reference current at 125 C has no limit of its own: a row of 58 uA is quoted for it
+    spec_path = project_copy(tmp_path, root)
+    limits = tmp_path / "signoff" / "dac8.limits.toml"
+    limits.write_text(limits.read_text().replace('figure = "static.iref_ua"\nmax = 60', 'figure = "static.iref_ua"\nmax = 58'))
     design = committed_design(root, size.load(spec_path))
     monkeypatch.setattr(size, "search", lambda spec, progress=None: design)
     size.run(spec_path)
     report = (tmp_path / "specs" / "dac8_sizing.md").read_text()
-    assert "against 60 uA, the limit of the row reference_current" in report
+    assert "against 58 uA, the limit of the row reference_current" in report
     assert "The row that binds is " in report
 
 
-def test_report_names_the_tighter_hot_limit(tmp_path, root, monkeypatch):
-    spec_path = project_copy(tmp_path, root, lambda text: text.replace("max_iref_ua = 60", "max_iref_ua = 58"))
-    design = committed_design(root, size.load(spec_path))
-    monkeypatch.setattr(size, "search", lambda spec, progress=None: design)
-    size.run(spec_path)
-    report = (tmp_path / "specs" / "dac8_sizing.md").read_text()
-    assert "against 58 uA, the specification's hot.max_iref_ua" in report
+# a key of no table, misspelt in each table of the specification
+@pytest.mark.parametrize("change, key", [
+    (lambda text: text.replace("vrefn = 0.0", "vref_n = 0.2"), "vref_n"),
+    (lambda text: text.replace("vrefn_ohm = 4.8", "vrefn_ohms = 4.8"), "wiring.vrefn_ohms"),
+    (lambda text: text.replace("temp = 125", "temperature = 125"), "hot.temperature"),
+    (lambda text: text.replace("binds = true", "bind = true", 1), "crossing.bind"),
+    (lambda text: text.replace("sfdr_db = 3", "sfdr = 3"), "margin.sfdr"),
+    # the hot current's limit is the row's now, so its key of old is refused
+    (lambda text: text.replace("temp = 125", "temp = 125\nmax_iref_ua = 60"), "hot.max_iref_ua"),
+])
+def test_unknown_key_refused(tmp_path, root, change, key):
+    spec = project_copy(tmp_path, root, change)
+    done = prista_size(spec, tmp_path)
+    assert done.returncode == 1
+    assert done.stderr.strip() == f"prista size: {spec}: unknown key {key}"
+    assert outputs(tmp_path) == []
+
+
+def test_unwritable_report_refused_before_the_search(tmp_path, root, monkeypatch):
+    # /proc takes no new file, even for root, for whom os.access says that it does
+    spec_path = project_copy(tmp_path, root, lambda text: text.replace(
+        'report = "dac8_sizing.md"', 'report = "/proc/prista_dac8_sizing.md"'))
+
+    def search(spec, progress=None):
+        raise AssertionError("the search ran")
+
+    monkeypatch.setattr(size, "search", search)
+    with pytest.raises(size.SpecError, match="prista_dac8_sizing.md: cannot be written"):
+        size.run(spec_path)
+    assert outputs(tmp_path) == []
+
+
+def test_refusal_after_the_search_is_the_last_line(tmp_path, root, monkeypatch, capsys):
+    # a settling limit of 10 ns is out of reach: the progress lines come first, the refusal last
+    spec_path = project_copy(tmp_path, root)
+    limits = tmp_path / "signoff" / "dac8.limits.toml"
+    limits.write_text(limits.read_text().replace('figure = "settle.fs_settle_ns"\nmax = 200',
+                                                 'figure = "settle.fs_settle_ns"\nmax = 10'))
+    monkeypatch.setattr(size, "UNITS", range(35000, 37501, 2500))
+    assert main(["size", str(spec_path)]) == 1
+    captured = capsys.readouterr()
+    lines = captured.err.strip().splitlines()
+    assert captured.out == ""
+    assert [line.split(" (")[0] for line in lines[:-1]] == ["prista size: r 35 kohm", "prista size: r 37.5 kohm"]
+    assert lines[-1].startswith("prista size: no sizes meet the specification; settling binds")
+    assert outputs(tmp_path) == []
+
+
+def test_help_describes_the_argument():
+    done = subprocess.run([sys.executable, "-m", "prista", "size", "--help"], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "the specification, a TOML file whose paths are taken relative to its own folder" in " ".join(done.stdout.split())

@@ -16,11 +16,11 @@ gates = "../../specs/gates.json"
 sizes = "spec_vref1_sizes.json"
 report = "spec_vref1_sizing.md"
 
-# the reference current by the stated temperature coefficients, which ngspice does not apply
+# where the reference current, by the stated temperature coefficients that ngspice does not apply,
+# is held to the limit of the row reference_current
 [hot]
 res = "low"
 temp = 125
-max_iref_ua = 60
 
 # the project's own rows dnl_low_supply and dnl_cold
 [[crossing]]
