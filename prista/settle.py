@@ -5,6 +5,11 @@ final value ± 0.5 LSB, the final value being that code's operating point and th
 (vrefp - vrefn) / 256 of the run's conditions.dat. The current out of vrefp and the excursion
 of vout are taken over the same window.
 
+A step that lies within the band at its edge and never leaves it settles in 0 ns. The steps 127 to
+128 and back span one code and do so where the two outputs lie less than 0.5 LSB apart, as with a
+DNL below -0.5 LSB. Every other step measured here spans 7 codes or more, so one that never leaves
+the band did not follow its codes, and the run fails.
+
 A step still outside the band at the end of its window has no figure: it is named on stderr, and
 so are the figures that need it (fs_settle_ns for a full-scale step, worst_settle_ns for a step
 into a code 16k+8), which are not printed. Every other figure of the run is printed.
@@ -86,10 +91,11 @@ def read_run(folder):
     return time, vout, iref, final, steps, (vrefp - vrefn) / CODES
 
 
-def settling_time(time, vout, edge, end, final, lsb):
+def settling_time(time, vout, edge, end, final, lsb, codes):
     """Seconds from the edge to the last exit from final ± lsb / 2, or None if the window ends outside the band.
 
-    Raises SettleError for a step that never leaves the band, since every step measured here is 7 LSB or more.
+    codes is the number of codes that the step spans. A step of one code that stays within the band
+    from its edge on settles in 0 s; a longer one raises SettleError.
     """
     band = lsb / 2
     inside = (time > edge) & (time <= end)
@@ -99,7 +105,10 @@ def settling_time(time, vout, edge, end, final, lsb):
     if outside[-1]:
         return None
     if not outside.any():
-        raise SettleError(f"output already within 0.5 LSB of {final:.6g} V at the edge at {edge * 1e6:.6g} us")
+        if codes > 1:
+            raise SettleError(f"output already within 0.5 LSB of {final:.6g} V at the edge at {edge * 1e6:.6g} us, "
+                              f"on a step of {codes} codes")
+        return 0.0
 
     last = numpy.flatnonzero(outside)[-1]
     level = final + math.copysign(band, v[last] - final)
@@ -133,7 +142,7 @@ def figures(time, vout, iref, final, steps, lsb):
     unsettled = []
     for step in STEPS_RUN:
         edge, end = steps[step]
-        found = settling_time(time, vout, edge, end, final[step[1]], lsb)
+        found = settling_time(time, vout, edge, end, final[step[1]], lsb, abs(step[1] - step[0]))
         if found is None:
             left = abs(numpy.interp(end, time, vout) - final[step[1]]) / lsb
             unsettled.append(f"step {step[0]} to {step[1]} is {left:.3g} LSB from its final value "

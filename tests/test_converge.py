@@ -28,6 +28,24 @@ def test_difference_by_hand(tmp_path):
     assert found["largest"]["difference_ns"] == pytest.approx(-math.log(510), rel=2e-3)
     assert found["final_shift_lsb"] == 0
     assert found["candidate"] == "option method=gear; tran 0.5n 69u 0 2n"
+    assert converge.read_record(out) == found
+
+
+@pytest.mark.parametrize("options, line", [([], "does not agree within 1 ns and 0.01 LSB: step 0 to 255 differs by -6.23 ns"),
+                                           (["--tolerance", "6.3"], "agrees within 6.3 ns and 0.01 LSB on every step"),
+                                           (["--tolerance", "6.2"], "does not agree within 6.2 ns and 0.01 LSB")])
+def test_judged_on_the_last_line(tmp_path, capsys, options, line):
+    # the same 6.23 ns on 0 to 255 as above, 20 ns * ln(510) against 21 ns * ln(510), judged against the tolerance given
+    folders = run_pair(tmp_path, {(0, 255): 20e-9}, {(0, 255): 21e-9})
+    converge.main([str(folders[0]), str(folders[1])] + options)
+    assert capsys.readouterr().out.splitlines()[-1].startswith(line)
+
+
+@pytest.mark.parametrize("options", [["--tolerance", "0"], ["--residual", "-0.01"]])
+def test_limits_above_zero(tmp_path, options):
+    folders = run_pair(tmp_path, {}, {})
+    with pytest.raises(SystemExit):
+        converge.main([str(folders[0]), str(folders[1])] + options)
 
 
 @pytest.mark.parametrize("first, second", [((0, 72), (255, 184)), ((255, 184), (0, 72))])
@@ -73,7 +91,6 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SystemExit, match="settle_wave.dat"):
         converge.main([str(folders[0]), str(folders[1])])
-
 
 
 def test_deck_with_two_tran_lines_fails(tmp_path):

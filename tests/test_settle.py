@@ -27,15 +27,15 @@ def sequence():
     return codes[:-1] + [127, 128, 127]
 
 
-def final(code):
-    return 0.0017 + code * LSB
+def final(code, moved=None):
+    return 0.0017 + (code + (moved or {}).get(code, 0)) * LSB
 
 
-def response(tau=20e-9, taus=None, shapes=None):
+def response(tau=20e-9, taus=None, shapes=None, moved=None):
     """Time and output: each slot settles from where the last one ended towards its code's final value.
 
     taus gives a time constant by (from, to) step; shapes gives a function of the time since the edge
-    that replaces the exponential for a step.
+    that replaces the exponential for a step; moved shifts the final value of a code by some LSB.
     """
     codes = sequence()
     per_slot = int(round(HOLD / SAMPLE))
@@ -48,15 +48,17 @@ def response(tau=20e-9, taus=None, shapes=None):
         slot = slice(s * per_slot, (s + 1) * per_slot + (s == len(codes) - 1))
         since = time[slot] - (s * HOLD + EDGE / 2)
         start = vout[s * per_slot - 1]
+        end = final(codes[s], moved)
         if shapes and step in shapes:
-            vout[slot] = shapes[step](since, start, final(codes[s]))
+            vout[slot] = shapes[step](since, start, end)
         else:
             t = (taus or {}).get(step, tau)
-            vout[slot] = final(codes[s]) + (start - final(codes[s])) * numpy.exp(-numpy.maximum(since, 0) / t)
+            vout[slot] = end + (start - end) * numpy.exp(-numpy.maximum(since, 0) / t)
     return time, vout
 
 
-def write(folder, time, vout, drop_step=None, final_header="final_codes             final_v", iref=None, vrefp=1.2):
+def write(folder, time, vout, drop_step=None, final_header="final_codes             final_v", iref=None, vrefp=1.2,
+          moved=None):
     """The bench's four tables; iref is the current out of vrefp, 40 uA throughout unless given."""
     (folder / "conditions.dat").write_text(f" vrefp_v          vrefn_v\n {vrefp:.10e}  0.0\n")
     codes = sequence()
@@ -65,7 +67,7 @@ def write(folder, time, vout, drop_step=None, final_header="final_codes         
     lines = [" time  v(vout)  i(vrefp)"] + [f" {t:.12e}  {v:.12e}  {-i:.12e}" for t, v, i in zip(time, vout, iref)]
     (folder / "settle_wave.dat").write_text("\n".join(lines) + "\n")
     finals = [0, 255] + [16 * k + 8 for k in range(16)] + [127, 128]
-    lines = [f" {final_header}"] + [f" {code:.6e}  {final(code):.12e}" for code in finals]
+    lines = [f" {final_header}"] + [f" {code:.6e}  {final(code, moved):.12e}" for code in finals]
     (folder / "settle_final.dat").write_text("\n".join(lines) + "\n")
     lines = [" edge_s  end_s  from_code  to_code"]
     for s in range(1, len(codes)):
@@ -131,6 +133,33 @@ def test_slowest_step(tmp_path, root, taus, step):
     assert (found["worst_settle_from_code"], found["worst_settle_to_code"]) == step
     size = abs(final(step[1]) - final(step[0])) / LSB
     assert found["worst_settle_ns"] == pytest.approx(40 * math.log(2 * size), rel=1e-3)
+
+
+def test_one_code_step_by_hand(tmp_path, root):
+    # 127 to 128 and back are 1 LSB: with tau = 20 ns the output enters the band of 0.5 LSB at
+    # 20 ns * ln(2) = 13.86 ns
+    write(tmp_path, *response(tau=20e-9))
+    found = figures(tmp_path, root)
+    assert found["settle_127_to_128_ns"] == pytest.approx(20 * math.log(2), rel=1e-3)
+    assert found["settle_128_to_127_ns"] == pytest.approx(20 * math.log(2), rel=1e-3)
+
+
+@pytest.mark.parametrize("apart, seconds", [(0.55, 20e-9 * math.log(1.1)), (0.45, 0.0)])
+def test_one_code_step_near_the_band(tmp_path, root, apart, seconds):
+    # code 128 moved down to lie 0.55 or 0.45 LSB above code 127: the first leaves the band for
+    # 20 ns * ln(0.55 / 0.5) = 1.91 ns, the second starts within it and settles in 0 ns
+    moved = {128: apart - 1}
+    write(tmp_path, *response(tau=20e-9, moved=moved), moved=moved)
+    found = figures(tmp_path, root)
+    assert found["settle_127_to_128_ns"] == pytest.approx(seconds * 1e9, abs=0.01)
+    assert found["settle_128_to_127_ns"] == pytest.approx(seconds * 1e9, abs=0.01)
+    assert found["fs_settle_ns"] == pytest.approx(20 * math.log(510), rel=1e-3)
+
+
+def test_longer_step_within_the_band_fails(tmp_path, root):
+    # 0 to 8 already at its final value when its edge comes: the output did not follow the codes
+    write(tmp_path, *response(shapes={(0, 8): lambda since, start, end: numpy.full_like(since, end)}))
+    fails(tmp_path, root, "already within 0.5 LSB")
 
 
 def run(folder, root):
