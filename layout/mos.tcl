@@ -79,6 +79,18 @@ proc place_mos {name kind device width length fingers x y ring_side} {
         half [expr {$finger_width / 2.0}] strips $strips ring_x $ring_x]
 }
 
+# a single finger has its contacts 0.145 um from the gate, closer than the
+# fingers of a row, which place_mos assumes
+proc single_finger {mos length} {
+    if {[dict get $mos fingers] > 1} {return $mos}
+    set pitch [expr {$length + 0.29}]
+    set x [dict get $mos x]
+    dict set mos pitch $pitch
+    dict set mos strips [list [expr {$x - $pitch / 2.0}] [expr {$x + $pitch / 2.0}]]
+    dict set mos ring_x [expr {$pitch / 2.0 + $::ring_inset}]
+    return $mos
+}
+
 # gate contacts alternate bottom and top, and a single finger has both; join
 # every contact to one vertical bus
 proc gate_bus {mos side} {
@@ -165,11 +177,16 @@ proc place_pair {sizes} {
     global finger_pitch_extra ring_inset
     set length [size_of $sizes l]
     set nfet [place_mos mn n [dict get $sizes nfet] [size_of $sizes wn] $length [size_of $sizes nfn] 0 0 left]
+
+    # The pfet's column is set from the ring of a row of fingers, which gives
+    # a single-finger nfet 0.02 um more room than it needs and keeps the
+    # outline of the cell. Its straps and pins follow its true strips and ring.
     set spacing [expr {[dict get $nfet ring_x] + 0.21 + 0.6 + 0.265}]
+    set nfet [single_finger $nfet $length]
     set pfet_fingers [size_of $sizes nfp]
     set pfet_ring [expr {$pfet_fingers * ($length + $finger_pitch_extra) / 2.0 + $ring_inset}]
     set pfet_x [expr {round(($spacing + $pfet_ring) / 0.01) * 0.01}]
-    set pfet [place_mos mp p [dict get $sizes pfet] [size_of $sizes wp] $length $pfet_fingers $pfet_x 0 right]
+    set pfet [single_finger [place_mos mp p [dict get $sizes pfet] [size_of $sizes wp] $length $pfet_fingers $pfet_x 0 right] $length]
 
     set strap_y [expr {min([dict get $nfet half], [dict get $pfet half]) / 2.0}]
     if {$strap_y < 0.2} {fail "fingers too narrow for two straps"}
@@ -200,18 +217,6 @@ proc fingers_of {sizes key} {
     set value [size_of $sizes $key]
     if {$value != round($value)} {fail "size $key is not a whole number"}
     return [expr {int(round($value))}]
-}
-
-# a single finger has its contacts 0.145 um from the gate, closer than the
-# fingers of a row, which place_mos assumes
-proc single_finger {mos length} {
-    if {[dict get $mos fingers] > 1} {return $mos}
-    set pitch [expr {$length + 0.29}]
-    set x [dict get $mos x]
-    dict set mos pitch $pitch
-    dict set mos strips [list [expr {$x - $pitch / 2.0}] [expr {$x + $pitch / 2.0}]]
-    dict set mos ring_x [expr {$pitch / 2.0 + $::ring_inset}]
-    return $mos
 }
 
 proc bounds_of {name} {
