@@ -76,7 +76,7 @@ proc via3 {x y {pad 0.22}} {
 proc leaf {name} {
     set path [file join [file dirname $::env(PRISTA_GDS)] $name.gds]
     if {![file exists $path]} {fail "no $path; build the cells below dac8 first"}
-    gds read $path
+    read_leaf $path
     load $name
     select top cell
     set bounds [lmap value [box values] {expr {$value * $::grid}}]

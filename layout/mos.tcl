@@ -200,10 +200,51 @@ proc start_cell {cell} {
     box values 0 0 0 0
 }
 
+# The kit names a generated device by a hash of its parameters, so two
+# leaves of one parent could hold different devices under one name. Each
+# takes the name of the cell that draws it instead.
+proc own_devices {cell} {
+    foreach child [cellname list children $cell] {
+        if {[lsearch -index 0 [cellname list property $child] gencell] < 0} continue
+        cellname rename $child ${cell}_[regsub {^sky130_fd_pr__} $child {}]
+    }
+}
+
+# a cell as stored in the GDS it was read from under gds readonly
+proc stored_cell {name} {
+    set properties [concat {*}[cellname list property $name]]
+    if {![dict exists $properties GDS_FILE]} {return ""}
+    set path [dict get $properties GDS_FILE]
+    set start [dict get $properties GDS_START]
+    set handle [open $path rb]
+    seek $handle $start
+    set bytes [read $handle [expr {[dict get $properties GDS_END] - $start}]]
+    close $handle
+    return [list $path $bytes]
+}
+
+# A leaf's GDS, read under gds readonly. Magic keeps only the last copy of
+# a cell that two leaves carry, so every copy must be the same.
+proc read_leaf {path} {
+    set before [dict create]
+    foreach name [cellname list allcells] {
+        set stored [stored_cell $name]
+        if {$stored ne ""} {dict set before $name $stored}
+    }
+    gds read $path
+    dict for {name stored} $before {
+        lassign $stored first bytes
+        if {[lindex [stored_cell $name] 1] ne $bytes} {
+            fail "$name in $path differs from $name in $first"
+        }
+    }
+}
+
 proc finish_cell {cell} {
     select top cell
     lassign [box values] x1 y1 x2 y2
     if {$x2 - $x1 < 10 || $y2 - $y1 < 10} {fail "$cell came out empty"}
+    own_devices $cell
     gds write $::env(PRISTA_GDS)
     quit -noprompt
 }

@@ -46,7 +46,7 @@ proc centre {rect} {
 proc leaf {name ports} {
     set path [file join [file dirname $::env(PRISTA_GDS)] $name.gds]
     if {![file exists $path]} {fail "no $path; build the leaf cells first"}
-    gds read $path
+    read_leaf $path
     load $name
     select top cell
     set geometry [dict create bounds [lmap value [box values] {um $value}]]

@@ -13,7 +13,7 @@ snap internal
 gds readonly true
 foreach leaf {tgate nand2 nor2} {
     if {![file exists $folder/$leaf.gds]} {fail "no $folder/$leaf.gds"}
-    gds read $folder/$leaf.gds
+    read_leaf $folder/$leaf.gds
 }
 
 proc microns {values} {
