@@ -315,8 +315,8 @@ dict for {net track} $fan_track {
 }
 
 # bottom and top
-# Side by side over the fan's metal2: bottom on metal3 to the interpolating
-# string's east end, top on metal4 to its west end.
+# Stacked in one band over the fan's metal2: bottom on metal3 to the
+# interpolating string's east end, top on metal4 over it to the west end.
 set bus_high [expr {$select_y - $bus_gap}]
 set bus_low [expr {$bus_high - $bus_width}]
 lassign [pin_rect $select bottom] sx1 - sx2 sy2
