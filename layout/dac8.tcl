@@ -20,7 +20,7 @@ set taps [fingers_of [read_sizes interp_string] taps]
 set select_radix [fingers_of [read_sizes select_tree] radix]
 set output_radix [fingers_of [read_sizes output_tree] radix]
 if {$segments != 16 || $taps != 16 || $select_radix != 16 || $output_radix != 4} {
-    fail "no layout for $segments segments of $taps taps"
+    fail "no layout for $segments segments of $taps taps with a $select_radix:1 selection and a $output_radix:1 output tree"
 }
 set cell $env(PRISTA_CELL)
 if {$cell ne "dac8"} {fail "no layout for $cell"}
