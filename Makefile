@@ -10,7 +10,12 @@ GDSDIR ?= build/gds
 CHECK_CASES ?= $(sort $(wildcard tests/cases/model_*.json))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := tgate tgate_out inverter input_inverter nand2 nor2 main_string interp_string bit_buffers selection output dac8
+# the cells are those that signoff judges: its [library] cells, then each [[cell]]
+CONFIG := signoff/dac8.toml
+CELLS := $(shell $(PYTHON) -c 'import sys, tomllib; config = tomllib.load(open(sys.argv[1], "rb")); print(*config["library"]["cells"], *(cell["name"] for cell in config.get("cell", [])))' $(CONFIG))
+ifeq ($(strip $(CELLS)),)
+$(error make: no cells read from $(CONFIG))
+endif
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice) $(NETDIR)/conditions.spice
 GDS := $(CELLS:%=$(GDSDIR)/%.gds)
 
@@ -45,37 +50,31 @@ rebuilt: $(VENV)/.done
 
 layout: $(GDS)
 
-$(GDSDIR)/tgate.gds $(GDSDIR)/tgate_out.gds: SCRIPT = layout/tgate.tcl
-$(GDSDIR)/inverter.gds $(GDSDIR)/input_inverter.gds: SCRIPT = layout/inverter.tcl
-$(GDSDIR)/main_string.gds: SCRIPT = layout/main_string.tcl
-$(GDSDIR)/nand2.gds: SCRIPT = layout/nand2.tcl
-$(GDSDIR)/nor2.gds: SCRIPT = layout/nor2.tcl
-$(GDSDIR)/interp_string.gds: SCRIPT = layout/interp_string.tcl
-$(GDSDIR)/bit_buffers.gds: SCRIPT = layout/bit_buffers.tcl
-$(GDSDIR)/selection.gds: SCRIPT = layout/selection.tcl
-$(GDSDIR)/output.gds: SCRIPT = layout/output.tcl
-$(GDSDIR)/dac8.gds: SCRIPT = layout/dac8.tcl
-$(GDSDIR)/tgate.gds $(GDSDIR)/tgate_out.gds: layout/mos.tcl layout/tgate.tcl
-$(GDSDIR)/inverter.gds $(GDSDIR)/input_inverter.gds: layout/mos.tcl layout/inverter.tcl
-$(GDSDIR)/main_string.gds: layout/main_string.tcl
-$(GDSDIR)/nand2.gds: layout/mos.tcl layout/nand2.tcl
-$(GDSDIR)/nor2.gds: layout/mos.tcl layout/nor2.tcl
+# Each cell is drawn by layout/CELL.tcl, but for those below, which share
+# another cell's script. Every cell is remade when mos.tcl changes, although
+# the strings' scripts do not read it.
+script.tgate_out := tgate
+script.input_inverter := inverter
+script = layout/$(or $(script.$(1)),$(1)).tcl
+
+# the leaves that each cell reads
+$(GDSDIR)/bit_buffers.gds: $(GDSDIR)/inverter.gds $(GDSDIR)/input_inverter.gds
+$(GDSDIR)/selection.gds: $(GDSDIR)/tgate.gds $(GDSDIR)/nand2.gds $(GDSDIR)/nor2.gds
+$(GDSDIR)/output.gds: $(GDSDIR)/tgate_out.gds $(GDSDIR)/nand2.gds $(GDSDIR)/nor2.gds
+$(GDSDIR)/dac8.gds: $(GDSDIR)/main_string.gds $(GDSDIR)/selection.gds $(GDSDIR)/interp_string.gds $(GDSDIR)/output.gds $(GDSDIR)/bit_buffers.gds
 # interp_string takes its lengths from prista.cells, so it needs the venv
-$(GDSDIR)/interp_string.gds: layout/interp_string.tcl prista/cells.py prista/kit.py $(VENV)/.done
-$(GDSDIR)/bit_buffers.gds: layout/mos.tcl layout/bit_buffers.tcl $(GDSDIR)/inverter.gds $(GDSDIR)/input_inverter.gds
-$(GDSDIR)/selection.gds: layout/mos.tcl layout/selection.tcl $(GDSDIR)/tgate.gds $(GDSDIR)/nand2.gds $(GDSDIR)/nor2.gds
-$(GDSDIR)/output.gds: layout/mos.tcl layout/output.tcl $(GDSDIR)/tgate_out.gds $(GDSDIR)/nand2.gds $(GDSDIR)/nor2.gds
-$(GDSDIR)/dac8.gds: layout/mos.tcl layout/dac8.tcl $(GDSDIR)/main_string.gds $(GDSDIR)/selection.gds $(GDSDIR)/interp_string.gds $(GDSDIR)/output.gds $(GDSDIR)/bit_buffers.gds
+$(GDSDIR)/interp_string.gds: prista/cells.py prista/kit.py $(VENV)/.done
 
 # one Magic run a cell, in a folder of its own; SIZES and GDSDIR may be absolute or relative
-$(GDSDIR)/%.gds: $(SIZES)
+.SECONDEXPANSION:
+$(GDSDIR)/%.gds: $$(call script,$$*) layout/mos.tcl $(SIZES)
 	@test -n "$(PDK_ROOT)" && test -f "$(MAGICRC)" || { echo "make: PDK_ROOT does not hold sky130A's magicrc ($(MAGICRC))" >&2; exit 1; }
 	@command -v magic >/dev/null || { echo "make: magic is not on PATH" >&2; exit 1; }
 	rm -f $@
 	rm -rf build/layout/$*
 	mkdir -p $(GDSDIR) build/layout/$*
 	cd build/layout/$* && PRISTA_ROOT=$(CURDIR) PRISTA_SIZES=$(abspath $(SIZES)) PRISTA_CELL=$* \
-		PRISTA_GDS=$(abspath $@) $(MAGIC) $(CURDIR)/$(SCRIPT) </dev/null >magic.out 2>&1 \
+		PRISTA_GDS=$(abspath $@) $(MAGIC) $(CURDIR)/$< </dev/null >magic.out 2>&1 \
 		|| { tail -n 30 magic.out; rm -f $(abspath $@); exit 1; }
 	test -s $@
 
@@ -83,7 +82,7 @@ $(GDSDIR)/%.gds: $(SIZES)
 extracted: build/extracted/dac8_merged.spice
 
 build/extracted/dac8_merged.spice: $(GDSDIR)/dac8.gds $(NETLISTS) prista/merge.py $(VENV)/.done
-	signoff extract signoff/dac8.toml dac8 -D bench_netlist= -D gds=$(GDSDIR) -D netlists=$(NETDIR)
+	signoff extract $(CONFIG) dac8 -D bench_netlist= -D gds=$(GDSDIR) -D netlists=$(NETDIR)
 	$(PY) -m prista.merge build/extracted/dac8.spice $@
 
 pytest: $(VENV)/.done
@@ -95,7 +94,7 @@ model-check: $(VENV)/.done
 
 # the whole sign-off, then pex of dac8 with wire resistance, which no bench simulates
 signoff: rebuilt layout extracted
-	signoff run signoff/dac8.toml
+	signoff run $(CONFIG)
 	signoff run signoff/dac8_rc.toml --only pex
 
 test: pytest signoff
