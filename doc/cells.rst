@@ -48,6 +48,17 @@ resistor has its n end at the bottom. Each tap and both ends leave on metal2 at
 the bottom edge, in the order bottom, i0 to i15, top. The dummies are tied to
 their rings at both ends, which are vss.
 
+In the top cell, main tap t0 crosses the interpolating string on its way to the
+selection. Its metal3, 0.8 µm wide, runs over every body of the unit row (the 15
+units and the row's two dummies) from 2.57 to 3.37 µm above their bottom ends,
+9.38 µm² of resistor body in all. The metal4 of t0 runs over the whole length of
+the dummy between rb and the unit row (2.29 µm² of its 2.33 µm²), and the
+metal3 of t1 covers the top 0.14 µm of the same 17 bodies. Every unit is crossed at the same place along its body, and no
+metal of the top cell crosses ra or rb. These figures compare the top cell's
+metal3 and metal4 with the resistor bodies (layer 66/13) of ``build/gds/dac8.gds``
+from ``make layout`` at commit e2b95b2, read with KLayout's Python module on
+2026-12-25.
+
 The sizing model takes the mismatch of a resistor as σ(ΔR/R) = 4.64 %·µm /
 √(W·L): 1.68 % for a unit, 3.04 % for an end piece and 0.83 % for a main
 segment. A boundary step adds both end pieces and one unit, which gives σ of
