@@ -20,7 +20,7 @@ set taps [fingers_of [read_sizes interp_string] taps]
 set select_radix [fingers_of [read_sizes select_tree] radix]
 set output_radix [fingers_of [read_sizes output_tree] radix]
 if {$segments != 16 || $taps != 16 || $select_radix != 16 || $output_radix != 4} {
-    fail "no layout for $segments segments of $taps taps"
+    fail "no layout for $segments segments of $taps taps with a $select_radix:1 selection and a $output_radix:1 output tree"
 }
 set cell $env(PRISTA_CELL)
 if {$cell ne "dac8"} {fail "no layout for $cell"}
@@ -76,7 +76,7 @@ proc via3 {x y {pad 0.22}} {
 proc leaf {name} {
     set path [file join [file dirname $::env(PRISTA_GDS)] $name.gds]
     if {![file exists $path]} {fail "no $path; build the cells below dac8 first"}
-    gds read $path
+    read_leaf $path
     load $name
     select top cell
     set bounds [lmap value [box values] {expr {$value * $::grid}}]
@@ -315,8 +315,8 @@ dict for {net track} $fan_track {
 }
 
 # bottom and top
-# Side by side over the fan's metal2: bottom on metal3 to the interpolating
-# string's east end, top on metal4 to its west end.
+# Stacked in one band over the fan's metal2: bottom on metal3 to the
+# interpolating string's east end, top on metal4 over it to the west end.
 set bus_high [expr {$select_y - $bus_gap}]
 set bus_low [expr {$bus_high - $bus_width}]
 lassign [pin_rect $select bottom] sx1 - sx2 sy2
