@@ -33,13 +33,13 @@ proc pin {name index layer x0 y0 x1 y1} {
 }
 
 # sizes
-# The lengths come from prista.cells, so that the drawn pieces are the
+# The width and lengths come from prista, so that the drawn pieces are the
 # netlist's: the unit from r_ohm, the ends from the loading correction.
 proc lengths {} {
     set python [file join $::env(PRISTA_ROOT) .venv bin python]
     set script {
 import json, sys
-from prista import cells
+from prista import cells, kit
 try:
     sizes = json.load(open(sys.argv[1]))
 except (OSError, ValueError):
@@ -53,7 +53,8 @@ try:
 except cells.SizeError as error:
     sys.exit(str(error))
 taps = cells.count(sizes["interp_string"], "taps", "interp_string")
-print(sizes["interp_string"]["device"], taps, float(part.instances["ri0"].of.params.l),
+device = sizes["interp_string"]["device"]
+print(device, kit.WIDTH_UM[device], taps, float(part.instances["ri0"].of.params.l),
       float(part.instances["ra"].of.params.l))
 }
     if {[catch {exec $python -c $script $::env(PRISTA_SIZES) 2>@1} result]} {
@@ -173,11 +174,10 @@ proc draw {} {
     global via_length pin_length array_gap
 
     # sizes
-    lassign [lengths] device taps unit_length end_length
+    lassign [lengths] device w taps unit_length end_length
     if {$device ne "sky130_fd_pr__res_xhigh_po_0p69"} {
         fail "no layout for $device"
     }
-    set w 0.69
     set units [expr {$taps - 1}]
 
     # resistor arrays
