@@ -18,8 +18,6 @@ vd6 d6 0 dc 0 pwl(0 0 1 0)
 vd7 d7 0 dc 0 pwl(0 0 1 0)
 
 .control
-let vrefp_v = @vrefp[dc]
-let vrefn_v = @vrefn[dc]
 option noopiter
 let high = @vdd[dc]
 let codes = vector(16)
@@ -80,12 +78,5 @@ tran 10p 300n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata decoder_wave.dat xdut.xselect.s0_0 xdut.xselect.sb0_0 xdut.xselect.s0_7 xdut.xselect.sb0_7 xdut.xselect.s0_8 xdut.xselect.sb0_8 xdut.xselect.s0_15 xdut.xselect.sb0_15
-
-* the run's references, for the post script
-setplot const
-setscale vrefp_v
-set wr_singlescale
-set wr_vecnames
-wrdata conditions.dat vrefn_v
 .endc
 .end

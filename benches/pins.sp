@@ -18,8 +18,6 @@ vd6 d6 0 dc 0 ac 0 pwl(0 0 1 0)
 vd7 d7 0 dc 0 ac 0 pwl(0 0 1 0)
 
 .control
-let vrefp_v = @vrefp[dc]
-let vrefn_v = @vrefn[dc]
 let high = @vdd[dc]
 let w = 2*pi*1e6
 
@@ -56,12 +54,5 @@ foreach bit 0 1 2 3 4 5 6 7
   let points[3] = 0
   alter vd$bit pwl = points
 end
-
-* the run's references, for the post script
-setplot const
-setscale vrefp_v
-set wr_singlescale
-set wr_vecnames
-wrdata conditions.dat vrefn_v
 .endc
 .end

@@ -1,4 +1,4 @@
-settle: dac8 code steps into 0.5 pF
+settle: dac8 code steps into the load of conditions.spice
 
 xdut d0 d1 d2 d3 d4 d5 d6 d7 vrefp vrefn vout vdd vss dac8
 cload vout vss {cload_f}
@@ -22,8 +22,6 @@ vd6 d6 0 dc 0 pwl(0 0 1 0)
 vd7 d7 0 dc 0 pwl(0 0 1 0)
 
 .control
-let vrefp_v = @vrefp[dc]
-let vrefn_v = @vrefn[dc]
 set numdgt = 12
 let hold = @vhold[dc] * 1u
 let edge = 100p
@@ -123,12 +121,5 @@ setscale final_codes
 wrdata settle_final.dat final_v
 setscale edge_s
 wrdata settle_steps.dat end_s from_code to_code
-
-* the run's references, for the post script
-setplot const
-setscale vrefp_v
-set wr_singlescale
-set wr_vecnames
-wrdata conditions.dat vrefn_v
 .endc
 .end

@@ -18,15 +18,13 @@ vd6 d6 0 0
 vd7 d7 0 0
 
 .control
-let vrefp_v = @vrefp[dc]
-let vrefn_v = @vrefn[dc]
 let codes = vector(256) * 0 - 1
 let vout_v = vector(256) * 0
 let iref_a = vector(256) * 0
 let high = vector(1) * 0
 
 * code ramp, alter without reset
-* the bits take their high level from vdd as code 0, all bits low, solved it
+* a high bit is driven at v(vdd), read from the point of code 0, where every bit is low
 let code = 0
 while code < 256
   let bit = 0
@@ -65,12 +63,5 @@ setscale codes
 set wr_singlescale
 set wr_vecnames
 wrdata static.dat vout_v iref_a
-
-* the run's references, for the post script
-setplot const
-setscale vrefp_v
-set wr_singlescale
-set wr_vecnames
-wrdata conditions.dat vrefn_v
 .endc
 .end

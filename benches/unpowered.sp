@@ -18,8 +18,6 @@ vd6 d6 0 0
 vd7 d7 0 0
 
 .control
-let vrefp_v = @vrefp[dc]
-let vrefn_v = @vrefn[dc]
 * a slow ramp rather than operating points a supply, because the direct and the gmin-stepped
 * solves both land on false points here, with vdd sinking tenths of an ampere
 tran 50n 200u 0 100n
@@ -41,12 +39,5 @@ foreach supply 0 3 6 9 12 15 18
   echo "into_vdd_ua_vdd_$supply = $&there"
 end
 echo "false_points = $&false"
-
-* the run's references, for the post script
-setplot const
-setscale vrefp_v
-set wr_singlescale
-set wr_vecnames
-wrdata conditions.dat vrefn_v
 .endc
 .end
