@@ -7,11 +7,13 @@ build/model-check/NAME/netlist of the project, the static and settle benches run
 signoff sim, and the model's figures are compared with ngspice's: the reference current, both
 full-scale steps, and the slowest step from 0 and from 255 into the codes 16k+8. Every ratio, model
 over ngspice, must lie within 1/1.5 and 1.5. With --cases-only the design of SPEC's sizes file is left
-out. Paths are taken relative to the current folder, and the runs are made in the project that holds
+out; with --farthest only the SIZES file whose predicted figures lie farthest from that design's, by
+the largest |ln(ratio)| of any figure, is kept. Paths are taken relative to the current folder, and the runs are made in the project that holds
 this package, from whatever folder the command starts.
 """
 
 import argparse
+import math
 import os
 import pathlib
 import shutil
@@ -137,6 +139,18 @@ def disagreements(rows):
     return [f"{name} {ratio:.3f}" for name, _, _, ratio in rows if not 1 / LIMIT <= ratio <= LIMIT]
 
 
+def distance(figures, base):
+    """The largest |ln(ratio)| between two designs' predicted figures."""
+    return max(abs(math.log(figures[key] / base[key])) for key in base)
+
+
+def farthest(spec, base, cases):
+    """The path in cases whose design the model predicts farthest from the design of base, a sizes file."""
+    steps = settle.FULL_SCALE + settle.INTO_MIDDLE
+    reference = predict(spec, netlist.load(base), steps)
+    return max(cases, key=lambda path: distance(predict(spec, netlist.load(path), steps), reference))
+
+
 def designs_of(root, paths):
     """Each design's name, its sizes and a fresh folder with its netlists, from the sizes files given."""
     found = {}
@@ -164,9 +178,12 @@ def arguments(argv):
     parser.add_argument("spec", help="the specification, whose sizes file is the first design")
     parser.add_argument("sizes", nargs="*", help="sizes files of further designs under the same specification")
     parser.add_argument("--cases-only", action="store_true", help="leave out the design of the specification's sizes file")
+    parser.add_argument("--farthest", action="store_true",
+                        help="of the SIZES files, keep only the design whose predicted figures lie farthest from the "
+                             "specification's design")
     args = parser.parse_args(argv)
-    if args.cases_only and not args.sizes:
-        parser.error("--cases-only needs a SIZES file")
+    if (args.cases_only or args.farthest) and not args.sizes:
+        parser.error(f"{'--cases-only' if args.cases_only else '--farthest'} needs a SIZES file")
     return args
 
 
@@ -178,12 +195,16 @@ def main(argv=None):
             raise CheckError(f"{root} holds no {CONFIG}, so it is not the project that this package belongs to")
         tools()
         spec = size.load(args.spec)
-        designs = designs_of(root, ([] if args.cases_only else [spec["paths"]["sizes"]]) + args.sizes)
+        cases = args.sizes
+        if args.farthest:
+            cases = [farthest(spec, spec["paths"]["sizes"], cases)]
+            print(f"farthest from {spec['paths']['sizes']} by the model: {cases[0]}")
+        designs = designs_of(root, ([] if args.cases_only else [spec["paths"]["sizes"]]) + cases)
         corner = next(corner for corner in spec["corners"] if corner.name == CORNER)
         simulated = simulate(root, {name: folder for name, (_, folder) in designs.items()}, corner)
         predicted = {name: predict(spec, sizes, settle.FULL_SCALE + settle.INTO_MIDDLE)
                      for name, (sizes, _) in designs.items()}
-    except (CheckError, size.SpecError, model.ModelError) as error:
+    except (CheckError, size.SpecError, model.ModelError, netlist.NetlistError, cells.SizeError) as error:
         print(f"model-check: cannot run: {error}", file=sys.stderr)
         return 1
 

@@ -1,4 +1,5 @@
 import json
+import math
 import pathlib
 import subprocess
 import sys
@@ -17,27 +18,57 @@ def spec():
 
 
 def test_model_against_ngspice(root):
-    # the static and settling benches at tt on every design of tests/cases/model_*.json, two signoff sim
-    # runs a design; the committed design runs in signoff's clean run of the fault halved_settling_rc
+    # the static and settling benches at tt on the design of tests/cases/model_*.json that the model puts
+    # farthest from dac8, two signoff sim runs; make model-check runs every case, and the committed design
+    # runs in signoff's clean run of the fault halved_settling_rc
     cases = sorted(str(path) for path in (root / "tests" / "cases").glob("model_*.json"))
-    done = subprocess.run([sys.executable, "-m", "prista.check", "specs/dac8.toml", *cases, "--cases-only"],
+    done = subprocess.run([sys.executable, "-m", "prista.check", "specs/dac8.toml", *cases, "--cases-only", "--farthest"],
                           cwd=root, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert f"every ratio within 1/1.5 and 1.5, on {len(cases)} designs" in done.stdout
+    assert "by the model: tests/cases/model_r20k.json" in done.stdout.replace(str(root) + "/", "")
+    assert "every ratio within 1/1.5 and 1.5, on 1 designs" in done.stdout
     assert len(cases) >= 4 and "dac8_sizes" not in done.stdout
 
 
-def test_cases_only_needs_a_case(capsys):
+@pytest.mark.parametrize("option", ["--cases-only", "--farthest"])
+def test_option_needs_a_case(capsys, option):
     with pytest.raises(SystemExit) as stop:
-        check.main(["specs/dac8.toml", "--cases-only"])
+        check.main(["specs/dac8.toml", option])
     assert stop.value.code == 2
-    assert "--cases-only needs a SIZES file" in capsys.readouterr().err
+    assert f"{option} needs a SIZES file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [("near.json", "far.json"), ("far.json", "near.json")])
+def test_farthest_either_order(monkeypatch, order):
+    # far has its 0 to 255 step at 2.0 times the base's and near its current at 1.5 times: ln 2 > ln 1.5
+    base = {"iref_ua": 40.0, (0, 255): 100.0}
+    figures = {"base.json": base, "near.json": dict(base, iref_ua=60.0), "far.json": {"iref_ua": 40.0, (0, 255): 200.0}}
+    monkeypatch.setattr(check.netlist, "load", lambda path: path)
+    monkeypatch.setattr(check, "predict", lambda spec, sizes, steps: figures[sizes])
+    assert check.farthest({}, "base.json", list(order)) == "far.json"
+
+
+@pytest.mark.parametrize("case, expected", [({"iref_ua": 20.0, "step": 100.0}, math.log(2)),
+                                            ({"iref_ua": 40.0, "step": 50.0}, math.log(2)),
+                                            ({"iref_ua": 40.0, "step": 100.0}, 0.0)])
+def test_distance_is_symmetric_in_ratio(case, expected):
+    # half and twice a figure lie equally far
+    assert check.distance(case, {"iref_ua": 40.0, "step": 100.0}) == pytest.approx(expected)
+
+
+def test_farthest_unreadable_case_fails(tmp_path, root):
+    bad = tmp_path / "bad.json"
+    bad.write_text("{")
+    done = subprocess.run([sys.executable, "-m", "prista.check", "specs/dac8.toml", str(bad), "--farthest"],
+                          cwd=root, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr.startswith("model-check: cannot run:") and "bad.json" in done.stderr
 
 
 def test_help_is_no_specification(tmp_path):
     done = subprocess.run([sys.executable, "-m", "prista.check", "--help"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0
-    assert done.stdout.startswith("usage: python -m prista.check [-h] [--cases-only] spec [sizes ...]")
+    assert " ".join(done.stdout.split()).startswith("usage: python -m prista.check [-h] [--cases-only] [--farthest] spec [sizes ...]")
     assert list(tmp_path.iterdir()) == []
 
 
