@@ -20,8 +20,9 @@ A record that is not 256 holds of 1 us within 1 ps carrying that code sine, or w
 lie outside the waveform, fails the run.
 
 python -m prista.fft --static FOLDER gives the same figures for the code sine looked up on the
-transfer curve FOLDER/static.dat of a static run, and python -m prista.fft --ideal for the ideal
-8-bit quantised sine, that is the codes themselves.
+transfer curve FOLDER/static.dat of a static run (with --inl LSB, its endpoint-fit INL scaled to that
+largest magnitude), and python -m prista.fft --ideal for the ideal 8-bit quantised sine, that is the
+codes themselves.
 """
 
 import argparse
@@ -125,12 +126,26 @@ def read_run(folder):
     return numpy.interp(instants, time, vout)
 
 
-def static_samples(folder):
-    """The output of the code sine looked up on the transfer curve of a static run."""
+def scaled(vout, peak):
+    """The curve with its endpoint-fit INL scaled to a largest magnitude of peak LSB."""
+    lsb = (vout[-1] - vout[0]) / (len(vout) - 1)
+    inl = (vout - vout[0]) / lsb - numpy.arange(len(vout))
+    largest = numpy.abs(inl).max()
+    # a straight curve carries only rounding, which no scale should blow up
+    if not largest > 1e-6:
+        raise FftError("the curve has no INL to scale")
+    return vout[0] + lsb * (numpy.arange(len(vout)) + inl * peak / largest)
+
+
+def static_samples(folder, peak=None):
+    """The output of the code sine looked up on the transfer curve of a static run, with its INL
+    scaled to peak LSB if given."""
     try:
         vout, _ = static.read_curve(pathlib.Path(folder) / "static.dat")
     except static.CurveError as error:
         raise FftError(str(error)) from None
+    if peak is not None:
+        vout = scaled(vout, peak)
     return vout[sine_codes()]
 
 
@@ -141,13 +156,17 @@ def main(argv=None):
     source = parser.add_mutually_exclusive_group()
     source.add_argument("--static", metavar="FOLDER", help="the code sine on the transfer curve of a static run")
     source.add_argument("--ideal", action="store_true", help="the ideal 8-bit quantised sine")
+    parser.add_argument("--inl", type=float, metavar="LSB",
+                        help="with --static, the curve's INL scaled to this largest magnitude, its shape kept")
     arguments = parser.parse_args(argv)
+    if arguments.inl is not None and not (arguments.static and arguments.inl >= 0):
+        parser.error("--inl takes a magnitude of 0 or more, and --static")
 
     try:
         if arguments.ideal:
             samples = sine_codes()
         elif arguments.static:
-            samples = static_samples(arguments.static)
+            samples = static_samples(arguments.static, arguments.inl)
         else:
             folder = os.environ.get("SIGNOFF_DIR")
             if not folder:

@@ -280,3 +280,37 @@ def test_static_curve_missing(tmp_path, root):
     done, _ = command(root, "--static", str(tmp_path))
     assert done.returncode != 0
     assert done.stderr.splitlines() == [f"prista.fft: {tmp_path}/static.dat: no such file"]
+
+
+def write_curve(folder, outputs):
+    rows = "".join(f" {code:.10e}  {output:.10e}  {37e-6:.10e}\n" for code, output in enumerate(outputs))
+    (folder / "static.dat").write_text(" codes vout_v iref_a\n" + rows)
+
+
+@pytest.mark.parametrize("peak, sfdr, within", [("2", 42.37, 0.1), ("1", 48.39, 0.2)])
+def test_static_curve_inl_scaled(tmp_path, root, peak, sfdr, within):
+    # the bow above at 2 LSB kept, and halved to 1 LSB: its second harmonic falls to J2(pi) = 0.4854 LSB,
+    # so sfdr = 20 log10(127.5 / 0.4854) = 48.39 dB; the quantised sine's own part of bin 46 moves the
+    # smaller spur more, and the run gives 48.24 dB
+    codes = numpy.arange(256)
+    write_curve(tmp_path, 0.002 + 0.0046 * (codes + 2 * numpy.sin(numpy.pi * codes / 255) ** 2))
+    done, found = command(root, "--static", str(tmp_path), "--inl", peak)
+    assert done.returncode == 0, done.stderr
+    assert found["spur_bin"] == 46
+    assert found["sfdr_db"] == pytest.approx(sfdr, abs=within)
+
+
+@pytest.mark.parametrize("arguments", [["--inl", "0.3"], ["--static", "FOLDER", "--inl", "-0.1"],
+                                       ["--static", "FOLDER", "--inl", "small"]])
+def test_inl_scale_refused(tmp_path, root, arguments):
+    write_curve(tmp_path, 0.002 + 0.0046 * numpy.arange(256))
+    done, _ = command(root, *[str(tmp_path) if word == "FOLDER" else word for word in arguments])
+    assert done.returncode == 2
+    assert "--inl" in done.stderr
+
+
+def test_straight_curve_has_no_inl_to_scale(tmp_path, root):
+    write_curve(tmp_path, 0.002 + 0.0046 * numpy.arange(256))
+    done, _ = command(root, "--static", str(tmp_path), "--inl", "0.3")
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == ["prista.fft: the curve has no INL to scale"]
