@@ -11,7 +11,9 @@ On a fresh machine, from the project's root:
 
 `make` creates the virtual environment `.venv` with the command `.venv/bin/prista`, writes every netlist and `conditions.spice` under `netlist/` from `specs/dac8_sizes.json`, draws every layout into `build/gds/`, and writes the extracted netlist of dac8 that the benches simulate, `build/extracted/dac8_merged.spice`. `make test` runs the unit tests, among them the sizing model against ngspice, and then `signoff run signoff/dac8.toml`, and fails when either fails.
 
-The sizes file comes from the sizing model. `make size` runs `prista size specs/dac8.toml`, which writes `specs/dac8_sizes.json` and the sizing report `specs/dac8_sizing.md`, or refuses the specification with one line naming what is wrong and writes nothing; a following `make` rebuilds the netlists and layouts from the new sizes. `make model-check` compares the model's settling and reference current with ngspice at tt, on dac8 and on the designs `tests/cases/model_*.json`.
+The sizes file comes from the sizing model. `make size` runs `prista size specs/dac8.toml`, which writes `specs/dac8_sizes.json` and the sizing report `specs/dac8_sizing.md` and prints the paths of the two files. A following `make` rebuilds the netlists and layouts from the new sizes. `make model-check` compares the model's settling and reference current with ngspice at tt, on dac8 and on the designs `tests/cases/model_*.json`.
+
+`prista size --help` describes the command and its one argument, the specification. While it searches, `prista size` writes one progress line to standard error for each of the 13 values of the interpolating unit r, as the value is started, for example `prista size: r 35 kohm (11 of 13), 28 candidates meet every row so far`. A refused specification exits 1 with one line on standard error, `prista size: ` followed by what is wrong, and nothing is written. The specification, its limits file and gate table, and both output paths are checked before the search, so a refusal there is the only line printed. An unknown key in any table of the specification is refused that way with a line that names the file and the key (`prista size: specs/dac8.toml: unknown key vref_n` for `vref_n = 0.2` written in place of `vrefn`), and so is an output path that cannot be written (`prista size: specs/none/dac8_sizing.md: no folder specs/none to write it in`). A specification that no candidate meets is refused after the search, and its line, `prista size: no sizes meet the specification; ` followed by each row that no candidate met with its best figure, comes last, after the progress lines.
 
 ## Sizing and verifying another specification
 
@@ -19,11 +21,15 @@ A specification is a TOML file like `specs/dac8.toml`. Its paths (limits, gate t
 
     .venv/bin/prista size tests/cases/spec_vref1.toml
     make netlist SIZES=tests/cases/spec_vref1_sizes.json NETDIR=build/vref1/netlist
-    signoff sim signoff/dac8.toml static settle --corner tt,ss,ss_rlow,ff --schematic --samples 0 \
+    signoff sim signoff/dac8.toml static settle --corner tt,ss,ss_rlow,ff --schematic --samples 0 -j 2 \
         -D netlists=build/vref1/netlist --out build/vref1/sim
     .venv/bin/python -m prista.check tests/cases/spec_vref1.toml
 
-The first writes `tests/cases/spec_vref1_sizes.json` and its report, the second the netlists of that design, and the third runs the static and settle benches on its schematic at the four corners, leaving each run's figures in its post log and every row's figure in `build/vref1/sim/spec/values.csv`. The last compares the model with ngspice at tt on that design, within 1.5 on every compared figure. `signoff run signoff/dac8.toml -D netlists=... -D gds=...` runs the whole sign-off on the other design. The settle bench holds each code for the time a code of the conditions file, which `prista size` sets to 1.5 times the model's slowest step into a code 16k+8, and at least 1 µs. The layouts do not yet follow other sizes: for this design, whose selection gates are 60/240 µm, `make layout SIZES=$PWD/tests/cases/spec_vref1_sizes.json GDSDIR=build/vref1/gds` draws every leaf cell, `interp_string` and `bit_buffers`, and then stops with one line each in `selection` (its NAND2 and NOR2 come out of different heights) and `output` (its decoders come out wider than the tree); `signoff/pending` lists it.
+The first writes `tests/cases/spec_vref1_sizes.json` and its report, the second the netlists of that design, and the third runs the static and settle benches on its schematic at the four corners on two cores (`-j 2`, as signoff otherwise takes every core), leaving each run's figures in its post log and every row's figure in `build/vref1/sim/spec/values.csv`. The last compares the model with ngspice at tt on that design and exits 0 when every ratio of model to ngspice lies within 1/1.5 and 1.5, or 1 with `model-check: model and ngspice disagree by more than 1.5: ...` naming each ratio outside. `signoff run signoff/dac8.toml -j 2 -D netlists=... -D gds=...` runs the whole sign-off on the other design. The settle bench holds each code for the time a code of the conditions file, which `prista size` sets to 1.5 times the model's slowest step into a code 16k+8, and at least 1 µs.
+
+`python -m prista.check --help` gives the model check's usage. It can be started from any folder. The specification and sizes files are taken relative to the current folder, and each design's netlists and runs go into `build/model-check/NAME` of the project that holds the `prista` package, where `signoff sim` runs. It prints a table of model, ngspice and ratio for each design on standard output. A check that cannot run ends with one line `model-check: cannot run: ...` on standard error, among them a package whose parent folder holds no `signoff/dac8.toml` and so is not the project.
+
+The layouts do not yet follow other sizes, and `signoff/pending` lists it. For this design, whose selection gates are 60/240 µm, `make layout SIZES=$PWD/tests/cases/spec_vref1_sizes.json GDSDIR=build/vref1/gds` draws every leaf cell, `main_string`, `interp_string` and `bit_buffers`, and then stops at `selection`. It prints the last 30 lines of Magic's log, ending in `layout: nand2 and nor2 outputs differ in height`, and make exits 2 without trying `output`. With `make -k` the same run goes on to `output`, which stops with `layout: decoders wider than the tree`, and make ends with `Target 'layout' not remade because of errors`. `dac8`, which needs both, is not tried.
 
 ## Tools
 
