@@ -31,8 +31,9 @@ sfdr                at least 45 + 3 dB
 ==================  ==============================================================
 
 The gate tables ``specs/gates.json`` hold the on-resistance and the
-capacitances of both transmission gates at the 17 main string taps, as
-measured by the probes (*Transmission gate and segment probes*). A gate of k
+capacitances of both transmission gates at 49 voltages from 0 to 1.2 V in
+25 mV steps, as measured by the probes (*Transmission gate and segment
+probes*), and the model interpolates linearly between them. A gate of k
 times the measured width, with the same finger widths, has 1/k of the
 resistance and k times the capacitance.
 
@@ -117,8 +118,9 @@ decoders, and both strings. Of the candidates whose every row holds, the one
 that settles fastest among those within 5 % of the least area is written. A
 specification that no candidate meets is refused, and the message names each
 row that no candidate met, with its best figure. A wrong kit (nokit), a missing
-field, a non-number or a limits row that the model has no figure for is refused
-before the search, and nothing is written.
+field, a non-number, an unknown key in any table of the specification, an
+output path that cannot be written or a limits row that the model has no
+figure for is refused before the search, and nothing is written.
 
 The sizes that ``prista size specs/dac8.toml`` wrote are listed in the sizing
 report ``specs/dac8_sizing.md``, with the row that binds (reference_current at
@@ -133,6 +135,40 @@ crossing (0.323 to 0.326 LSB), so the slow-cold crossings set the gate width
 and the spread of the boundary step sets r. The sizing report gives every predicted figure at every corner and
 crossing.
 
+Sizes file
+----------
+
+The search writes the sizes file, and the netlists, the layouts and the
+benches' conditions are made from it. Lengths and widths are in µm.
+
+==================================  ==========================================  ==========================================
+table                               fields                                      read by
+==================================  ==========================================  ==========================================
+``generator``, ``kit``              the command that wrote the file, and the    the generators, which refuse another kit
+                                    kit (sky130)
+``main_string``                     ``device``, ``w``, ``l``, ``segments``,     the netlist and ``layout/main_string.tcl``;
+                                    ``rows`` (rows of the drawn array)          the model takes R_m from ``l``
+``interp_string``                   ``device``, ``w``, ``taps``, ``r_ohm``      the netlist and ``layout/interp_string.tcl``
+                                    (r), ``path_ohm`` (P_design)                take the unit's length from r and each end
+                                                                                piece's from (r − R_m − 2·P_design)/2; the
+                                                                                model reads r and P_design
+``tgate``, ``tgate_out``            ``nfet``, ``pfet``, ``wn``, ``nfn``,        the netlists and ``layout/tgate.tcl``; the
+                                    ``wp``, ``nfp``, ``l``                      model scales the gate tables by ``wn``
+                                                                                over the measured width, and refuses other
+                                                                                finger widths
+``inverter``, ``input_inverter``    the same fields                             the netlists and the layouts only
+``nand2``, ``nor2``                 the same fields                             the netlists and the layouts only
+``select_tree``, ``output_tree``    ``radix``                                   the netlists (levels and decoders),
+                                                                                ``layout/dac8.tcl`` and the model (gates
+                                                                                in a path, the settling network)
+``wiring``                          ``vrefp_ohm``, ``vrefn_ohm``, copied from   the model only (R_wp and R_wn)
+                                    the specification's ``[wiring]``
+``conditions``                      ``vrefp``, ``vrefn``, ``load_pf``,          ``prista netlist`` writes them into
+                                    ``hold_us`` (the settle bench's time a      ``conditions.spice``, which every bench
+                                    code)                                       reads; the model check takes each design's
+                                                                                references and load from here
+==================================  ==========================================  ==========================================
+
 Model against ngspice
 ---------------------
 
@@ -146,39 +182,43 @@ slowest, and the model on ngspice's slowest step). Besides the committed design
 it runs the designs of ``tests/cases/model_*.json``, each the committed sizes
 with one thing moved: r of 20 kΩ, 30/120 µm selection gates, main segments of
 l 8.0 µm, a 1 pF load (with 2 µs a code in the settle bench), and vrefp of
-1.0 V. The run of 2026-12-25 (``python -m prista.check specs/dac8.toml
-tests/cases/model_*.json tests/cases/spec_vref1_sizes.json
-tests/cases/spec_load1p_sizes.json``, the last two being the designs that
-``prista size`` chose for the specifications ``tests/cases/spec_vref1.toml``
-and ``tests/cases/spec_load1p.toml``) gave these ratios:
+1.0 V. These files hold no reference wiring, which the model then takes as
+0 Ω. The run of 2026-12-25 at commit 4acc4ab (``python -m prista.check
+specs/dac8.toml tests/cases/model_*.json tests/cases/spec_vref1_sizes.json
+tests/cases/spec_load1p_sizes.json`` on two cores, 14 minutes, the last two
+being the designs that ``prista size`` chose for the specifications
+``tests/cases/spec_vref1.toml`` and ``tests/cases/spec_load1p.toml``) gave
+these ratios:
 
 ==================  =======  ============  ============  ===========================  ============================
 design              iref     0 to 255      255 to 0      slowest from 0 (ngspice's    slowest from 255 (ngspice's
                                                          step, ns)                    step, ns)
 ==================  =======  ============  ============  ===========================  ============================
-dac8                1.005    0.898         0.824         0.973 (0 to 200, 567.4)      0.940 (255 to 88, 551.0)
-r 20 kΩ             1.005    0.915         0.787         0.978 (0 to 168, 351.5)      0.941 (255 to 104, 350.8)
-30/120 µm gates     1.005    0.902         0.828         0.970 (0 to 216, 559.3)      0.941 (255 to 72, 538.1)
-main l 8.0 µm       1.005    0.899         0.821         0.972 (0 to 184, 595.4)      0.940 (255 to 104, 590.8)
-1 pF load           1.005    0.924         0.910         0.986 (0 to 216, 1000.2)     0.964 (255 to 56, 970.1)
-vrefp 1.0 V         1.005    0.934         0.832         0.973 (0 to 216, 553.1)      0.945 (255 to 88, 547.8)
-spec_vref1          1.005    0.932         0.833         0.971 (0 to 248, 588.5)      0.945 (255 to 56, 569.9)
-spec_load1p         1.005    0.924         0.910         0.986 (0 to 216, 1000.2)     0.964 (255 to 56, 970.1)
+dac8                1.004    0.899         0.827         0.975 (0 to 200, 567.4)      0.940 (255 to 88, 551.0)
+r 20 kΩ             1.005    0.915         0.790         0.978 (0 to 168, 351.5)      0.941 (255 to 104, 350.8)
+30/120 µm gates     1.005    0.901         0.830         0.973 (0 to 216, 559.3)      0.941 (255 to 72, 538.1)
+main l 8.0 µm       1.005    0.899         0.823         0.972 (0 to 184, 595.4)      0.940 (255 to 104, 590.8)
+1 pF load           1.005    0.924         0.911         0.988 (0 to 216, 1000.2)     0.964 (255 to 56, 970.1)
+vrefp 1.0 V         1.005    0.935         0.835         0.974 (0 to 216, 553.1)      0.945 (255 to 88, 547.8)
+spec_vref1          1.005    0.935         0.835         0.975 (0 to 232, 551.3)      0.945 (255 to 72, 542.9)
+spec_load1p         1.005    0.924         0.911         0.988 (0 to 216, 1000.2)     0.964 (255 to 56, 970.1)
 ==================  =======  ============  ============  ===========================  ============================
 
-Every ratio lies within 0.787 and 1.005. The model is fast by 8 to 21 % on
-the step 255 to 0, the least ratio of each design; it leaves out the bit
+Every ratio lies within 0.790 and 1.005. The model is fast by 9 to 21 % on
+the step 255 to 0, the least ratio of each design. It leaves out the bit
 buffers and the decoders' delay (below), which weigh most on the shortest steps.
-On the committed design the model gives 38.95 µA, 61.46 ns, 50.46 ns and
-551.9 ns against ngspice's 38.77 µA, 68.41 ns, 61.25 ns and 567.4 ns.
+On the committed design the model gives 38.93 µA, 61.51 ns, 50.63 ns and
+553.2 ns against ngspice's 38.77 µA, 68.41 ns, 61.25 ns and 567.4 ns.
 
-The whole ``signoff run signoff/dac8.toml`` of the same day also planted the
-fault ``halved_settling_rc`` (``tests/faults/halved_settling_rc.patch``, every
-capacitance of the settling model halved) in a copy of the project and ran
-``make model-check CHECK_CASES=``, on the committed design alone. With it the
-settling ratios fell to 0.449, 0.412 and 0.486, the current stayed at 1.005,
-and the check failed with "model and ngspice disagree", so the fault was
-caught.
+The fault ``halved_settling_rc`` of ``signoff/dac8.toml``
+(``tests/faults/halved_settling_rc.patch``, every capacitance of the settling
+model halved) is checked by ``signoff run``, which runs ``make model-check
+CHECK_CASES=``, on the committed design alone, in a copy of the project once
+without the patch and once with it. ``signoff run signoff/dac8.toml --only
+faults -j 2``, on the same day at the same commit (170 s), gave the figures
+of the dac8 row above without the patch. With it the settling ratios fell to
+0.450, 0.413, 0.487 and 0.470, the current stayed at 1.004, and the check
+failed with "model and ngspice disagree", so the fault was caught.
 
 Not modelled
 ------------
@@ -192,3 +232,35 @@ without them, the static figures at −40 °C agree: the model gives 0.323 to
 0.324 LSB (*dac8 on the schematic*, slow-cold rows). Figures with the
 coefficients at temperatures away from 27 °C were never compared with a
 simulation.
+
+The metal inside ``main_string`` is not counted either. ``[wiring]`` holds
+only the 4.8 Ω from each reference pin to the end segment. Magic's extraction
+with wire resistance of ``main_string`` alone (``extresist`` on the flattened
+cell from ``make layout``, then one ngspice operating point at tt with 1.2 V
+across it beside the schematic, run by hand on 2026-12-25 at commit 4acc4ab
+and not kept) gives each segment between its two tap pins this much metal in
+series:
+
+====================  ==============
+segments              metal (Ω)
+====================  ==============
+1 to 6, 9 to 14       9.8
+7 and 8 (the fold)    6.8
+0 and 15              10.0 and 9.9
+====================  ==============
+
+Of the end segments' metal, 4.4 Ω (t0) and 4.3 Ω (t16) lie between the pin and
+the resistor and are already part of ``[wiring]``, which leaves 142.5 Ω
+uncounted, 0.46 % of the string. Because nearly every segment carries the same
+metal, it scales the string rather than bending the transfer curve. The
+model's curve with the measured metal added to each segment (computed in
+Python on the committed sizes, not kept) gives a reference current 0.46 %
+lower at tt (38.75 against 38.93 µA) and 0.67 % lower at 125 °C with low
+resistors, where a segment is 1.32 kΩ (56.49 against 56.88 µA, with the metal
+at its extracted value). INL rises by
+0.004 to 0.006 LSB (0.307 against 0.303 LSB at tt), from the two shorter fold
+segments, and DNL moves by less than 0.001 LSB. Leaving the metal out
+therefore errs high on reference_current, the row that binds, and changes no
+other row by more than 0.006 LSB. No bench simulates wire resistance
+(``todo:extraction:wire_resistance``), so these figures come from this
+computation alone.
