@@ -47,6 +47,8 @@ the 17 old points the 25 mV runs give the old figures to every digit.
 The resistor corner does not reach the gates, so ss and ss_rlow gave the same
 figures to every printed digit and share a column below. The last three
 columns are ss_rlow with vdd and the gate drive ``en`` at the voltage shown.
+The tables give the 17 taps of a 1.2 V main string, and ``specs/gates.json``
+holds all 49 points.
 
 R_on of ``tgate`` (10/40 µm), in Ω:
 
@@ -200,9 +202,9 @@ every bit must come from inverters on vdd.
 Capacitance
 -----------
 
-``benches/cap.sp`` solves one small-signal ``ac`` point at 1 MHz for each of
-the 17 main string taps, with both terminals of the gate biased at the tap
-voltage. C is Im(I) / (2π · 1 MHz · 1 V), where I is the current delivered by
+``benches/cap.sp`` solves one small-signal ``ac`` point at 1 MHz at each of
+the 49 voltages of the on-resistance probe, with both terminals of the gate
+biased at that voltage. C is Im(I) / (2π · 1 MHz · 1 V), where I is the current delivered by
 the source that carries the 1 V ac part. Each gate is placed twice. One is held
 off with ``en`` at vss and ``enb`` at vdd, ``a`` is driven by the tap voltage
 with the ac part and ``b`` by the tap voltage alone, so ``c_off`` is the
@@ -210,15 +212,14 @@ capacitance of one terminal of an open gate. The other is held on with ``en``
 at vdd and ``enb`` at vss, and ``a`` and ``b`` are joined and driven together,
 so ``c_on`` is the capacitance of both terminals with the channel. The sources
 are stepped with ``alter``. The figures are named ``wide_coff_tap5``,
-``narrow_con_tap5`` and so on, where ``wide`` is ``tgate`` and ``narrow`` is
-``tgate_out``.
+``narrow_con_tap5`` and so on, where ``wide`` is ``tgate``, ``narrow`` is
+``tgate_out`` and the number counts the 25 mV points from 0 V.
 
 .. code-block:: sh
 
    signoff sim signoff/probes.toml cap --corner tt,ss,ss_rlow,ff --schematic -j 1 -D netlists=build/probe/netlist --out build/probe/cap_corners
 
-The run was made on 2026-12-24. ss_rlow gave the same figures as ss to every
-printed digit. Every figure of ``ron`` and ``cap`` is also a stretch row of
+ss_rlow gave the same figures as ss to every printed digit. Every figure of ``ron`` and ``cap`` is also a stretch row of
 ``signoff/probes.toml``, which gates nothing but makes each run write the
 figure to ``spec/values.csv``. The tables of the sizing model,
 ``specs/gates.json``, are written from those files by the command below, which
@@ -229,7 +230,7 @@ is not a positive finite number.
 
    .venv/bin/python -m prista.devices specs/gates.json tests/cases/dac8_first_point.json build/probe/ron_corners build/probe/ron_at build/probe/ron_cold build/probe/cap_corners
 
-Capacitance of ``tgate`` (10/40 µm), in fF:
+Capacitance of ``tgate`` (10/40 µm) at four taps of a 1.2 V main string, in fF:
 
 =====  =======  ==========  ==========  =========  =========
 tap    V        c_off, tt   c_off, ss   c_on, tt   c_on, ss
@@ -240,7 +241,7 @@ tap    V        c_off, tt   c_off, ss   c_on, tt   c_on, ss
 16     1.200    18.3        19.2        92.9       93.7
 =====  =======  ==========  ==========  =========  =========
 
-Capacitance of ``tgate_out`` (5/20 µm), in fF:
+Capacitance of ``tgate_out`` (5/20 µm) at the same taps, in fF:
 
 =====  =======  ==========  ==========  =========  =========
 tap    V        c_off, tt   c_off, ss   c_on, tt   c_on, ss
@@ -364,7 +365,7 @@ reference current limit must be checked with the sizing model.
 Not run
 -------
 
-Every figure is from the schematic netlists, without extracted parasitics. Only the 17 main string taps were solved, so a peak
-between taps (such as 1.0 V, where the design review quotes the output tree)
-is not resolved. The gates were not run at ff and 125 °C or with mismatch. Capacitance was solved at 1 MHz, 1.8 V and 27 °C only. The segment was run at the tt, ss_rlow and ss resistor corners
+Every figure is from the schematic netlists, without extracted parasitics. The
+gates were solved every 25 mV, and the model interpolates linearly between the
+points, so a peak narrower than that is not resolved. The gates were not run at ff and 125 °C or with mismatch. Capacitance was solved at 1 MHz, 1.8 V and 27 °C only. The segment was run at the tt, ss_rlow and ss resistor corners
 only. ff uses the same low resistors as ss_rlow.
