@@ -24,11 +24,11 @@ First review
      - The settling bench stepped only into end taps of the interpolating string, where R_out is a few kΩ, so the model check failed on the clean model and passed the halved RC.
      - blocks the model test and its fault
      - The model predicts each step from R_out at its final code, and the settling bench adds the 32 steps into codes 16k+8.
-     - The settling bench (``benches/settle.sp``) runs the two full-scale steps and the 32 steps into codes 16k+8 and prints each step under its own name. ``tests/test_settle.py`` places a band exit just before and just after 200 ns and checks a single RC against τ·ln 512. ``make model-check`` compares the model with ngspice at tt on the committed design and the five designs of ``tests/cases/model_*.json``, on both full-scale steps and on the slowest steps from 0 and from 255 into a code 16k+8, and runs in pytest. The fault ``halved_settling_rc`` of ``signoff/dac8.toml`` plants a model with half the capacitance and must make it fail (*Sizing model*, model against ngspice).
+     - The settling bench (``benches/settle.sp``) runs the two full-scale steps and the 32 steps into codes 16k+8 and prints each step under its own name. ``tests/test_settle.py`` places a band exit just before and just after 200 ns and checks a single RC against τ·ln 512. ``make model-check`` compares the model with ngspice at tt on the committed design and the five designs of ``tests/cases/model_*.json``, on both full-scale steps and on the slowest steps from 0 and from 255 into a code 16k+8. pytest runs it on the five designs alone (``tests/test_model_check.py``). The committed design is checked in every ``signoff run`` by the fault ``halved_settling_rc`` of ``signoff/dac8.toml``, which runs ``make model-check CHECK_CASES=`` on that design in a copy of the project, once as it is, where the check must pass, and once with half the capacitance in the settling model, where it must fail (*Sizing model*, model against ngspice).
    * - R3
      - ngspice does not apply res_xhigh_po's temperature coefficients, so a string that draws 50 µA in simulation draws about 63 µA at 125 °C with low resistors.
      - margin risk, seen only in silicon
-     - The sizing model applies the stated coefficients and chooses the shortest main segment that keeps 57 µA (60 µA with margin) at 125 °C with low resistors: L 5.4 µm, 1.94 kΩ, 56.90 µA by the model (*Sizing model*). This figure comes from the model, not from a simulation.
+     - The sizing model applies the stated coefficients and chooses the shortest main segment that keeps 57 µA (60 µA with margin) at 125 °C with low resistors: L 5.4 µm, 1.94 kΩ, 56.88 µA by the model (*Sizing model*). This figure comes from the model, not from a simulation.
      - Temperature probe of one main segment (*Transmission gate and segment probes*). ``tests/test_model.py`` works the body factor at 125 °C with low resistors by hand and judges a hot current of 60.1 and 59.9 µA.
    * - R4
      - The output tree with 2/8 µm gates reached 42 kΩ a gate at 1.0 V at ss and −40 °C, which leaves 3 to 8 LSB of a large FFT step unsettled.
