@@ -37,7 +37,10 @@ resistance; ``todo:extraction:wire_resistance`` lists the gap.
 The reference wiring in series with the main string is about 4.8 Ω from each
 pin to the end segment's terminal in the extraction with wire resistance, most
 of it inside ``main_string``. The sizing model counts it (``[wiring]`` of the
-specification); it moves the reference current by 0.03 %. The longest main tap
+specification), and it moves the reference current by 0.03 %. The metal
+between the taps inside ``main_string``, about 9.8 Ω a segment, is left out
+of the model
+(*Sizing model*, not modelled). The longest main tap
 (t0, about 153 µm of metal3 and metal4, 0.8 µm wide) is about 9 Ω, against the
 interpolating string's 5.92 kΩ selection path.
 
@@ -87,9 +90,16 @@ row, a stretch row, holds at 28109 µm² against 30000 µm².
 Every static figure moves by less than 0.001 LSB. The settling times grow by
 32 to 36 % on the full-scale steps and by about 10 % on the slowest steps into
 a code 16k+8. Both buses between the selection and the interpolating string
-carry about 0.87 pF of extracted capacitance each, most of it the b straps of
-the 16 wide gates on each, on top of the gates' own junctions, which the
-schematic already has. After a step into a new segment the interpolating
-string recharges through the selection with these buses at its ends, so the
-full-scale steps, which the bus capacitance dominates, slow the most. Row
-settling holds with 91 ns to spare at ss.
+carry about 0.87 pF of extracted capacitance each, on top of the gates' own
+junctions, which the schematic already has. Most of it lies inside the 16
+wide gates on each bus, between the interleaved metal of a gate's a and b
+fingers, so it couples the bus to the main taps. An extraction of one
+``tgate`` alone gives its b terminal 49.8 fF, 42.5 fF of it to a, and in
+dac8's extraction from ``make extracted`` 704 fF of bottom's 871 fF and of
+top's 876 fF is to the tap nets (both run on 2026-12-25 at commit 4acc4ab, the
+first with ``make build/gds/tgate.gds`` and ``signoff extract
+signoff/dac8.toml tgate``, the capacitances summed from the extracted
+netlists by a script that was not kept). After a step into a
+new segment the interpolating string recharges through the selection with
+these buses at its ends, so the full-scale steps, which the bus capacitance
+dominates, slow the most. Row settling holds with 91 ns to spare at ss.
