@@ -38,13 +38,15 @@ The circuit
   about 16·r − R_m in parallel with R_m.
 
 With I the current of the main string, R_F the whole branch (both selection
-paths, both end pieces and 15 units) and P_lower the lower selection path, the
-output at code 16k + s is
+paths, both end pieces and 15 units), P_lower the lower selection path, and
+R_wp and R_wn the reference wiring from the vrefp and vrefn pins to the ends of
+the main string (4.8 Ω each in dac8, from the specification's ``[wiring]``),
+the output at code 16k + s is
 
-    v = vrefn + I·k·R_m + I·(R_m‖R_F)/R_F·(P_lower + R_a + s·r)
+    v = vrefn + I·(R_wn + k·R_m) + I·(R_m‖R_F)/R_F·(P_lower + R_a + s·r)
 
-and the reference current is (vrefp − vrefn)/(15·R_m + R_m‖R_F) (*Sizing model*,
-equations).
+and the reference current is (vrefp − vrefn)/(15·R_m + R_m‖R_F + R_wp + R_wn)
+(*Sizing model*, equations).
 
 The sizes of each part come from ``prista size`` and stand in the sizes file
 ``specs/dac8_sizes.json``, beside the specification's references, load and the
@@ -60,24 +62,37 @@ folder or file              contents
 ==========================  ===================================================================
 ``specs/``                  the specification ``dac8.toml``, the gate tables ``gates.json``, and
                             the sizes file and sizing report that ``prista size`` writes
-``prista/``                 the Python package: generators (``cells.py``), netlister
-                            (``netlist.py``), sizing model (``model.py``), search and report
-                            (``size.py``), post scripts of the benches (``static.py``,
-                            ``settle.py``, ``decoder.py``), the model check (``check.py``), the
-                            settle comparison (``converge.py``), the probe reader (``devices.py``),
-                            and the finger merge and netlist swap of extractions (``merge.py``,
-                            ``swap.py``)
+``prista/``                 the Python package: the command (``__main__.py``), generators
+                            (``cells.py``), netlister (``netlist.py``), sizing model
+                            (``model.py``), the specification's loading (``spec.py``), search
+                            (``size.py``) and report (``report.py``), the fits of res_xhigh_po
+                            (``kit.py``), post scripts of the benches (``static.py``,
+                            ``settle.py``, ``decoder.py``) and the tables that the benches write
+                            (``tables.py``), the model check (``check.py``), the settle
+                            comparison (``converge.py``), the probe reader (``devices.py``), the
+                            finger merge and netlist swap of extractions (``merge.py``,
+                            ``swap.py``), and outputs written whole or not at all
+                            (``files.py``)
 ``netlist/``                the committed netlists of every cell and ``conditions.spice``
 ``benches/``                ngspice decks: the row benches ``static.sp`` and ``settle.sp``, and
                             the probes and studies ``ron.sp``, ``cap.sp``, ``rtemp.sp``,
+                            ``rtable.sp`` (res_xhigh_po against length, for ``kit.py``),
                             ``decoder.sp``, ``pins.sp`` and ``unpowered.sp``
-``layout/``                 Magic Tcl scripts of every drawn cell, the top cell ``dac8.tcl`` among them
+``layout/``                 Magic Tcl scripts of every drawn cell, the top cell ``dac8.tcl`` among
+                            them, and ``mos.tcl``, the procedures that most of them source
 ``signoff/``                the sign-off configuration ``dac8.toml``, the locked limits
-                            ``dac8.limits.toml``, the probe configuration ``probes.toml``, and
+                            ``dac8.limits.toml``, ``dac8_rc.toml`` (pex of dac8 with wire
+                            resistance), the probe configuration ``probes.toml``, and
                             ``pending``, the list of what is not met yet
-``tests/``                  pytest, with inputs written here in ``tests/cases`` and the planted
-                            faults in ``tests/faults``
+``tests/``                  pytest, with inputs written here in ``tests/cases``, the planted
+                            faults in ``tests/faults``, and ``post.py``, which runs a bench's
+                            post script for the tests
 ``doc/``                    this page, the review table, the probes, the model and the results
+``Makefile``                the build: the virtual environment, netlists, layouts, the extracted
+                            dac8, tests, the model check and the sign-off
+``requirements.txt``        the pinned Python packages of the virtual environment
+``README.md``               use, tools, pins, cells and what is pending
+``.ci/run``                 the CI script
 ==========================  ===================================================================
 
 From figure to limit
