@@ -3,10 +3,6 @@ Architecture of dac8
 
 dac8 is an 8-bit segmented resistor-string DAC with an unbuffered output, built
 of res_xhigh_po resistors and nfet_01v8/pfet_01v8 transmission gates on SKY130.
-This page gives the circuit, the folder map, and for each figure of the
-specification the limit row that judges it, the bench that makes it, the post
-script that reads it, the model function that predicts it and the section of
-the results that states it.
 
 The circuit
 -----------
