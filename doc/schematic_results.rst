@@ -185,20 +185,20 @@ by running the tt deck of the bench once with each of four settings and
 comparing every step with the tighter runs through ``python -m prista.converge
 CANDIDATE REFERENCE``:
 
-===========================  ==========  ==========================================================
-setting                      wall time   against gear with a 0.5 ns step limit
-===========================  ==========  ==========================================================
-trap, 2 ns (bench before)    3 min 10 s  settling within 1.85 ns on every step (255 to 248); vout
-                             (2 runs)    up to 0.015 LSB off its final value at the end of a window
-                                         from 255, against 0.003 LSB; i(vrefp) rings, so the vrefp
-                                         charge of 0 to 255 is 13.29 pC against 4.17 pC
-gear, 2 ns (chosen)          2 min 40 s  settling within 0.52 ns on every step (0 to 255); vrefp
-                                         charge within 1 %, peaks within 0.01 µA
-trap, 0.25 ns                16 min 59 s settling within 9.44 ns (255 to 248); vout up to 0.032 LSB
-                                         off its final value at the end of a window from 255; vrefp
-                                         charge of 0 to 255 3.60 pC
-gear, 0.5 ns                 7 min 57 s  the reference of this table
-===========================  ==========  ==========================================================
+===========================  ===========  ==========================================================
+setting                      wall time    against gear with a 0.5 ns step limit
+===========================  ===========  ==========================================================
+trap, 2 ns (bench before)    3 min 10 s   settling within 1.85 ns on every step (255 to 248); vout
+                             (2 runs)     up to 0.015 LSB off its final value at the end of a window
+                                          from 255, against 0.003 LSB; i(vrefp) rings, so the vrefp
+                                          charge of 0 to 255 is 13.29 pC against 4.17 pC
+gear, 2 ns (chosen)          2 min 40 s   settling within 0.52 ns on every step (0 to 255); vrefp
+                                          charge within 1 %, peaks within 0.01 µA
+trap, 0.25 ns                16 min 59 s  settling within 9.44 ns (255 to 248); vout up to 0.032 LSB
+                                          off its final value at the end of a window from 255; vrefp
+                                          charge of 0 to 255 3.60 pC
+gear, 0.5 ns                 7 min 57 s   the reference of this table
+===========================  ===========  ==========================================================
 
 A shorter step limit makes trapezoidal integration no better on the steps from
 255: with 0.25 ns it strays further from the gear runs than with 2 ns. Both
