@@ -27,7 +27,7 @@ A specification is a TOML file like `specs/dac8.toml`. Its paths (limits, gate t
 
 The first writes `tests/cases/spec_vref1_sizes.json` and its report, the second the netlists of that design, and the third runs the static and settle benches on its schematic at the four corners on two cores (`-j 2`, as signoff otherwise takes every core), leaving each run's figures in its post log and every row's figure in `build/vref1/sim/spec/values.csv`. The last compares the model with ngspice at tt on that design and exits 0 when every ratio of model to ngspice lies within 1/1.5 and 1.5, or 1 with `model-check: model and ngspice disagree by more than 1.5: ...` naming each ratio outside. `signoff run signoff/dac8.toml -j 2 -D netlists=... -D gds=...` runs the whole sign-off on the other design. The settle bench holds each code for the time a code of the conditions file, which `prista size` sets to 1.5 times the model's slowest step into a code 16k+8, and at least 1 µs.
 
-`python -m prista.check --help` gives the model check's usage. It can be started from any folder. The specification and sizes files are taken relative to the current folder, and each design's netlists and runs go into `build/model-check/NAME` of the project that holds the `prista` package, where `signoff sim` runs. It prints a table of model, ngspice and ratio for each design on standard output. A check that cannot run ends with one line `model-check: cannot run: ...` on standard error, among them a package whose parent folder holds no `signoff/dac8.toml` and so is not the project.
+`python -m prista.check --help` gives the model check's usage. It can be started from any folder. The specification and sizes files are taken relative to the current folder, and each design's netlists and runs go into `build/model-check/NAME` of the project that holds the `prista` package, where `signoff sim` runs. It prints a table of model, ngspice and ratio for each design on standard output. A check that cannot run exits 1 with one line `model-check: cannot run: ...` on standard error. One such case is a copy of the package whose parent folder holds no `signoff/dac8.toml`, and so is not the project.
 
 The layouts do not yet follow other sizes, and `signoff/pending` lists it. For this design, whose selection gates are 60/240 µm, `make layout SIZES=$PWD/tests/cases/spec_vref1_sizes.json GDSDIR=build/vref1/gds` draws every leaf cell, `main_string`, `interp_string` and `bit_buffers`, and then stops at `selection`. It prints the last 30 lines of Magic's log, ending in `layout: nand2 and nor2 outputs differ in height`, and make exits 2 without trying `output`. With `make -k` the same run goes on to `output`, which stops with `layout: decoders wider than the tree`, and make ends with `Target 'layout' not remade because of errors`. `dac8`, which needs both, is not tried.
 
@@ -92,7 +92,7 @@ Every binding row of the specification that has a bench is met after extraction 
 | `doc/architecture.rst` | the circuit, the folder map, and for each figure its limit row, bench, post script, model function and results section |
 | `doc/design_review.rst` | the three review rounds of the design, each finding with its fix and the test or run that covers it |
 | `doc/probes.rst` | on-resistance and capacitance of both transmission gates, and the temperature behaviour of one main segment |
-| `doc/model.rst` | the sizing model, its search, and its figures against ngspice |
+| `doc/model.rst` | the sizing model, its search, the sizes file's fields, and its figures against ngspice |
 | `specs/dac8_sizing.md` | the sizing report, each predicted figure against its limit at every corner |
 | `doc/schematic_results.rst` | static, settling, transition, pin and power-up figures of the dac8 schematic at every corner and crossing, the time of one static run, and two other specifications sized end to end |
 | `doc/extracted_results.rst` | the top cell, what its extraction holds, and every row's figure after extraction beside the schematic's |
