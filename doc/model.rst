@@ -146,27 +146,26 @@ table                               fields                                      
 ==================================  ==========================================  ==========================================
 ``generator``, ``kit``              the command that wrote the file, and the    the generators, which refuse another kit
                                     kit (sky130)
-``main_string``                     ``device``, ``w``, ``l``, ``segments``,     the netlist and ``layout/main_string.tcl``;
-                                    ``rows`` (rows of the drawn array)          the model takes R_m from ``l``
+``main_string``                     ``device``, ``w``, ``l``, ``segments``,     the netlist, ``layout/main_string.tcl``,
+                                    ``rows`` (rows of the drawn array)          and the model (R_m from ``l``)
 ``interp_string``                   ``device``, ``w``, ``taps``, ``r_ohm``      the netlist and ``layout/interp_string.tcl``
-                                    (r), ``path_ohm`` (P_design)                take the unit's length from r and each end
-                                                                                piece's from (r − R_m − 2·P_design)/2; the
-                                                                                model reads r and P_design
-``tgate``, ``tgate_out``            ``nfet``, ``pfet``, ``wn``, ``nfn``,        the netlists and ``layout/tgate.tcl``; the
-                                    ``wp``, ``nfp``, ``l``                      model scales the gate tables by ``wn``
-                                                                                over the measured width, and refuses other
-                                                                                finger widths
+                                    (r), ``path_ohm`` (P_design)                (the unit's length from r, each end
+                                                                                piece's from (r − R_m − 2·P_design)/2),
+                                                                                and the model (r and P_design)
+``tgate``, ``tgate_out``            ``nfet``, ``pfet``, ``wn``, ``nfn``,        the netlists, ``layout/tgate.tcl``, and
+                                    ``wp``, ``nfp``, ``l``                      the model, which scales the gate tables
+                                                                                by ``wn`` over the measured width and
+                                                                                refuses other finger widths
 ``inverter``, ``input_inverter``    the same fields                             the netlists and the layouts only
 ``nand2``, ``nor2``                 the same fields                             the netlists and the layouts only
 ``select_tree``, ``output_tree``    ``radix``                                   the netlists (levels and decoders),
-                                                                                ``layout/dac8.tcl`` and the model (gates
+                                                                                ``layout/dac8.tcl``, and the model (gates
                                                                                 in a path, the settling network)
 ``wiring``                          ``vrefp_ohm``, ``vrefn_ohm``, copied from   the model only (R_wp and R_wn)
                                     the specification's ``[wiring]``
-``conditions``                      ``vrefp``, ``vrefn``, ``load_pf``,          ``prista netlist`` writes them into
-                                    ``hold_us`` (the settle bench's time a      ``conditions.spice``, which every bench
-                                    code)                                       reads; the model check takes each design's
-                                                                                references and load from here
+``conditions``                      ``vrefp``, ``vrefn``, ``load_pf``,          ``conditions.spice``, which every bench
+                                    ``hold_us`` (the settle bench's time a      reads, and the model check (each design's
+                                    code)                                       references and load)
 ==================================  ==========================================  ==========================================
 
 Model against ngspice
@@ -257,10 +256,11 @@ model's curve with the measured metal added to each segment (computed in
 Python on the committed sizes, not kept) gives a reference current 0.46 %
 lower at tt (38.75 against 38.93 µA) and 0.67 % lower at 125 °C with low
 resistors, where a segment is 1.32 kΩ (56.49 against 56.88 µA, with the metal
-at its extracted value). INL rises by
-0.004 to 0.006 LSB (0.307 against 0.303 LSB at tt), from the two shorter fold
-segments, and DNL moves by less than 0.001 LSB. Leaving the metal out
-therefore errs high on reference_current, the row that binds, and changes no
-other row by more than 0.006 LSB. No bench simulates wire resistance
+at its extracted value). INL rises by 0.003 to 0.006 LSB over the corners and
+crossings (0.307 against 0.303 LSB at tt), all of it from the two shorter fold
+segments, since the same curve with 9.8 Ω in every segment leaves INL within
+0.001 LSB. DNL moves by less than 0.001 LSB. Leaving the metal out therefore
+errs high on reference_current, the row that binds, and moves the static
+figures by less than 0.01 LSB. No bench simulates wire resistance
 (``todo:extraction:wire_resistance``), so these figures come from this
 computation alone.
