@@ -39,9 +39,8 @@ pin to the end segment's terminal in the extraction with wire resistance, most
 of it inside ``main_string``. The sizing model counts it (``[wiring]`` of the
 specification), and it moves the reference current by 0.03 %. The metal
 between the taps inside ``main_string``, about 9.8 Ω a segment, is left out
-of the model
-(*Sizing model*, not modelled). The longest main tap
-(t0, about 153 µm of metal3 and metal4, 0.8 µm wide) is about 9 Ω, against the
+of the model (*Sizing model*, not modelled). The longest main tap (t0, about
+153 µm of metal3 and metal4, 0.8 µm wide) is about 9 Ω, against the
 interpolating string's 5.92 kΩ selection path.
 
 A static run on the extracted netlist takes about twice the schematic's time and
@@ -99,7 +98,7 @@ dac8's extraction from ``make extracted`` 704 fF of bottom's 871 fF and of
 top's 876 fF is to the tap nets (both run on 2026-12-25 at commit 4acc4ab, the
 first with ``make build/gds/tgate.gds`` and ``signoff extract
 signoff/dac8.toml tgate``, the capacitances summed from the extracted
-netlists by a script that was not kept). After a step into a
-new segment the interpolating string recharges through the selection with
-these buses at its ends, so the full-scale steps, which the bus capacitance
-dominates, slow the most. Row settling holds with 91 ns to spare at ss.
+netlists by a script that was not kept). After a step into a new segment
+the interpolating string recharges through the selection with these buses at
+its ends, so the full-scale steps, which the bus capacitance dominates, slow
+the most. Row settling holds with 91 ns to spare at ss.
