@@ -19,7 +19,7 @@ endif
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice) $(NETDIR)/conditions.spice
 GDS := $(CELLS:%=$(GDSDIR)/%.gds)
 
-.PHONY: all venv size netlist rebuilt layout extracted test pytest signoff model-check lock clean
+.PHONY: all venv size netlist rebuilt layout extracted test pytest signoff model-check crossings lock clean
 
 all: netlist layout extracted
 
@@ -91,6 +91,13 @@ pytest: $(VENV)/.done
 # the sizing model against ngspice at tt, on the design of SPEC and the designs in tests/cases
 model-check: $(VENV)/.done
 	$(PY) -m prista.check $(SPEC) $(CHECK_CASES)
+
+# static, settle and fft on the extracted dac8 at the three crossings of the design review, which no
+# row of the specification names; JOBS runs at once
+JOBS ?= 2
+crossings: extracted
+	signoff sim signoff/crossings.toml static settle fft --corner ss_m40,ff_125_1v62,ff_rhigh --samples 0 \
+		-j $(JOBS) --out build/crossings
 
 # the whole sign-off, then pex of dac8 with wire resistance, which no bench simulates
 signoff: rebuilt layout extracted
