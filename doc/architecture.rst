@@ -63,29 +63,33 @@ folder or file              contents
                             (``model.py``), the specification's loading (``spec.py``), search
                             (``size.py``) and report (``report.py``), the fits of res_xhigh_po
                             (``kit.py``), post scripts of the benches (``static.py``,
-                            ``settle.py``, ``decoder.py``) and the tables that the benches write
+                            ``settle.py``, ``fft.py``, ``decoder.py``) and the tables that the
+                            benches write
                             (``tables.py``), the model check (``check.py``), the settle
                             comparison (``converge.py``), the probe reader (``devices.py``), the
                             finger merge and netlist swap of extractions (``merge.py``,
                             ``swap.py``), and outputs written whole or not at all
                             (``files.py``)
 ``netlist/``                the committed netlists of every cell and ``conditions.spice``
-``benches/``                ngspice decks: the row benches ``static.sp`` and ``settle.sp``, and
-                            the probes and studies ``ron.sp``, ``cap.sp``, ``rtemp.sp``,
-                            ``rtable.sp`` (res_xhigh_po against length, for ``kit.py``),
-                            ``decoder.sp``, ``pins.sp`` and ``unpowered.sp``
+``benches/``                ngspice decks: the row benches ``static.sp``, ``settle.sp`` and
+                            ``fft.sp``, the probes and studies ``ron.sp``, ``cap.sp``,
+                            ``rtemp.sp``, ``rtable.sp`` (res_xhigh_po against length, for
+                            ``kit.py``), ``decoder.sp``, ``pins.sp`` and ``unpowered.sp``, and
+                            ``conditions_record.spice``, which every bench includes to write
+                            the references of its run
 ``layout/``                 Magic Tcl scripts of every drawn cell, the top cell ``dac8.tcl`` among
                             them, and ``mos.tcl``, the procedures that most of them source
 ``signoff/``                the sign-off configuration ``dac8.toml``, the locked limits
                             ``dac8.limits.toml``, ``dac8_rc.toml`` (pex of dac8 with wire
-                            resistance), the probe configuration ``probes.toml``, and
-                            ``pending``, the list of what is not met yet
+                            resistance), the probe configuration ``probes.toml``, the crossings
+                            of the design review for ``make crossings`` (``crossings.toml``),
+                            and ``pending``, the list of what is not met yet
 ``tests/``                  pytest, with inputs written here in ``tests/cases``, the planted
                             faults in ``tests/faults``, and ``post.py``, which runs a bench's
                             post script for the tests
 ``doc/``                    this page, the review table, the probes, the model and the results
 ``Makefile``                the build: the virtual environment, netlists, layouts, the extracted
-                            dac8, tests, the model check and the sign-off
+                            dac8, tests, the model check, the crossings and the sign-off
 ``requirements.txt``        the pinned Python packages of the virtual environment
 ``README.md``               use, tools, pins, cells and what is pending
 ``.ci/run``                 the CI script
@@ -113,7 +117,8 @@ settle.fs_settle_ns      settling, settling_fast     ``benches/           ``pris
                          (stretch)                   settle.sp``          ``figures``              0 to 255 and 255 to 0
 settle.worst_settle_ns   worst_settling (stretch)    same                 same                     ``model.step`` on the steps      settling
                                                                                                    into the codes 16k+8
-fft.sfdr_db              sfdr                        not written yet      none                     ``model.sfdr_db``                not measured
+fft.sfdr_db              sfdr                        ``benches/fft.sp``   ``prista/fft.py``,       ``model.sfdr_db``                *dac8 after extraction*,
+                                                                          ``figures``                                               coherent FFT
 dac8.area_um2            area (stretch)              ``layout/dac8.tcl``  signoff                  ``size.area``, to rank           *dac8 after extraction*
                                                                                                    candidates only
 =======================  ==========================  ===================  =======================  ===============================  ==========================

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page keeps the findings of three reviews of dac8: the first, made on the design intent before any design work, the second, made by reading that intent and the specification and simulating nothing, and the third, on the single-level selection. It gives each finding with its severity, the fix taken and the test or run that covers it. Where that test belongs to a later step, the step is named, and the item stands in ``signoff/pending`` until it exists.
+This page keeps the findings of four reviews of dac8: the first, made on the design intent before any design work, the second, made by reading that intent and the specification and simulating nothing, the third, on the single-level selection, and the fourth, on the plan for the first release. It gives each finding with its severity, the fix taken and the test or run that covers it. Where that test belongs to a later step, the step is named, and the item stands in ``signoff/pending`` until it exists.
 
 First review
 ------------
@@ -112,3 +112,58 @@ The sized schematic with binary four-level lower and upper trees missed DNL at t
      - margin risk on the 60 minute CI
      - One static run was timed on the revised schematic beside the old one; it takes about 2.3 times as long. The benches and rows are kept; the CI time is measured on two cores.
      - *dac8 on the schematic*, timing of one static run; the two-core CI time is written in the README.
+
+Fourth round: the plan for the first release
+--------------------------------------------
+
+The fourth round read the plan for the first release and for other specifications, the limits and the project as it stood, and looked for failures between the parts. It found five, U1 to U5 (*Design review of the dac8 plan*, section "Fourth round"). The FFT bench added three findings of its own, V1 to V3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 26 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The specification's fault, main segment 0 drawn 10 % long, moves the largest DNL by about 0.1 LSB at most, so ``long_main_segment_dnl`` is never caught, and an open fault blocks every release.
+     - blocks every release
+     - The entry stays, listed under its signoff key with its figures. A second fault that spec:dnl can see, one interpolating unit drawn twice its length, is planted beside it.
+     - The faults step (``todo:fault:long_main_segment_dnl`` and ``todo:fault:long_main_segment_inl`` in ``signoff/pending`` until then).
+   * - U2
+     - The CI time with the FFT at four corners, two layout faults and a second design reaches the 60 minute limit, while the model check ran on every design of ``tests/cases`` in pytest.
+     - CI over its limit
+     - CI is planned to 50 minutes on two cores. pytest runs the model check on the one case that the model puts farthest from dac8 (``python -m prista.check --farthest``, model_r20k), and ``make model-check`` runs every case at reviews. The FFT step limit was chosen by comparison.
+     - The two-core time of a clean-clone CI run, in the README; the FFT bench's one-core cost in *dac8 after extraction*, FFT bench integration.
+   * - U3
+     - Once the model counts the gates' own metal, ``make model-check`` against the schematic, which has none, loses its margin or the halved-RC fault its catch.
+     - breaks the model test or its fault
+     - Two predictions, device-only against the schematic and with the drawn metal against the extracted netlist, each within 1.5.
+     - Not built yet: the model does not count the drawn metal today, and the model check compares it with the schematic only (``todo:model:drawn_metal``).
+   * - U4
+     - A datasheet test in pytest would run before the sign-off on a fresh clone and find no run, and another design signed off from ``signoff/dac8.toml`` would empty dac8's report folder.
+     - a check that cannot run, or a lost report
+     - The datasheet check is a ``make test`` step after ``signoff run`` that fails when the run is missing, and every other design runs under a sign-off name of its own.
+     - The datasheet step, not built yet (``todo:datasheet``).
+   * - U5
+     - A fault patch is a diff of generators that later steps rewrite, a longer segment may not fit the top cell, and a fault's build started outside the copy imports the original package through the venv's ``prista.pth``.
+     - a fault reported uncaught for the wrong reason
+     - Every change of code under a fault remakes its patch and shows it caught, and fault builds import the copy's own sources.
+     - The faults check in every ``signoff run``. ``tests/faults/halved_settling_rc.patch`` was remade when the sizing code was split, and the fault was caught (``signoff run signoff/dac8.toml -j 6`` at commit 4acc4ab, faults, 173 s).
+   * - V1
+     - The ideal 8-bit quantised sine of this record has an SFDR of only 58.90 dB, so the row measures mostly quantisation, and the lecture's estimate 20·log10(2^B/INL) (58.4 dB at the tt INL of 0.308 LSB) overstates how the figure moves with INL.
+     - a row that reads INL weakly
+     - None needed for the row, which holds with 14 dB to spare. The results page gives the figure's sensitivity to INL from the static curve.
+     - ``python -m prista.fft --ideal``, ``--static`` and ``--inl`` (*dac8 after extraction*, coherent FFT).
+   * - V2
+     - Trapezoidal integration moves the figure by 0.02 dB against gear on the same netlist, and a step limit chosen without comparison could spend ten times the CPU time.
+     - margin risk on CI time
+     - Gear with a 20 ns step limit, within 0.001 dB of gear at 1 ns at tt and 0.002 dB of gear at 2 ns at ss.
+     - *dac8 after extraction*, FFT bench integration.
+   * - V3
+     - The code sine is exactly 127.5 at n = 0 and n = 128, where a rounding of sin(23π) below zero would drive 127 in place of 128 on one sample.
+     - a bench that drives other codes than the row's
+     - The deck computes the codes in ngspice, and ``prista.fft`` refuses a record whose codes differ from its own, row by row.
+     - ``tests/test_fft.py`` (codes of 22 and 24 cycles refused), and every FFT run.

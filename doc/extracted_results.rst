@@ -102,3 +102,103 @@ netlists by a script that was not kept). After a step into a new segment
 the interpolating string recharges through the selection with these buses at
 its ends, so the full-scale steps, which the bus capacitance dominates, slow
 the most. Row settling holds with 91 ns to spare at ss.
+
+Coherent FFT
+------------
+
+``benches/fft.sp`` drives the code sine round(127.5 + 127.5·sin(2π·23·n/256)),
+n = 0 to 255, into dac8 with the load and references of ``conditions.spice``,
+one update every 1 µs. A first slot holds the code of sample 255, so that the
+sequence runs as a periodic one and no sample is the power-up operating point.
+``prista.fft`` takes vout 10 ns before each update and gives the SFDR, SNDR and
+ENOB of a plain FFT of the 256 samples, without a window. Row ``sfdr`` (at least
+45 dB) runs in every ``signoff run`` at the four corners. The whole
+``signoff run signoff/dac8.toml -j 4`` of 2026-12-25 at commit 00f05a4 gave:
+
+========  =========  =========  ======  ==========
+corner    SFDR (dB)  SNDR (dB)  ENOB    spur bin
+========  =========  =========  ======  ==========
+tt        59.04      48.93      7.836   109
+ss        59.05      48.93      7.836   109
+ss_rlow   59.04      48.94      7.837   109
+ff        59.04      48.93      7.836   109
+========  =========  =========  ======  ==========
+
+The row holds with 14 dB to spare at every corner.
+
+**Second checks at tt.** The same code sine looked up on the extracted
+transfer curve of the static bench at tt (``python -m prista.fft --static
+build/signoff/dac8/spec/static/tt``, no new simulation) gives 59.04 dB, within
+0.01 dB of the transient, so the output has settled to its static value when it
+is sampled. The ideal 8-bit quantised sine (``python -m prista.fft --ideal``)
+gives 58.90 dB, with its largest spur in bin 57, and an SNDR of 49.35 dB. The
+estimate SFDR ≈ 20·log10(2^B/INL) of *EE247 Lecture 13* (section
+"Relationship INL & SFDR/SNDR") gives 58.4 dB at the extracted INL of 0.308 LSB
+at tt. The sizing model applies the same estimate to the INL plus 1.96 σ of
+mismatch and gives 49.8 dB (``specs/dac8_sizing.md``).
+
+The quantisation error of a coherent sine is periodic with the sine, so its
+power, 49.35 dB below the fundamental, falls on harmonics of the fundamental
+folded into the 127 bins, not spread as noise. On average a bin carries
+−70.4 dBc (49.35 dB plus 10·log10(127)), but the harmonics are uneven and the
+largest reaches −58.9 dBc at 256 samples. No 8-bit DAC shows much more than
+about 59 dB on this record, whatever its linearity, and the DAC's own error of
+0.3 LSB adds to those harmonics in varying phase. With the shape of the
+extracted tt curve kept and its INL scaled (``python -m prista.fft --static
+build/signoff/dac8/spec/static/tt --inl X``), the figure is 59.45 dB at
+0.208 LSB, 59.04 dB at 0.308 LSB and 58.65 dB at 0.408 LSB. A change of
+0.1 LSB in INL therefore moves the figure by about 0.4 dB here, against the
+2.5 dB that the estimate gives between 0.308 and 0.408 LSB.
+
+**FFT bench integration.** The bench integrates by gear with a 20 ns step
+limit. The choice was made on copies of ``spec/fft/tt/run.sp`` from ``signoff
+sim signoff/dac8.toml fft --corner tt -j 1 --out build/wip/fft_ext`` on the
+extracted netlist, made from the deck of commit 00f05a4 with a 5 ns step limit
+before the choice, each run by ngspice on one core (``taskset -c N``) on
+2026-12-25 with only the step limit or method changed:
+
+=====================  ==========  ==========
+setting                SFDR (dB)   one core
+=====================  ==========  ==========
+gear, 1 ns             59.0426     10 min 56 s
+gear, 2 ns             59.0426     6 min 11 s
+gear, 5 ns             59.0426     2 min 53 s
+gear, 10 ns            59.0424     2 min 8 s
+gear, 20 ns (chosen)   59.0418     1 min 31 s
+gear, 50 ns            59.0380     1 min 19 s
+trap, 5 ns             59.0617     3 min 44 s
+=====================  ==========  ==========
+
+At ss the bench's 20 ns gave 59.0544 dB against 59.0566 dB at 2 ns
+(``signoff sim ... fft --corner ss -j 1``, both on one core). The sample is
+taken 990 ns after its edge, when the output has settled, so the step limit
+matters little, and trapezoidal integration is the one setting that moves the
+figure by more than 0.005 dB.
+
+Crossings
+---------
+
+``make crossings`` runs the static, settle and FFT benches on the extracted
+netlist at the three crossings of the design review, which
+``signoff/crossings.toml`` adds as corners for ``signoff sim`` alone: ss at
+−40 °C and 1.8 V with high resistors (ss_m40), ff at 125 °C and 1.62 V with low
+resistors (ff_125_1v62), and ff transistors with high resistors at 27 °C
+(ff_rhigh). The run of 2026-12-25 on the files of commit 00f05a4 (``make
+crossings JOBS=4``, 6 min 20 s on four cores) gave:
+
+===========  ========  ========  =========  ==============  ======================  =========
+crossing     DNL       INL       iref       0 to 255 (ns)   slowest into 16k+8      SFDR
+             (LSB)     (LSB)     (µA)                       (ns)                    (dB)
+===========  ========  ========  =========  ==============  ======================  =========
+ss_m40       0.3237    0.3084    33.76      109.9           824.5 (0 to 216)        59.02
+ff_125_1v62  0.3258    0.3021    45.84      78.6            534.6 (0 to 184)        59.05
+ff_rhigh     0.3236    0.3082    33.73      102.8           707.5 (0 to 200)        59.05
+===========  ========  ========  =========  ==============  ======================  =========
+
+Every binding row holds at the three crossings. ngspice does not apply
+res_xhigh_po's temperature coefficients, so at ff and 125 °C it shows 45.84 µA
+where the sizing model, with the coefficients, gives 56.88 µA at 125 °C with
+low resistors against the 60 µA of row reference_current
+(``specs/dac8_sizing.md``). The stretch rows miss at the crossings as at the
+corners: full-scale settling reaches 109.9 ns and the slowest step into a code
+16k+8 reaches 824.5 ns, both at ss_m40, which ``signoff/pending`` records.

@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
 
 `make` creates the virtual environment `.venv` with the command `.venv/bin/prista`, writes every netlist and `conditions.spice` under `netlist/` from `specs/dac8_sizes.json`, draws every layout into `build/gds/`, and writes the extracted netlist of dac8 that the benches simulate, `build/extracted/dac8_merged.spice`. `make test` runs the unit tests, among them the sizing model against ngspice on the one design of `tests/cases/model_*.json` whose predicted figures lie farthest from dac8's (`python -m prista.check ... --cases-only --farthest`), and then `signoff run signoff/dac8.toml`, and fails when either fails.
 
-The sizes file comes from the sizing model. `make size` runs `prista size specs/dac8.toml`, which writes `specs/dac8_sizes.json` and the sizing report `specs/dac8_sizing.md` and prints the paths of the two files. A following `make` rebuilds the netlists and layouts from the new sizes. `make model-check` compares the model's settling and reference current with ngspice at tt, on dac8 and on every design `tests/cases/model_*.json`.
+The sizes file comes from the sizing model. `make size` runs `prista size specs/dac8.toml`, which writes `specs/dac8_sizes.json` and the sizing report `specs/dac8_sizing.md` and prints the paths of the two files. A following `make` rebuilds the netlists and layouts from the new sizes. `make model-check` compares the model's settling and reference current with ngspice at tt, on dac8 and on every design `tests/cases/model_*.json`. `make crossings` runs the static, settle and FFT benches on the extracted dac8 at the three crossings of the design review (ss at −40 °C, ff at 125 °C and 1.62 V, ff transistors with high resistors), which no row names, into `build/crossings`.
 
 `prista size --help` describes the command and its one argument, the specification. While it searches, `prista size` writes one progress line to standard error for each of the 13 values of the interpolating unit r, as the value is started, for example `prista size: r 35 kohm (11 of 13), 28 candidates meet every row so far`. A refused specification exits 1 with one line on standard error, `prista size: ` followed by what is wrong, and nothing is written. The specification, its limits file and gate table, and both output paths are checked before the search, so a refusal there is the only line printed. An unknown key in any table of the specification is refused that way with a line that names the file and the key (`prista size: specs/dac8.toml: unknown key vref_n` for `vref_n = 0.2` written in place of `vrefn`), and so is an output path that cannot be written (`prista size: specs/none/dac8_sizing.md: no folder specs/none to write it in`). A specification that no candidate meets is refused after the search, and its line, `prista size: no sizes meet the specification; ` followed by each row that no candidate met with its best figure, comes last, after the progress lines.
 
@@ -79,7 +79,7 @@ The radix of each tree (2, 4 or 16) is a field of the sizes file, and `prista si
 
 ## Pending
 
-Every binding row of the specification that has a bench is met after extraction at the four corners, over the 40 mismatch samples and in the project's own rows `dnl_cold` and `dnl_low_supply` (*dac8 after extraction*). `signoff/pending` lists what is still open: sfdr, whose FFT bench is not written, the stretch rows settling_fast and worst_settling, the two long-segment faults, three crossings, and the wire resistance that the benches do not simulate. `.ci/run` prints the list at its end. No release is cut while it holds a row.
+Every binding row of the specification is met after extraction at the four corners, over the 40 mismatch samples and in the project's own rows `dnl_cold` and `dnl_low_supply`, and at the three crossings that `make crossings` runs (*dac8 after extraction*). `signoff/pending` lists what is still open: the stretch rows settling_fast and worst_settling, the two long-segment faults, the wire resistance that the benches do not simulate, layouts for other sizes, the model's prediction with the drawn metal, and the datasheet step. `.ci/run` prints the list at its end. No release is cut while it holds a row.
 
 ## CI
 
@@ -90,7 +90,7 @@ Every binding row of the specification that has a bench is met after extraction 
 | document | contents |
 |---|---|
 | `doc/architecture.rst` | the circuit, the folder map, and for each figure its limit row, bench, post script, model function and results section |
-| `doc/design_review.rst` | the three review rounds of the design, each finding with its fix and the test or run that covers it |
+| `doc/design_review.rst` | the four review rounds of the design, each finding with its fix and the test or run that covers it |
 | `doc/probes.rst` | on-resistance and capacitance of both transmission gates, and the temperature behaviour of one main segment |
 | `doc/model.rst` | the sizing model, its search, the sizes file's fields, and its figures against ngspice |
 | `specs/dac8_sizing.md` | the sizing report, each predicted figure against its limit at every corner |
