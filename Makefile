@@ -66,6 +66,8 @@ $(GDSDIR)/dac8.gds: $(GDSDIR)/main_string.gds $(GDSDIR)/selection.gds $(GDSDIR)/
 $(GDSDIR)/interp_string.gds: prista/cells.py prista/kit.py $(VENV)/.done
 
 # one Magic run a cell, in a folder of its own; SIZES and GDSDIR may be absolute or relative
+# PYTHONPATH puts this tree's prista ahead of the one that the venv's prista.pth names, which in a
+# fault's copy of the project is the original
 .SECONDEXPANSION:
 $(GDSDIR)/%.gds: $$(call script,$$*) layout/mos.tcl $(SIZES)
 	@test -n "$(PDK_ROOT)" && test -f "$(MAGICRC)" || { echo "make: PDK_ROOT does not hold sky130A's magicrc ($(MAGICRC))" >&2; exit 1; }
@@ -73,7 +75,7 @@ $(GDSDIR)/%.gds: $$(call script,$$*) layout/mos.tcl $(SIZES)
 	rm -f $@
 	rm -rf build/layout/$*
 	mkdir -p $(GDSDIR) build/layout/$*
-	cd build/layout/$* && PRISTA_ROOT=$(CURDIR) PRISTA_SIZES=$(abspath $(SIZES)) PRISTA_CELL=$* \
+	cd build/layout/$* && PYTHONPATH=$(CURDIR) PRISTA_ROOT=$(CURDIR) PRISTA_SIZES=$(abspath $(SIZES)) PRISTA_CELL=$* \
 		PRISTA_GDS=$(abspath $@) $(MAGIC) $(CURDIR)/$< </dev/null >magic.out 2>&1 \
 		|| { tail -n 30 magic.out; rm -f $(abspath $@); exit 1; }
 	test -s $@
