@@ -175,6 +175,12 @@ taken 990 ns after its edge, when the output has settled, so the step limit
 matters little, and trapezoidal integration is the one setting that moves the
 figure by more than 0.005 dB.
 
+Under two cores, ``taskset -c 0,1 signoff sim signoff/dac8.toml fft --corner
+tt,ss,ss_rlow,ff -j 2 --out build/wip/fft_cost`` took 5 min 9 s for the four
+corners (9 min 50 s of CPU time, about 2 min 27 s a corner, with the other
+cores of the machine busy) on 2026-12-25 at commit 24b70cf. This is what the
+row adds to CI.
+
 Crossings
 ---------
 
