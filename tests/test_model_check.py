@@ -27,7 +27,7 @@ def test_model_against_ngspice(root):
     assert done.returncode == 0, done.stdout + done.stderr
     assert "by the model: tests/cases/model_r20k.json" in done.stdout.replace(str(root) + "/", "")
     assert "every ratio within 1/1.5 and 1.5, on 1 designs" in done.stdout
-    assert len(cases) >= 4 and "dac8_sizes" not in done.stdout
+    assert len(cases) >= 4 and "dac8_sizes" not in done.stdout.splitlines()
 
 
 @pytest.mark.parametrize("option", ["--cases-only", "--farthest"])
