@@ -116,7 +116,7 @@ The sized schematic with binary four-level lower and upper trees missed DNL at t
 Fourth round: the plan for the first release
 --------------------------------------------
 
-The fourth round read the plan for the first release and for other specifications, the limits and the project as it stood, and looked for failures between the parts. It found five, U1 to U5 (*Design review of the dac8 plan*, section "Fourth round"). The FFT bench added three findings of its own, V1 to V3.
+The fourth round read the plan for the first release and for other specifications, the limits and the project as it stood, and looked for failures between the parts. It found five, U1 to U5 (*Design review of the dac8 plan*, section "Fourth round"). The FFT bench added three findings of its own, V1 to V3, and the planted layout faults three more, W1 to W3.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,18 @@ The fourth round read the plan for the first release and for other specification
      - a bench that drives other codes than the row's
      - The deck computes the codes in ngspice, and ``prista.fft`` refuses a record whose codes differ from its own, row by row.
      - ``tests/test_fft.py`` (codes of 22 and 24 cycles refused), and every FFT run.
+   * - W1
+     - The plan took a main segment drawn long in the layout alone to pass LVS, so that only the rows after extraction could find it. signoff's lvs compares the resistors' lengths and fails it (L 5.94 against 5.4), and ``signoff extract`` refuses the layout, so such a fault never reaches a row.
+     - a fault that cannot reach its row
+     - ``long_main_segment_lvs`` plants the layout-only fault for lvs. The faults for spec:dnl and spec:inl draw the segment long in the netlist generator and the layout alike.
+     - The faults check in every ``signoff run``; *dac8 after extraction*, planted faults.
+   * - W2
+     - Main segment 8 drawn 10 % long gives INL of only 0.888 LSB at tt, because the endpoint fit leaves half of the error on either side, so spec:inl misses a long segment in the middle of the string.
+     - a fault the rows miss
+     - None in the design. The run is recorded, not planted, for its CI cost.
+     - *dac8 after extraction*, planted faults; ``todo:fault:middle_segment_inl`` in ``signoff/pending``.
+   * - W3
+     - Main segment 0 drawn twice its length, the fault that spec:dnl was to catch, makes the string too tall for the top cell, and a build that stops is no catch.
+     - a fault that cannot be built
+     - ``short_main_segment_dnl`` draws the segment at 30 % of its length, which leaves the cell's size alone (DNL 0.668 LSB at tt).
+     - The faults check in every ``signoff run``.

@@ -208,3 +208,49 @@ low resistors against the 60 µA of row reference_current
 (``specs/dac8_sizing.md``). The stretch rows miss at the crossings as at the
 corners: full-scale settling reaches 109.9 ns and the slowest step into a code
 16k+8 reaches 824.5 ns, both at ss_m40, which ``signoff/pending`` records.
+
+Planted faults
+--------------
+
+The specification's fault is main segment 0 drawn 10 % long. Drawn so in the
+layout alone (``tests/faults/long_main_segment_layout.patch``), it is caught by
+lvs, which compares the resistors' lengths: ``signoff run signoff/dac8.toml
+--only lvs`` in a copy with the patch failed main_string and dac8 on
+``xrs0 ... L=5.4 in the schematic and ... L=5.94 in the layout``, and
+``signoff extract`` refuses the same layout, so no row can be simulated on it.
+The faults that must reach the rows draw the segment long in the netlist
+generator and the layout alike (``tests/faults/long_main_segment.patch``), so
+that the extraction matches its schematic. The patches come from
+``tests/faults/long_segment.py``. The top cell takes the 10 % longer string
+(the array grows by 0.54 µm a row).
+
+The static bench in clones of commit c9b7af6 with the patch applied, after
+``make extracted`` (``signoff sim signoff/dac8.toml static --corner
+tt,ss,ss_rlow,ff --samples 0 -j 1``, 2026-12-25), gave:
+
+==================================  ==============  ==============
+segment drawn long                  DNL (LSB)       INL (LSB)
+==================================  ==============  ==============
+none (*Figures* above)              0.3226–0.3233   0.3072–0.3079
+segment 0, 10 %, four corners       0.3266–0.3274   1.705–1.708 (code 15)
+segment 8, 10 %, tt only            0.3273          0.888 (code 128)
+segment 0 at 30 % of its length, tt 0.668           10.58
+==================================  ==============  ==============
+
+A segment 10 % long makes each of its 16 steps 1.1 LSB before the endpoint fit,
+which moves DNL by only about 0.1 LSB on those steps and leaves the worst DNL
+elsewhere, so spec:dnl cannot catch it. INL is the running sum of the extra
+0.1 LSB a step. With the long segment at the bottom end, the endpoint fit
+spreads its 1.6 LSB over the other 240 codes and INL reaches 1.7 LSB at code
+15. With the long segment in the middle, the fit leaves about half of it on
+either side, so INL reaches only 0.89 LSB at code 128 and the segment escapes
+spec:inl. ``long_main_segment_inl`` (segment 0) is caught,
+``long_main_segment_dnl`` is not and stands in ``signoff/pending`` with its
+figures, and the middle segment is a recorded run, listed there as
+``todo:fault:middle_segment_inl``. It is not planted in CI, because each
+fault costs a copy, a rebuild and a row at four corners.
+
+To show that spec:dnl catches what it should, ``short_main_segment_dnl`` draws
+segment 0 at 30 % of its length (``tests/faults/short_main_segment.patch``),
+about −0.7 LSB on each of its steps. Drawn twice its length instead, the
+string no longer fit the top cell (``layout: no room for the tap jogs``).
