@@ -250,6 +250,14 @@ figures, and the middle segment is a recorded run, listed there as
 ``todo:fault:middle_segment_inl``. It is not planted in CI, because each
 fault costs a copy, a rebuild and a row at four corners.
 
+In a whole ``signoff run`` the faults reuse the run's own clean lvs and spec
+results: ``taskset -c 2,3`` on a clean clone of commit ea411c4 (``make
+rebuilt layout extracted``, then ``signoff run signoff/dac8.toml -j 2``,
+2026-12-25) took 30 min 7 s in all, of which the five faults took 345 s.
+Alone, ``signoff run signoff/dac8.toml --only faults -j 2`` first reruns every
+row of the specification without a patch on one core, and took 50 min 11 s
+under ``taskset -c 0,1``, so the faults are checked in the whole run only.
+
 To show that spec:dnl catches what it should, ``short_main_segment_dnl`` draws
 segment 0 at 30 % of its length (``tests/faults/short_main_segment.patch``),
 about −0.7 LSB on each of its steps. Drawn twice its length instead, the
