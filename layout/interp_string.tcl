@@ -6,8 +6,8 @@ set pad_height 2.105
 set pad_half_width 0.295
 set via_width 0.26
 set via_length 1.4
-set strip_offset 0.125
 set strip_width 0.3
+set lane_width 0.2
 set array_gap 0.6
 set pin_length 0.5
 
@@ -122,8 +122,7 @@ proc guard {row} {
         [expr {$y - $half_height - 0.54}] [expr {$y + $half_height + 0.54}]]
 }
 
-# A pad takes one via at either side, and the strip beside a via clears
-# it by 0.16 um, so a column can carry its own tap past the tap it lands.
+# a pad's via at one side
 proc via_slot {row c side} {
     global pad_half_width via_width
     set x [column_x $row $c]
@@ -131,10 +130,8 @@ proc via_slot {row c side} {
         [expr {$x + $side * ($pad_half_width - $via_width)}]]]
 }
 
-proc strip_slot {row c} {
-    global strip_offset strip_width
-    set x [column_x $row $c]
-    return [list [expr {$x + $strip_offset}] [expr {$x + $strip_offset + $strip_width}]]
+proc gap_x {row c side} {
+    return [expr {[column_x $row $c] + $side * [dict get $row pitch] / 2.0}]
 }
 
 proc via {slot y} {
@@ -152,8 +149,18 @@ proc jog {from to y} {
     rect metal2 [lindex $span 0] [expr {$y - $half}] [lindex $span end] [expr {$y + $half}]
 }
 
-proc strip {slot y0 y1} {
-    rect metal2 [lindex $slot 0] $y0 [lindex $slot 1] $y1
+# A lane runs in the gap between two columns from y0 to y1, narrow beside
+# the bodies; an exit widens to a strip from the bottom edge up to wide.
+proc lane {x y0 y1 {wide ""}} {
+    global lane_width strip_width
+    set half [expr {$lane_width / 2.0}]
+    set low [expr {min($y0, $y1)}]
+    rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] [expr {max($y0, $y1)}]
+    set half [expr {$strip_width / 2.0}]
+    if {$wide ne ""} {
+        rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $wide
+    }
+    return [list [expr {$x - $half}] [expr {$x + $half}]]
 }
 
 # dummies to the guard ring
@@ -171,7 +178,7 @@ proc short_dummies {row} {
 }
 
 proc draw {} {
-    global via_length pin_length array_gap
+    global via_length pin_length array_gap strip_width
 
     # sizes
     lassign [lengths] device w taps unit_length end_length
@@ -201,53 +208,57 @@ proc draw {} {
     set high [place $ends [expr {$x0 + $string_span + $array_gap + $end_span}] $y0]
     set bottom_edge 0.0
     set patch [expr {$via_length / 2.0 + 0.1}]
+    set half_strip [expr {$strip_width / 2.0}]
     set exits {}
 
+    # The end pieces join the units at the level of the units' bottom pads,
+    # below both end arrays, and the exits widen below that level.
+    set joint [pad_y $string bottom]
+    set wide [expr {$joint - $patch - 0.2}]
+
     # units
-    # Every unit keeps its n end at the bottom: its tap strip runs from its
-    # top pad to the bottom edge, and a jog at the bottom pads lands on the
-    # next unit.
+    # Every unit keeps its n end at the bottom. Its top pad joins the next
+    # unit's bottom pad through a lane in the gap between them, never over a
+    # body, and the lane goes on to the bottom edge as the tap's exit.
+    set y [pad_y $string top]
     for {set k 0} {$k < $units} {incr k} {
         set c [expr {$k + 1}]
-        set slot [strip_slot $string $c]
-        set y [pad_y $string top]
-        via [via_slot $string $c 1] $y
-        strip $slot $bottom_edge [expr {$y + $patch}]
-        lappend exits [list i[expr {$k + 1}] $slot]
+        set x [gap_x $string $c 1]
+        set slot [via_slot $string $c 1]
+        via $slot $y
+        jog $slot [list $x $x] $y
+        lappend exits [list i[expr {$k + 1}] [lane $x [expr {$y + $half_strip}] $bottom_edge $wide]]
         if {$k < $units - 1} {
             set landing [via_slot $string [expr {$c + 1}] -1]
-            set y [pad_y $string bottom]
-            via $landing $y
-            jog $slot $landing $y
+            via $landing $joint
+            jog [list $x $x] $landing $joint
         }
     }
 
-    # end piece ra from bottom to i0
-    set slot [via_slot $low 1 -1]
-    set y [pad_y $low bottom]
-    via $slot $y
-    strip $slot $bottom_edge [expr {$y + $patch}]
-    lappend exits [list bottom $slot]
-    set slot [strip_slot $low 1]
-    set y [pad_y $low top]
-    via [via_slot $low 1 1] $y
-    strip $slot $bottom_edge [expr {$y + $patch}]
-    lappend exits [list i0 $slot]
+    # end pieces
+    # ra runs from bottom to i0 and rb from i15 to top. Each has a lane at
+    # both sides over its whole length, as every unit has, and so has the
+    # first unit, whose left lane is a stub of i0.
+    set top [expr {[pad_y $low top] + $half_strip}]
+    set lanes {}
+    foreach {row side at} [list $low -1 bottom $low 1 top $high -1 bottom $high 1 top] {
+        set x [gap_x $row 1 $side]
+        set slot [via_slot $row 1 $side]
+        via $slot [pad_y $row $at]
+        jog $slot [list $x $x] [pad_y $row $at]
+        lappend lanes $x
+    }
+    lassign $lanes bottom_x i0_x rb_x top_x
+    lappend exits [list bottom [lane $bottom_x $top $bottom_edge $wide]]
+    lappend exits [list i0 [lane $i0_x $top $bottom_edge $wide]]
     set landing [via_slot $string 1 -1]
-    set y [pad_y $string bottom]
-    via $landing $y
-    jog $slot $landing $y
-
-    # end piece rb from i15 to top
-    set landing [via_slot $high 1 -1]
-    set y [pad_y $high bottom]
-    via $landing $y
-    jog [strip_slot $string $units] $landing $y
-    set slot [strip_slot $high 1]
-    set y [pad_y $high top]
-    via [via_slot $high 1 1] $y
-    strip $slot $bottom_edge [expr {$y + $patch}]
-    lappend exits [list top $slot]
+    via $landing $joint
+    jog [list $i0_x $i0_x] $landing $joint
+    lane [gap_x $string 1 -1] [expr {[pad_y $string top] + $half_strip}] [expr {$joint - $half_strip}]
+    lane $rb_x $top [expr {$joint - $half_strip}]
+    set i15_x [gap_x $string $units 1]
+    jog [list $i15_x $i15_x] [list $rb_x $rb_x] $joint
+    lappend exits [list top [lane $top_x $top $bottom_edge $wide]]
 
     foreach row [list $low $string $high] {
         short_dummies $row

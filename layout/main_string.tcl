@@ -5,7 +5,7 @@ set grid 0.005
 set via_width 0.32
 set via_length 1.4
 set strip_width 0.5
-set slot_pitch 1.0
+set lane_width 0.2
 set pin_length 0.5
 
 proc fail {message} {
@@ -39,12 +39,21 @@ proc pad_y {r end} {
     return [expr {$y - $pad_offset}]
 }
 
-proc slot {c side depth} {
-    global column_x slot_edge slot_pitch strip_width
+# the via slot at one side of a column's pad, or at its middle
+proc slot {c side} {
+    global column_x pad_half_width strip_width
     set x [lindex $column_x $c]
-    set outer [expr {$x + $side * ($slot_edge - $depth * $slot_pitch)}]
+    if {$side == 0} {
+        return [list [expr {$x - $strip_width / 2.0}] [expr {$x + $strip_width / 2.0}]]
+    }
+    set outer [expr {$x + $side * ($pad_half_width - 0.1)}]
     set inner [expr {$outer - $side * $strip_width}]
     return [lsort -real [list $outer $inner]]
+}
+
+proc gap_x {c side} {
+    global column_x column_pitch
+    return [expr {[lindex $column_x $c] + $side * $column_pitch / 2.0}]
 }
 
 proc via {slot y} {
@@ -63,8 +72,20 @@ proc jog {from to y} {
     rect metal2 [lindex $span 0] [expr {$y - $half}] [lindex $span end] [expr {$y + $half}]
 }
 
+# A lane runs in the gap between two columns from y, at a pad, to the
+# cell edge at edge. It is narrow in the gap and widens to a strip from
+# wide, past the pads' vias, to the edge.
+proc lane {x y edge wide} {
+    global lane_width strip_width
+    set half [expr {$lane_width / 2.0}]
+    rect metal2 [expr {$x - $half}] [expr {min($y, $edge)}] [expr {$x + $half}] [expr {max($y, $edge)}]
+    set half [expr {$strip_width / 2.0}]
+    rect metal2 [expr {$x - $half}] [expr {min($wide, $edge)}] [expr {$x + $half}] [expr {max($wide, $edge)}]
+    return [list [expr {$x - $half}] [expr {$x + $half}]]
+}
+
 proc draw {} {
-    global column_x row_y pad_offset slot_edge slot_pitch strip_width pin_length via_length grid
+    global column_x column_pitch row_y pad_offset pad_half_width strip_width pin_length via_length grid
 
     # sizes
     set file [open $::env(PRISTA_SIZES)]
@@ -135,12 +156,10 @@ proc draw {} {
         lappend row_y [expr {$y0 + ($r - ($rows - 1) / 2.0) * $row_pitch}]
     }
 
-    # tap strip slots
-    # A row's strips pass over the rows between it and its edge, so each
-    # row further in uses a slot nearer the column centre.
-    set slot_edge [expr {$pad_half_width - 0.1}]
-    if {$slot_edge - ($bottom_rows - 1) * $slot_pitch - $strip_width < 0.3} {
-        fail "$rows rows leave no room for the tap strips"
+    # Lanes run in the gaps between the columns, so a lane can pass only
+    # the row that it serves.
+    if {$rows > 2} {
+        fail "$rows rows: a tap lane would pass between the segments of another row"
     }
 
     # serpentine order
@@ -156,55 +175,71 @@ proc draw {} {
     }
 
     # taps
-    # A strip runs over its segment from one pad to the cell edge, and a jog
-    # at the other end of the segment lands on the neighbour's pad.
+    # A tap joins the top pad of one segment to the bottom pad of the next
+    # through a lane in the gap between their columns, never over a body, and
+    # the lane goes on to the cell edge as the tap's exit.
     set patch [expr {$via_length / 2.0 + 0.1}]
+    set clear [expr {$patch + 0.2}]
     set exits {}
     for {set k 0} {$k < $segments} {incr k} {
         lassign [lindex $place $k] c r direction
         if {$r < $bottom_rows} {
-            set depth $r
-            set strip [slot $c $direction $depth]
-            set y [pad_y $r top]
-            via $strip $y
-            rect metal2 [lindex $strip 0] $bottom_edge [lindex $strip 1] [expr {$y + $patch}]
-            lappend exits [list [expr {$k + 1}] bottom $strip]
-            if {$k % $per_row != $per_row - 1} {
-                set landing [slot [expr {$c + $direction}] [expr {-$direction}] $depth]
-                set y [pad_y $r bottom]
-                via $landing $y
-                jog $strip $landing $y
-            }
+            set node [expr {$k + 1}]
+            set side $direction
+            lassign {top bottom -1} from to sign
+            set edge $bottom_edge
+            set last [expr {$k % $per_row == $per_row - 1}]
         } else {
-            set depth [expr {$rows - 1 - $r}]
-            set strip [slot $c [expr {-$direction}] $depth]
-            set y [pad_y $r bottom]
-            via $strip $y
-            rect metal2 [lindex $strip 0] [expr {$y - $patch}] [lindex $strip 1] $top_edge
-            lappend exits [list $k top $strip]
-            if {$k % $per_row != 0} {
-                set landing [slot [expr {$c - $direction}] $direction $depth]
-                set y [pad_y $r top]
-                via $landing $y
-                jog $strip $landing $y
-            }
+            set node $k
+            set side [expr {-$direction}]
+            lassign {bottom top 1} from to sign
+            set edge $top_edge
+            set last [expr {$k % $per_row == 0}]
+        }
+        set x [gap_x $c $side]
+        set slot [slot $c $side]
+        set y [pad_y $r $from]
+        via $slot $y
+        jog $slot [list $x $x] $y
+        set wide [expr {[pad_y $r $to] + $sign * $clear}]
+        lappend exits [list $node $to [lane $x [expr {$y - $sign * $strip_width / 2.0}] $edge $wide]]
+        if {!$last} {
+            set landing [slot [expr {$c + $side}] [expr {-$side}]]
+            set y [pad_y $r $to]
+            via $landing $y
+            jog [list $x $x] $landing $y
         }
     }
 
     # string ends
-    lassign [lindex $place 0] c r direction
-    set stub [slot $c [expr {-$direction}] 0]
-    set y [pad_y 0 bottom]
-    via $stub $y
-    rect metal2 [lindex $stub 0] $bottom_edge [lindex $stub 1] [expr {$y + $patch}]
-    lappend exits [list 0 bottom $stub]
-    if {$rows > $bottom_rows} {
-        lassign [lindex $place end] c r direction
-        set stub [slot $c $direction 0]
-        set y [pad_y $r top]
+    # Each end leaves its pad twice: on a lane at the far side of the end
+    # segment, which carries the string's current and gives that segment a
+    # lane at both sides as every other has, and on a strip from the middle
+    # of the pad, which senses the end's voltage.
+    foreach {node at} [list 0 bottom $segments top] {
+        if {$at eq "top" && $rows == $bottom_rows} continue
+        lassign [lindex $place [expr {$node == 0 ? 0 : $segments - 1}]] c r direction
+        if {$at eq "bottom"} {
+            set side [expr {-$direction}]
+            lassign {top -1} other sign
+            set edge $bottom_edge
+        } else {
+            set side $direction
+            lassign {bottom 1} other sign
+            set edge $top_edge
+        }
+        set x [gap_x $c $side]
+        set slot [slot $c $side]
+        set y [pad_y $r $at]
+        via $slot $y
+        jog $slot [list $x $x] $y
+        set inner [expr {[pad_y $r $other] - $sign * $strip_width / 2.0}]
+        lappend exits [list $node $at [lane $x $inner $edge [expr {$y + $sign * $clear}]]]
+        set stub [slot $c 0]
         via $stub $y
-        rect metal2 [lindex $stub 0] [expr {$y - $patch}] [lindex $stub 1] $top_edge
-        lappend exits [list $segments top $stub]
+        set y [expr {$y - $sign * $patch}]
+        rect metal2 [lindex $stub 0] [expr {min($y, $edge)}] [lindex $stub 1] [expr {max($y, $edge)}]
+        lappend exits [list $node $at $stub]
     }
 
     # folds
