@@ -85,7 +85,8 @@ build/extracted/dac8_merged.spice: $(GDSDIR)/dac8.gds $(NETLISTS) prista/merge.p
 	signoff extract $(CONFIG) dac8 -D bench_netlist= -D gds=$(GDSDIR) -D netlists=$(NETDIR)
 	$(PY) -m prista.merge build/extracted/dac8.spice $@
 
-pytest: $(VENV)/.done
+# the layout tests read the built GDS
+pytest: $(VENV)/.done layout
 	$(PY) -m pytest -q tests
 
 # the sizing model against ngspice at tt, on the design of SPEC and the designs in tests/cases

@@ -1,7 +1,7 @@
 source $env(PRISTA_ROOT)/layout/mos.tcl
 
 # routing in um
-set edge_trunk 1.0
+set edge_trunk 4.0
 set tap_width 0.8
 set tap_pitch 1.4
 set reference_width 2.3
@@ -202,11 +202,15 @@ lassign [extent selection R0] select_width select_height
 
 set interp_x [expr {$edge_trunk + 0.2}]
 set select_x [expr {$interp_x + $interp_width + $cell_gap}]
-set main_x [expr {$edge_trunk + $reference_width - 0.3}]
+# the west channel of t0..t7 lies between channel_x and the main string
+set channel_x 0.5
+set channel_pitch 0.75
+set channel_width 0.45
+set main_x [expr {$channel_x + 8 * $channel_pitch + 0.1}]
 set right [expr {$select_x + $select_width}]
 set output_x $edge_trunk
 set buffers_x [expr {$right - 3.5 - $buffers_width}]
-if {$main_x + $main_width + 3 * $tap_pitch > $select_x} {fail "no room for the tap jogs"}
+if {$main_x + $main_width + $reference_width + 4.7 > $select_x} {fail "no room for the tap jogs"}
 if {$output_x + $output_width > $right} {fail "output wider than the selection row"}
 
 # phase tracks
@@ -338,10 +342,13 @@ rect metal3 [expr {$stub_x - 0.3}] $bus_low [expr {$stub_x + 1.3}] $bus_high
 rect via3 [expr {$stub_x + 0.45}] [expr {$bus_low + 0.15}] [expr {$stub_x + 1.15}] [expr {$bus_high - 0.15}]
 
 # main taps
-# t8..t16 leave the east face on metal2 and jog on metal3 to the selection's
-# taps; t0..t7 leave the west face on metal3 over the string, run down on
-# metal4 and in on metal3. Every tap lands on the selection's metal2 strap
-# just inside its west edge.
+# t8..t15 leave the east face on metal2 and jog on metal3 to the selection's
+# taps. t0..t7 leave the west face, run down on metal4 in a channel west of
+# the string, and in on metal3 below it.
+# t0 and t1 reach the selection beside the interpolating string, so they
+# pass above it and drop on metal4 east of its bodies. Every tap lands on
+# the selection's metal2 strap just inside its west edge, and no wire of
+# this cell crosses a resistor body of either string.
 set landing_x [expr {$select_x + 0.8}]
 proc land {y} {
     set x $::select_x
@@ -356,22 +363,11 @@ lassign [pin_rect $main t16 end] fx1 fy1 fx2 fy2
 set east_face $fx2
 set jog_far [expr {$select_x - 1.0 - $tap_width / 2.0}]
 set jog_near [expr {$jog_far - 1.6}]
-for {set k 8} {$k <= 16} {incr k} {
+for {set k 8} {$k < 16} {incr k} {
     lassign [pin_rect $main t$k end] fx1 fy1 fx2 fy2
     set from_y [expr {($fy1 + $fy2) / 2.0}]
     set to_y [select_tap $k]
     lassign [pin_rect $select t$k] - sy1 - sy2
-    if {$k == 16} {
-        # vrefp up to the north edge from the string's end, and the tap
-        # from it to the selection
-        set riser [list [expr {$fx2 - 0.1}] $fy1 [expr {$fx2 - 0.1 + $reference_width}] $top_edge]
-        rect metal2 {*}$riser
-        horizontal metal2 [lindex $riser 2] [expr {$select_x + 0.6}] $to_y $tap_width
-        lassign $riser x1 - x2
-        add_pin vrefp metal2 [list $x1 [expr {$top_edge - $pin_length}] $x2 $top_edge]
-        set vrefp_riser $riser
-        continue
-    }
     if {abs($from_y - $to_y) < 0.6} {
         rect metal2 [expr {$fx2 - 0.1}] [expr {min($fy1, $sy1)}] [expr {$select_x + 0.6}] [expr {max($fy2, $sy2)}]
         continue
@@ -383,27 +379,64 @@ for {set k 8} {$k <= 16} {incr k} {
     horizontal metal3 [expr {$x - $tap_width / 2.0}] [expr {$landing_x + 0.3}] $to_y $tap_width
     land $to_y
 }
+
+# string ends
+# Each end of the main string leaves its pad twice. The reference comes in
+# on the lane beside the end segment (the higher pin), and the selection's
+# tap leaves from the middle of the pad (the lower pin), so the reference
+# wiring's drop stays out of the end segment's tap.
+lassign [pin_rect $main t16 end] fx1 fy1 fx2 fy2
+set vrefp_riser [list [expr {$fx2 - 0.1}] $fy1 [expr {$fx2 - 0.1 + $reference_width}] $top_edge]
+rect metal2 {*}$vrefp_riser
+lassign $vrefp_riser x1 - x2
+add_pin vrefp metal2 [list $x1 [expr {$top_edge - $pin_length}] $x2 $top_edge]
+lassign [pin_rect $main t16 0] fx1 fy1 fx2 fy2
+set from_y [expr {($fy1 + $fy2) / 2.0}]
+set to_y [select_tap 16]
+set face_x [expr {$fx2 - 0.25}]
+set x [expr {$x2 + 0.3 + $tap_width / 2.0}]
+via2 $face_x $from_y x
+horizontal metal3 [expr {$face_x - 0.26}] [expr {$x + $tap_width / 2.0}] $from_y $tap_width
+vertical metal3 $x [expr {$from_y - $tap_width / 2.0}] [expr {$to_y + $tap_width / 2.0}] $tap_width
+horizontal metal3 [expr {$x - $tap_width / 2.0}] [expr {$landing_x + 0.3}] $to_y $tap_width
+land $to_y
+
+lassign [pin_rect $main t0 end] fx1 fy1 fx2 fy2
+set vrefn_riser [list [expr {$fx1 + 0.3 - $reference_width}] $fy1 [expr {$fx1 + 0.3}] $top_edge]
+rect metal2 {*}$vrefn_riser
+lassign $vrefn_riser x1 - x2
+add_pin vrefn metal2 [list $x1 [expr {$top_edge - $pin_length}] $x2 $top_edge]
+
+# west channel
+# One metal4 track a tap west of the string, t0 nearest it; t0 and t1 turn
+# east above the interpolating string.
+set interp_top [expr {$select_y + $interp_height}]
+set pass_y [list [expr {$interp_top + 0.8}] [expr {$interp_top + 0.8 + $tap_pitch}]]
+set drop_x [list [expr {$select_x - $cell_gap / 2.0}] [expr {$select_x - $cell_gap - 4.5}]]
 for {set k 0} {$k < 8} {incr k} {
-    lassign [pin_rect $main t$k] fx1 fy1 fx2 fy2
+    lassign [pin_rect $main t$k 0] fx1 fy1 fx2 fy2
     set from_y [expr {($fy1 + $fy2) / 2.0}]
     set to_y [select_tap $k]
     set face_x [expr {$fx1 + 0.25}]
-    set x [expr {$main_x + 1.6 + $k * $tap_pitch}]
+    set x [expr {$channel_x + $channel_width / 2.0 + (7 - $k) * $channel_pitch}]
     via2 $face_x $from_y x
-    horizontal metal3 [expr {$face_x - 0.26}] [expr {$x + $tap_width / 2.0}] $from_y $tap_width
+    horizontal metal3 [expr {$x - 0.22}] [expr {$face_x + 0.26}] $from_y $tap_width
     via3 $x $from_y
-    vertical metal4 $x [expr {$from_y + $tap_width / 2.0}] [expr {$to_y - $tap_width / 2.0}] $tap_width
-    via3 $x $to_y
-    horizontal metal3 [expr {$x - $tap_width / 2.0}] [expr {$landing_x + 0.3}] $to_y $tap_width
-    land $to_y
-    if {$k == 0} {
-        # vrefn up to the north edge from the string's end
-        set riser [list [expr {$fx1 + 0.3 - $reference_width}] $fy1 [expr {$fx1 + 0.3}] $top_edge]
-        rect metal2 {*}$riser
-        lassign $riser x1 - x2
-        add_pin vrefn metal2 [list $x1 [expr {$top_edge - $pin_length}] $x2 $top_edge]
-        set vrefn_riser $riser
+    if {$k < 2} {
+        set turn_y [lindex $pass_y $k]
+        set drop [lindex $drop_x $k]
+        vertical metal4 $x $from_y $turn_y $channel_width
+        via3 $x $turn_y
+        horizontal metal3 [expr {$x - 0.22}] [expr {$drop + 0.22}] $turn_y $tap_width
+        via3 $drop $turn_y
+        set x $drop
+        vertical metal4 $x $turn_y $to_y $channel_width
+    } else {
+        vertical metal4 $x $from_y $to_y $channel_width
     }
+    via3 $x $to_y
+    horizontal metal3 [expr {$x - 0.22}] [expr {$landing_x + 0.3}] $to_y $tap_width
+    land $to_y
 }
 
 # supplies
