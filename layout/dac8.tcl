@@ -1,7 +1,13 @@
 source $env(PRISTA_ROOT)/layout/mos.tcl
 
 # routing in um
+# The supply trunks carry the logic's switching current, about 6 mA at peak
+# into each of the selection and the buffers at ff, with a drop of at most
+# about 1 % of vdd; the output's and the rings' vss lines carry their own.
 set edge_trunk 4.0
+set south_trunk 4.0
+set east_trunk 3.0
+set quiet_width 1.5
 set tap_width 0.8
 set tap_pitch 1.4
 set reference_width 2.3
@@ -440,33 +446,58 @@ for {set k 0} {$k < 8} {incr k} {
 }
 
 # supplies
-# vdd runs up the west edge from the buffers' rail past the output's vdd
-# side to the selection's north rail; vss comes from the selection's west
-# side to the strings' guard rings, from its south rail to the output, and
-# up the east side from the buffers' rail.
-rect metal1 0 [lindex [pin_rect $buffer vdd] 1] $edge_trunk $top_edge
+# vdd enters at the south-west corner and runs up the west edge on metal1
+# with metal2 over it, past the output's vdd side to the selection's north
+# rail, and east along the south edge to the buffers' rail. The logic's vss
+# runs on the east edge from the buffers' rail to the selection's south rail.
+# The strings' guard rings and the output have lines of their own to the
+# vss pin on that trunk, so no other block's current flows in them: the rings
+# by a spine east of the interpolating string and the higher line, the
+# output by the lower line.
 lassign [pin_rect $buffer vdd] x1 y1 x2 y2
+set vdd_low [expr {$y2 - $south_trunk}]
+rect metal1 0 $vdd_low $edge_trunk $top_edge
+rect metal1 0 $vdd_low [expr {$x1 - 0.3}] $y2
 rect metal1 0 $y1 [expr {$x1 + 0.5}] $y2
-rect metal1 0 [expr {$y2 - 1.0}] [expr {$x1 - 0.3}] $y2
+rect metal2 0.3 $vdd_low [expr {$edge_trunk - 0.3}] $top_edge
 lassign [pin_rect $select vdd] x1 y1 x2 y2
 rect metal1 0 $y1 [expr {$x1 + 0.5}] $y2
-add_pin vdd metal1 [list 0 $y1 $edge_trunk $y2]
+foreach {low high} [list [expr {$vdd_low + 0.3}] [expr {$vdd_low + 3.3}] [expr {$y1 - 3.3}] [expr {$y1 - 0.3}]] {
+    rect via1 0.6 $low [expr {$edge_trunk - 0.6}] $high
+}
+add_pin vdd metal1 [list 0 $vdd_low $pin_length [expr {$vdd_low + $edge_trunk}]]
+puts [format "dac8: vdd trunk metal1 %.2f and metal2 %.2f um wide, %.2f um long" \
+    $edge_trunk [expr {$edge_trunk - 0.6}] [expr {$top_edge - $vdd_low}]]
+puts [format "dac8: vdd south trunk metal1 %.2f um wide, %.2f um long" \
+    $south_trunk [expr {[lindex [pin_rect $buffer vdd] 0] - 0.3 - $edge_trunk}]]
 
-set select_vss_x [expr {$select_x + 1.33}]
-lassign [pin_rect $interp vss end] x1 y1 x2 y2
-rect metal1 [expr {$x2 - 0.1}] [expr {$y1 + 0.3}] $select_vss_x [expr {$y2 - 0.3}]
-lassign [pin_rect $main vss] x1 y1 x2 y2
-rect metal1 [expr {$x2 - 0.3}] $y1 $select_vss_x $y2
-rect metal1 [expr {$east_face + 0.3}] [expr {$y2 - 1.0}] $select_vss_x $y2
-lassign [pin_rect $out vss] x1 y1 x2 y2
-rect metal1 [expr {$x2 - 1.5}] [expr {$output_top - 0.3}] $x2 [expr {$select_y + 0.5}]
-
-set east_x1 [expr {$right - 2.4}]
-set east_x2 [expr {$right - 1.4}]
+set east_x1 [expr {$right - $east_trunk}]
 lassign [pin_rect $buffer vss] x1 y1 x2 y2
-rect metal1 [expr {$x2 - 0.5}] $y1 $east_x2 $y2
-rect metal1 $east_x1 0 $east_x2 [expr {$select_y + 0.5}]
-add_pin vss metal1 [list $east_x1 0 $east_x2 $y2]
+rect metal1 [expr {$x2 - 0.5}] $y1 $right $y2
+rect metal1 $east_x1 0 $right [expr {$select_y + 0.5}]
+
+set output_line [list [expr {$output_top + 0.3}] [expr {$output_top + 0.3 + $quiet_width}]]
+set ring_line [list [expr {[lindex $output_line 1] + 0.4}] [expr {[lindex $output_line 1] + 0.4 + $quiet_width}]]
+lassign [pin_rect $out vss] - - output_vss_x
+rect metal1 [expr {$output_vss_x - 1.5}] [expr {$output_top - 0.3}] $output_vss_x [lindex $output_line 1]
+rect metal1 [expr {$output_vss_x - 1.5}] [lindex $output_line 0] $east_x1 [lindex $output_line 1]
+
+set spine [list [expr {$select_x - $cell_gap - 0.57}] [expr {$select_x - 0.27}]]
+lassign $spine spine_x1 spine_x2
+rect metal1 $spine_x1 [lindex $ring_line 0] $east_x1 [lindex $ring_line 1]
+lassign [pin_rect $main vss] x1 y1 x2 main_vss_y
+rect metal1 $spine_x1 [lindex $ring_line 0] $spine_x2 $main_vss_y
+rect metal1 [expr {$x2 - 0.3}] $y1 $spine_x2 $main_vss_y
+rect metal1 [expr {$east_face + 0.3}] [expr {$main_vss_y - 1.0}] $spine_x2 $main_vss_y
+lassign [pin_rect $interp vss end] x1 y1 x2 y2
+rect metal1 [expr {$x1 - 0.1}] [expr {$y1 + 0.3}] $spine_x2 [expr {$y2 - 0.3}]
+add_pin vss metal1 [list [expr {$right - $pin_length}] [lindex $output_line 0] $right [lindex $ring_line 1]]
+puts [format "dac8: vss trunk metal1 %.2f um wide, %.2f um long" $east_trunk [expr {$select_y + 0.5}]]
+puts [format "dac8: output's vss line metal1 %.2f um wide, %.2f um long" \
+    $quiet_width [expr {$east_x1 - $output_vss_x + 1.5}]]
+puts [format "dac8: rings' vss spine metal1 %.2f um wide, %.2f um long, and line %.2f um wide, %.2f um long" \
+    [expr {$spine_x2 - $spine_x1}] [expr {$main_vss_y - [lindex $ring_line 0]}] \
+    $quiet_width [expr {$east_x1 - $spine_x1}]]
 
 # pins
 foreach net [numbered d 8] {
