@@ -5,7 +5,7 @@ set grid 0.005
 set via_width 0.32
 set via_length 1.4
 set strip_width 0.5
-set lane_width 0.2
+set lane_width 0.28
 set pin_length 0.5
 
 proc fail {message} {
@@ -85,7 +85,7 @@ proc lane {x y edge wide} {
 }
 
 proc draw {} {
-    global column_x column_pitch row_y pad_offset pad_half_width strip_width pin_length via_length grid
+    global column_x column_pitch row_y pad_offset pad_half_width strip_width lane_width pin_length via_length grid
 
     # sizes
     set file [open $::env(PRISTA_SIZES)]
@@ -243,10 +243,26 @@ proc draw {} {
     }
 
     # folds
+    # A fold is drawn as one more tap joint: the two lanes of its column meet
+    # through a U over the dummy's heads, as long as a lane between the pads
+    # of one row, so that every joint carries the same metal.
+    set lane_length [expr {[pad_y 0 top] - [pad_y 0 bottom]}]
+    set half [expr {$lane_width / 2.0}]
     for {set r 0} {$r < $rows - 1} {incr r} {
-        set x [lindex $column_x [lindex $place [expr {($r + 1) * $per_row - 1}] 0]]
-        rect metal1 [expr {$x - $pad_half_width}] [pad_y $r top] \
-            [expr {$x + $pad_half_width}] [pad_y [expr {$r + 1}] bottom]
+        lassign [lindex $place [expr {($r + 1) * $per_row - 1}]] c - direction
+        set x [gap_x $c $direction]
+        set low [pad_y $r top]
+        set high [pad_y [expr {$r + 1}] bottom]
+        set reach [expr {$direction * ($lane_length - ($high - $low)) / 2.0}]
+        set middle [expr {($low + $high) / 2.0}]
+        lassign [list [expr {$middle - 0.4}] [expr {$middle + 0.4}]] leg1 leg2
+        rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] [expr {$leg1 + $half}]
+        rect metal2 [expr {$x - $half}] [expr {$leg2 - $half}] [expr {$x + $half}] $high
+        foreach y [list $leg1 $leg2] {
+            rect metal2 [expr {min($x, $x + $reach) - $half}] [expr {$y - $half}] \
+                [expr {max($x, $x + $reach) + $half}] [expr {$y + $half}]
+        }
+        rect metal2 [expr {$x + $reach - $half}] [expr {$leg1 - $half}] [expr {$x + $reach + $half}] [expr {$leg2 + $half}]
     }
 
     # dummies to the guard ring
