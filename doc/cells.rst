@@ -32,6 +32,49 @@ area asks for a bounding box of at most 30000 µm², which leaves 8312 µm²,
 alone is 71 % of the five; its 32 gates of 50/200 µm are 7506 µm² of it, and
 dnl_low_supply at −40 °C sets their width (*Sizing model*, search).
 
+main_string
+-----------
+
+The 16 segments of res_xhigh_po_5p73 (l 5.4 µm) and four dummies sit in one
+generated array of two rows of ten, with one guard ring, so that every
+segment has the same neighbours. The rows run in opposite directions, so that
+segments 7 and 8 are stacked in one column. Every segment keeps its n end at
+the bottom, so the top pad of one segment and the bottom pad of the next are
+joined through a lane of metal2, 0.28 µm wide, in the 0.48 µm gap between
+their columns, which clears both bodies by 0.1 µm. The lane goes on to the
+cell's edge as the tap's exit (t1 to t8 on the south edge, t8 to t15 on the
+north edge) and widens to 0.5 µm once it is past the pads' vias. The fold
+between the rows is drawn as one more such joint: the two lanes of its column
+meet through a U over the heads of the dummy beside it, as long as a lane
+between the pads of one row, with the same vias and jogs.
+
+Each end of the string leaves its pad twice: on a lane beside the end
+segment, which takes the reference, and on a strip from the middle of the
+pad, which the top cell takes to the selection as the tap, so that the
+reference wiring's drop stays out of t0 and t16. The lane of an end also gives
+the end segment a lane on both sides, as every other segment has. The
+dummies are tied to the ring at both ends, which is vss.
+
+Magic's extraction with wire resistance of ``main_string`` alone (``extresist``
+on the flattened cell from ``make layout`` at commit 9931db0, then one ngspice
+operating point at tt with 1.2 V across it, run by hand and not kept) gives
+each segment this much metal in series between its tap pins:
+
+====================  ==============
+segments              metal (Ω)
+====================  ==============
+1 to 6, 9 to 14       11.15
+7 and 8 (the fold)    9.13 and 9.10
+0 and 15              10.65 and 10.59
+====================  ==============
+
+The same run on the cell before the lanes gave 9.80 Ω, 6.82 Ω at the fold and
+10.03 and 9.90 Ω at the ends. Added to a string of equal segments, the new
+figures bend the main taps by at most 0.017 LSB from the endpoint line with t8
+taken at the fold's north end, as the top cell takes it, against 0.022 LSB
+before (computed from the table, not simulated). The lanes add about
+1.4 Ω to a joint, and the U makes the fold a joint like the others.
+
 interp_string
 -------------
 
@@ -44,20 +87,13 @@ orientation: ra left of the unit row and rb right of it, both centred on the
 row's centre line. Every resistor then has poly of its own width 0.48 µm away on
 both sides, and a linear gradient across the cell moves ra + rb, which the
 loading correction relies on, no more than it moves the mean of the units. Every
-resistor has its n end at the bottom. Each tap and both ends leave on metal2 at
-the bottom edge, in the order bottom, i0 to i15, top. The dummies are tied to
-their rings at both ends, which are vss.
-
-In the top cell, main tap t0 crosses the interpolating string on its way to the
-selection. Its metal3, 0.8 µm wide, runs over every body of the unit row (the 15
-units and the row's two dummies) from 2.57 to 3.37 µm above their bottom ends,
-9.38 µm² of resistor body in all. The metal4 of t0 runs over the whole length of
-the dummy between rb and the unit row (2.29 µm² of its 2.33 µm²), and the
-metal3 of t1 covers the top 0.14 µm of the same 17 bodies. Every unit is crossed at the same place along its body, and no
-metal of the top cell crosses ra or rb. These figures compare the top cell's
-metal3 and metal4 with the resistor bodies (layer 66/13) of ``build/gds/dac8.gds``
-from ``make layout`` at commit e2b95b2, read with KLayout's Python module on
-2026-12-25.
+resistor has its n end at the bottom. As in the main string, the top pad of one
+unit joins the bottom pad of the next through a metal2 lane in the gap between
+them, and the lane goes on to the bottom edge as the tap's exit. The end
+pieces join the units below both end arrays, and every unit and end piece has
+a lane on both sides over its whole length. Each tap and both ends leave on
+metal2 at the bottom edge, in the order bottom, i0 to i15, top. The dummies are
+tied to their rings at both ends, which are vss.
 
 The sizing model takes the mismatch of a resistor as σ(ΔR/R) = 4.64 %·µm /
 √(W·L): 1.68 % for a unit, 3.04 % for an end piece and 0.83 % for a main
@@ -103,6 +139,78 @@ bar at the height of the b straps forms the group's inner node. A channel of 16
 metal3 select tracks lies above the row, and the two ``decoder4`` rows above
 it. i0 to i15 enter on metal3 at the bottom edge, vout leaves on metal4 at the
 right edge, and the phases enter on metal4 at the top edge.
+
+Resistor bodies clear of metal
+------------------------------
+
+Metal over a high-resistance poly body shifts its value in silicon, and a
+shift that differs from one segment or unit to the next is INL that no
+simulation shows. The project's layout rule is therefore that no li1 or metal
+shape (metal1 to metal5) overlaps a resistor body of either string: the
+res_xhigh_po body between its heads, which the kit marks with poly.res
+(66/13). The only exception is the kit generator's own li1 and metal1 heads,
+which reach 0.08 µm over each end of a body; li1 and metal1 are judged on the
+body that those heads leave free, and metal2 to metal5 on the whole body.
+Wires in the strings run in the gaps between the columns or over the heads,
+and the top cell's wires run between and around the two strings.
+
+``layout/strings_clear.py`` checks the rule with KLayout (``klayout -b -r
+layout/strings_clear.py -rd gds=FILE``), and ``tests/test_layout_clear.py``
+runs it on the built ``main_string``, ``interp_string`` and ``dac8``. On the
+build of commit 9931db0 (``make layout``) it found 20, 23 and 43 resistor
+bodies and no metal over any of them. The test also checks that one metal
+shape reaching 5 nm over a body fails, for each of the six layers, that one
+touching a body passes, and that a truncated GDS and a cell with no body fail.
+
+Supplies of the top cell
+------------------------
+
+The logic draws its supply current in short peaks when codes change. A
+transient of the extracted dac8 at ff, 27 °C and 1.8 V, stepping the codes 0,
+255, 0, 127, 128 and 127 every 100 ns with 100 ps edges, drew at most 10.6 mA
+from vdd (on the step from 255 to 0) and returned at most 10.1 mA through
+vss, against 0.46 µA between steps and 24 µA on average. The same steps on
+the schematic, with each block on a supply source of its own, gave peaks of
+6.3 mA into ``bit_buffers``, 6.1 mA into ``selection`` and 3.2 mA into
+``output``. Both decks were run by hand with ngspice on the netlists of commit
+00f05a4 and were not kept.
+
+vdd enters at the south-west corner. It runs up the west edge to the
+selection's north rail, past the output's vdd side, and along the south edge
+to the buffers' rail. The logic's vss runs on the east edge from the buffers'
+rail to the selection's south rail, and the vss pin sits on it. The guard
+rings of both strings and the output's vss have lines of their own to the
+pin, so no other block's current flows in them: a spine in the gap between
+the interpolating string and the selection joins the two rings, and two lines
+above the output, one for the rings and one for the output, end at the pin.
+The rings no longer join the selection's vss.
+
+Each resistance below is the number of squares of the drawn trunk, its
+length over its width, times the kit's sheet resistance of 0.125 Ω per square
+for metal1 and for metal2 (Magic's extraction rules for sky130A). The lengths
+and widths are those that ``layout/dac8.tcl`` prints when it draws the cell.
+Where metal2 runs over metal1, the two are joined at both ends and taken in
+parallel.
+
+=========================  ===========================  ===========  ============
+trunk                      drawn                        length (µm)  R (Ω)
+=========================  ===========================  ===========  ============
+vdd, west edge             metal1 4 µm, metal2 3.4 µm   192.7        3.3
+vdd, south edge            metal1 4 µm                  48.4         1.5
+vss, east edge             metal1 3 µm                  56.8         2.4
+vss, output's line         metal1 1.5 µm                25.9         2.2
+vss, rings' spine          metal1 0.8 µm                82.5         12.9
+vss, rings' line           metal1 1.5 µm                110.2        9.2
+=========================  ===========================  ===========  ============
+
+From the vss pin the east trunk is 0.3 Ω to the selection's south rail and
+1.9 Ω to the buffers' rail. At the peaks above, the drop from a pin to a
+block's rail is at most 20 mV on vdd (the selection, at the far end of the
+west trunk) and 19 mV on vss (all 10.1 mA taken through the trunk to the
+buffers), about 1 % of vdd. The previous trunks, 1 µm of metal1 each, were
+about 24 Ω (vdd) and 7 Ω (vss, east edge) end to end. The rings' spine and
+line carry no block's supply current, so their resistance sets no drop that
+matters.
 
 The selection extracted
 -----------------------

@@ -2,7 +2,7 @@ dac8 after extraction
 =====================
 
 The top cell ``dac8`` (``layout/dac8.tcl``) places the five signed-off cells
-and routes them in a bounding box of 145.11 × 193.71 µm, 28109 µm². From south
+and routes them in a bounding box of 148.11 × 193.71 µm, 28690 µm². From south
 to north: ``bit_buffers`` on the south edge with d0 to d7 on it, a channel for
 the phases, ``output`` turned 180° so that its phases face the buffers and vout
 leaves on the west edge, a channel of metal3 tracks from the interpolating taps
@@ -10,8 +10,9 @@ to the output with the bottom and top buses above them, and ``selection``. The
 west column beside the selection holds ``interp_string``, mirrored so that its
 taps come in the output's order, and ``main_string``, turned so that t8 to t16
 face the selection's taps. vrefp and vrefn leave on metal2 at the north edge,
-vdd on metal1 at the west edge and vss on metal1 at the south edge; vrefn and
-vss are separate nets.
+vdd on metal1 at the south end of the west edge and vss on metal1 at the east
+edge (*dac8 cells as drawn*, supplies of the top cell); vrefn and vss are
+separate nets.
 
 Extraction
 ----------
@@ -38,9 +39,10 @@ The reference wiring in series with the main string is about 4.8 Ω from each
 pin to the end segment's terminal in the extraction with wire resistance, most
 of it inside ``main_string``. The sizing model counts it (``[wiring]`` of the
 specification), and it moves the reference current by 0.03 %. The metal
-between the taps inside ``main_string``, about 9.8 Ω a segment, is left out
-of the model (*Sizing model*, not modelled). The longest main tap (t0, about
-153 µm of metal3 and metal4, 0.8 µm wide) is about 9 Ω, against the
+between the taps inside ``main_string``, about 11 Ω a segment (*dac8 cells
+as drawn*, main_string), is left out of the model (*Sizing model*, not
+modelled). The longest main tap (t0, about 120 µm of metal4 0.45 µm wide and
+33 µm of metal3 0.8 µm wide) is about 14.5 Ω by its squares, against the
 interpolating string's 5.92 kΩ selection path.
 
 A static run on the extracted netlist takes about twice the schematic's time and

@@ -73,7 +73,7 @@ With vdd at 0 and vrefp at 1.2 V every pfet of the selection conducts and its ju
 | `decoder16`, `decoder4` | 4-to-16 decoder of d[7:4] for the selection, 2-to-4 decoders of the output tree | drawn inside `selection` and `output` |
 | `selection` | single-level 16:1 selections of the segment's lower and upper tap (`lower_tree`, `upper_tree`) with `decoder16`, 16 rows of a lower gate, an upper gate and the line's NOR2 and NAND2, taps t0 to t16 on the west edge, bottom and top on the south edge | drawn; drc, lvs and pex pass in CI |
 | `output` | radix-4 output tree (`output_tree`) of 20 `tgate_out` in one row, with its two `decoder4` above it; i0 to i15 on the bottom edge, vout on the right edge, dp0 to dp3 and dn0 to dn3 on the top edge | drawn; drc, lvs and pex pass in CI |
-| `dac8` | the whole DAC: the five cells above placed and routed in 145.11 × 193.71 µm, pins on the edge | drawn; drc, lvs and pex pass in CI, pex also with wire resistance (`signoff/dac8_rc.toml`), and every row runs on its extraction |
+| `dac8` | the whole DAC: the five cells above placed and routed in 148.11 × 193.71 µm, pins on the edge, no metal over a resistor body of the strings (`tests/test_layout_clear.py`) | drawn; drc, lvs and pex pass in CI, pex also with wire resistance (`signoff/dac8_rc.toml`), and every row runs on its extraction |
 
 The radix of each tree (2, 4 or 16) is a field of the sizes file, and `prista size` chooses the output tree's.
 
