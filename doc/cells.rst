@@ -138,7 +138,11 @@ of five the second-level gate sits in the middle, flipped, so that one metal2
 bar at the height of the b straps forms the group's inner node. A channel of 16
 metal3 select tracks lies above the row, and the two ``decoder4`` rows above
 it. i0 to i15 enter on metal3 at the bottom edge, vout leaves on metal4 at the
-right edge, and the phases enter on metal4 at the top edge.
+right edge, and the phases enter on metal4 at the top edge. The tree's vss rail
+and the decoders' vss rail are not joined in the cell. Each ends in a vss pin
+at the left edge, so that the decoders' switching current stays out of the
+rail that ties the tree's bulk; the cell's extraction joins the two through
+the substrate, as lvs sees it.
 
 Resistor bodies clear of metal
 ------------------------------
@@ -178,12 +182,13 @@ the schematic, with each block on a supply source of its own, gave peaks of
 vdd enters at the south-west corner. It runs up the west edge to the
 selection's north rail, past the output's vdd side, and along the south edge
 to the buffers' rail. The logic's vss runs on the east edge from the buffers'
-rail to the selection's south rail, and the vss pin sits on it. The guard
-rings of both strings and the output's vss have lines of their own to the
-pin, so no other block's current flows in them: a spine in the gap between
-the interpolating string and the selection joins the two rings, and two lines
-above the output, one for the rings and one for the output, end at the pin.
-The rings no longer join the selection's vss.
+rail to the selection's south rail, and the vss pin sits on it. The output's
+decoders return on this trunk. The guard rings of both strings and the output
+tree's vss rail have lines of their own to the pin, so no other block's
+current flows in them: a spine in the gap between the interpolating string and
+the selection joins the two rings, and two lines above the output, one for the
+rings and one for the tree, end at the pin. The rings no longer join the
+selection's vss.
 
 Each resistance below is the number of squares of the drawn trunk, its
 length over its width, times the kit's sheet resistance of 0.125 Ω per square
@@ -198,7 +203,8 @@ trunk                      drawn                        length (µm)  R (Ω)
 vdd, west edge             metal1 4 µm, metal2 3.4 µm   192.7        3.3
 vdd, south edge            metal1 4 µm                  48.4         1.5
 vss, east edge             metal1 3 µm                  56.8         2.4
-vss, output's line         metal1 1.5 µm                25.9         2.2
+vss, output's decoders     metal1 2 µm                  24.1         1.5
+vss, output tree's line    metal1 1.5 µm                25.9         2.2
 vss, rings' spine          metal1 0.8 µm                82.5         12.9
 vss, rings' line           metal1 1.5 µm                110.2        9.2
 =========================  ===========================  ===========  ============
@@ -208,9 +214,9 @@ From the vss pin the east trunk is 0.3 Ω to the selection's south rail and
 block's rail is at most 20 mV on vdd (the selection, at the far end of the
 west trunk) and 19 mV on vss (all 10.1 mA taken through the trunk to the
 buffers), about 1 % of vdd. The previous trunks, 1 µm of metal1 each, were
-about 24 Ω (vdd) and 7 Ω (vss, east edge) end to end. The rings' spine and
-line carry no block's supply current, so their resistance sets no drop that
-matters.
+about 24 Ω (vdd) and 7 Ω (vss, east edge) end to end. The rings' and the
+tree's lines carry no block's supply current, so their resistance sets no
+drop that matters.
 
 The selection extracted
 -----------------------

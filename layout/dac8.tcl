@@ -450,10 +450,10 @@ for {set k 0} {$k < 8} {incr k} {
 # with metal2 over it, past the output's vdd side to the selection's north
 # rail, and east along the south edge to the buffers' rail. The logic's vss
 # runs on the east edge from the buffers' rail to the selection's south rail.
-# The strings' guard rings and the output have lines of their own to the
-# vss pin on that trunk, so no other block's current flows in them: the rings
-# by a spine east of the interpolating string and the higher line, the
-# output by the lower line.
+# The strings' guard rings and the output tree have lines of their own to
+# the vss pin on that trunk, so no other block's current flows in them: the
+# rings by a spine east of the interpolating string and the higher line, the
+# tree by the lower line. The output's decoders return on the trunk.
 lassign [pin_rect $buffer vdd] x1 y1 x2 y2
 set vdd_low [expr {$y2 - $south_trunk}]
 rect metal1 0 $vdd_low $edge_trunk $top_edge
@@ -478,9 +478,13 @@ rect metal1 $east_x1 0 $right [expr {$select_y + 0.5}]
 
 set output_line [list [expr {$output_top + 0.3}] [expr {$output_top + 0.3 + $quiet_width}]]
 set ring_line [list [expr {[lindex $output_line 1] + 0.4}] [expr {[lindex $output_line 1] + 0.4 + $quiet_width}]]
-lassign [pin_rect $out vss] - - output_vss_x
+lassign [pin_rect $out vss end] - - output_vss_x
 rect metal1 [expr {$output_vss_x - 1.5}] [expr {$output_top - 0.3}] $output_vss_x [lindex $output_line 1]
 rect metal1 [expr {$output_vss_x - 1.5}] [lindex $output_line 0] $east_x1 [lindex $output_line 1]
+lassign [pin_rect $out vss 0] x1 y1 x2 y2
+rect metal1 $x1 $y1 [expr {$x2 + 0.5}] $y2
+rect metal1 [expr {$x2 + 0.3}] [expr {$y1 - 0.75}] $east_x1 [expr {$y2 + 0.75}]
+set decoder_line [list [expr {$y2 - $y1 + 1.5}] [expr {$east_x1 - $x2 - 0.3}]]
 
 set spine [list [expr {$select_x - $cell_gap - 0.57}] [expr {$select_x - 0.27}]]
 lassign $spine spine_x1 spine_x2
@@ -493,8 +497,9 @@ lassign [pin_rect $interp vss end] x1 y1 x2 y2
 rect metal1 [expr {$x1 - 0.1}] [expr {$y1 + 0.3}] $spine_x2 [expr {$y2 - 0.3}]
 add_pin vss metal1 [list [expr {$right - $pin_length}] [lindex $output_line 0] $right [lindex $ring_line 1]]
 puts [format "dac8: vss trunk metal1 %.2f um wide, %.2f um long" $east_trunk [expr {$select_y + 0.5}]]
-puts [format "dac8: output's vss line metal1 %.2f um wide, %.2f um long" \
+puts [format "dac8: output tree's vss line metal1 %.2f um wide, %.2f um long" \
     $quiet_width [expr {$east_x1 - $output_vss_x + 1.5}]]
+puts [format "dac8: output decoders' vss line metal1 %.2f um wide, %.2f um long" {*}$decoder_line]
 puts [format "dac8: rings' vss spine metal1 %.2f um wide, %.2f um long, and line %.2f um wide, %.2f um long" \
     [expr {$spine_x2 - $spine_x1}] [expr {$main_vss_y - [lindex $ring_line 0]}] \
     $quiet_width [expr {$east_x1 - $spine_x1}]]

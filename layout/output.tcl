@@ -428,21 +428,24 @@ switch $cell {
         }
         draw_tracks
 
-        # rails, vss joined on the left and vdd on the right
+        # rails, vdd joined on the right
+        # The decoders' vss rail stays apart from the tree's, and each ends in
+        # a vss pin on the left, so that the top cell can return the decoders'
+        # current on the logic's trunk and keep it out of the tree's bulk.
         set vss_rail [dict get [lindex $decoders 0] vss_rail]
         set vdd_rail [dict get [lindex $decoders 0] vdd_rail]
-        rect metal1 [expr {-$flank}] [lindex $vss_rail 1] [dict get [lindex $decoders 1] right] [lindex $vss_rail 3]
+        set vss_rail [list [expr {-$flank}] [lindex $vss_rail 1] [dict get [lindex $decoders 1] right] [lindex $vss_rail 3]]
+        rect metal1 {*}$vss_rail
         rect metal1 [lindex $vdd_rail 0] [lindex $vdd_rail 1] $right [lindex $vdd_rail 3]
-        set vss_riser [list [expr {-$flank}] [lindex [dict get $tree vss_rail] 1] [expr {$rail_width - $flank}] [lindex $vss_rail 3]]
         set vdd_riser [list [expr {$right - $rail_width}] [lindex [dict get $tree vdd_rail] 1] $right [lindex $vdd_rail 3]]
-        rect metal1 {*}$vss_riser
         rect metal1 {*}$vdd_riser
-        foreach name {vss vdd} riser [list $vss_riser $vdd_riser] {
-            lassign $riser x1 - x2
-            lassign [centre $riser] - middle
-            add_pin $name metal1 [list $x1 [expr {$middle - $pin_length / 2.0}] $x2 [expr {$middle + $pin_length / 2.0}]]
-        }
+        lassign $vdd_riser x1 - x2
+        lassign [centre $vdd_riser] - middle
+        add_pin vdd metal1 [list $x1 [expr {$middle - $pin_length / 2.0}] $x2 [expr {$middle + $pin_length / 2.0}]]
+        add_pin vss metal1 [rail_end [dict get $tree vss_rail] left]
         draw_pins [concat $inputs vout [numbered dp 4] [numbered dn 4] vdd vss]
+        rect metal1 {*}[rail_end $vss_rail left]
+        label vss c metal1
     }
 }
 
