@@ -213,10 +213,11 @@ set channel_x 0.5
 set channel_pitch 0.75
 set channel_width 0.45
 set main_x [expr {$channel_x + 8 * $channel_pitch + 0.1}]
+# a main string wider than the interpolating string widens the west column
+set select_x [expr {max($select_x, $main_x + $main_width + $reference_width + 4.7)}]
 set right [expr {$select_x + $select_width}]
 set output_x $edge_trunk
 set buffers_x [expr {$right - 3.5 - $buffers_width}]
-if {$main_x + $main_width + $reference_width + 4.7 > $select_x} {fail "no room for the tap jogs"}
 if {$output_x + $output_width > $right} {fail "output wider than the selection row"}
 
 # phase tracks
