@@ -10,6 +10,9 @@ A step that lies within the band at its edge and never leaves it settles in 0 ns
 DNL below -0.5 LSB. Every other step measured here spans 7 codes or more, so one that never leaves
 the band did not follow its codes, and the run fails.
 
+With --full-scale the run holds the two full-scale steps alone (benches/fullscale.sp), and only
+their figures are printed.
+
 A step still outside the band at the end of its window has no figure: it is named on stderr, and
 so are the figures that need it (fs_settle_ns for a full-scale step, worst_settle_ns for a step
 into a code 16k+8), which are not printed. Every other figure of the run is printed.
@@ -56,7 +59,7 @@ def whole_codes(path, column, label):
     return [int(code) for code in column]
 
 
-def read_run(folder):
+def read_run(folder, run=STEPS_RUN):
     """Waveform, final value by code, edge and window end by step, and the LSB, from one run's folder."""
     folder = pathlib.Path(folder)
     vrefp, vrefn = tables.conditions(folder, SettleError)
@@ -70,7 +73,7 @@ def read_run(folder):
     if len(set(codes)) != len(codes):
         raise SettleError(f"{path}: a code is given twice")
     final = dict(zip(codes, table[:, 1]))
-    needed = sorted({code for step in STEPS_RUN for code in step} - set(final))
+    needed = sorted({code for step in run for code in step} - set(final))
     if needed:
         raise SettleError(f"{path}: no final value for codes {needed}")
 
@@ -79,13 +82,13 @@ def read_run(folder):
     ends = whole_codes(path, table[:, 3], "final code")
     steps = {}
     for (edge, end), step in zip(table[:, :2], zip(starts, ends)):
-        if step in STEPS_RUN:
+        if step in run:
             if step in steps:
                 raise SettleError(f"{path}: step {step[0]} to {step[1]} is run twice")
             if not time[0] <= edge < end <= time[-1]:
                 raise SettleError(f"{path}: the window of step {step[0]} to {step[1]} is not inside the waveform")
             steps[step] = (edge, end)
-    missing = [f"{start} to {code}" for start, code in STEPS_RUN if (start, code) not in steps]
+    missing = [f"{start} to {code}" for start, code in run if (start, code) not in steps]
     if missing:
         raise SettleError(f"{path}: steps not run: {', '.join(missing[:6])}")
     return time, vout, iref, final, steps, (vrefp - vrefn) / CODES
@@ -136,11 +139,11 @@ def transition(time, vout, iref, edge, end, start, final):
     return float(i.max()), charge, excursion
 
 
-def figures(time, vout, iref, final, steps, lsb):
+def figures(time, vout, iref, final, steps, lsb, run=STEPS_RUN):
     """The figures by name, and a sentence for each step that did not settle in its window."""
     times = {}
     unsettled = []
-    for step in STEPS_RUN:
+    for step in run:
         edge, end = steps[step]
         found = settling_time(time, vout, edge, end, final[step[1]], lsb, abs(step[1] - step[0]))
         if found is None:
@@ -154,17 +157,18 @@ def figures(time, vout, iref, final, steps, lsb):
         found["fs_settle_ns"] = max(times[step] for step in FULL_SCALE) * 1e9
     else:
         unsettled.append("so fs_settle_ns is not printed")
-    if all(times[step] is not None for step in INTO_MIDDLE):
+    middle = set(INTO_MIDDLE) <= set(run)
+    if middle and all(times[step] is not None for step in INTO_MIDDLE):
         worst = max(INTO_MIDDLE, key=lambda step: times[step])
         found["worst_settle_ns"] = times[worst] * 1e9
         found["worst_settle_from_code"] = worst[0]
         found["worst_settle_to_code"] = worst[1]
-    else:
+    elif middle:
         unsettled.append("so worst_settle_ns is not printed")
-    for step in STEPS_RUN:
+    for step in run:
         if times[step] is not None:
             found[f"settle_{step[0]}_to_{step[1]}_ns"] = times[step] * 1e9
-    for step in TRANSITIONS:
+    for step in [step for step in TRANSITIONS if step in run]:
         edge, end = steps[step]
         start = numpy.interp(edge, time, vout)
         peak, charge, excursion = transition(time, vout, iref, edge, end, start, final[step[1]])
@@ -176,11 +180,15 @@ def figures(time, vout, iref, final, steps, lsb):
 
 
 def main():
+    args = sys.argv[1:]
+    if args not in ([], ["--full-scale"]):
+        sys.exit("usage: python -m prista.settle [--full-scale]")
+    run = FULL_SCALE if args else STEPS_RUN
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("prista.settle: SIGNOFF_DIR is not set")
     try:
-        found, unsettled = figures(*read_run(folder))
+        found, unsettled = figures(*read_run(folder, run), run)
     except SettleError as error:
         sys.exit(f"prista.settle: {error}")
     for name, value in found.items():

@@ -295,3 +295,34 @@ def test_no_folder(root):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "SIGNOFF_DIR" in done.stderr
+
+
+def full_scale(folder, root):
+    done = subprocess.run([sys.executable, "-m", "prista.settle", "--full-scale"], cwd=root, capture_output=True,
+                          text=True, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+    return done, {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
+def test_full_scale_alone(tmp_path, root):
+    # the first three slots of the sequence, as benches/fullscale.sp runs them: 20 ns * ln(510)
+    time, vout = response(tau=20e-9)
+    slots = time <= 3 * HOLD
+    write(tmp_path, time[slots], vout[slots])
+    lines = (tmp_path / "settle_steps.dat").read_text().splitlines()
+    (tmp_path / "settle_steps.dat").write_text("\n".join(lines[:3]) + "\n")
+    done, found = full_scale(tmp_path, root)
+    assert done.returncode == 0, done.stderr
+    assert found["fs_settle_ns"] == pytest.approx(20 * math.log(510), rel=1e-3)
+    assert set(found) == {"fs_settle_ns", "settle_0_to_255_ns", "settle_255_to_0_ns"} | {
+        f"{name}_{step}_{unit}" for step in ("0_to_255", "255_to_0")
+        for name, unit in (("vrefp_peak", "ua"), ("vrefp_charge", "pc"), ("excursion", "lsb"))}
+    # the whole bench's tables hold the same two steps
+    write(tmp_path, *response(tau=20e-9))
+    assert full_scale(tmp_path, root)[1]["fs_settle_ns"] == pytest.approx(found["fs_settle_ns"], rel=1e-9)
+
+
+def test_full_scale_step_missing(tmp_path, root):
+    write(tmp_path, *response(), drop_step=(255, 0))
+    done, found = full_scale(tmp_path, root)
+    assert done.returncode != 0 and not found
+    assert "steps not run: 255 to 0" in done.stderr
