@@ -19,7 +19,7 @@ endif
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice) $(NETDIR)/conditions.spice
 GDS := $(CELLS:%=$(GDSDIR)/%.gds)
 
-.PHONY: all venv size netlist rebuilt layout extracted test pytest signoff model-check crossings lock clean
+.PHONY: all venv size netlist rebuilt layout extracted wires wire-compare test pytest signoff model-check crossings lock clean
 
 all: netlist layout extracted
 
@@ -84,6 +84,33 @@ extracted: build/extracted/dac8_merged.spice
 build/extracted/dac8_merged.spice: $(GDSDIR)/dac8.gds $(NETLISTS) prista/merge.py $(VENV)/.done
 	signoff extract $(CONFIG) dac8 -D bench_netlist= -D gds=$(GDSDIR) -D netlists=$(NETDIR)
 	$(PY) -m prista.merge build/extracted/dac8.spice $@
+
+# Magic's extraction of dac8 with wire resistance, and from it a netlist with the resistance of
+# WIRE_NETS alone: the strings' references and taps, the buses into the interpolating string,
+# its taps and vout
+WIRE_NETS ?= vrefp vrefn t[0-9]* bottom top i[0-9]* vout
+wires: build/extracted/dac8_wires.spice
+
+build/extracted/rc/dac8.spice: $(GDSDIR)/dac8.gds $(NETLISTS)
+	signoff extract signoff/dac8_rc.toml dac8 -D gds=$(GDSDIR) -D netlists=$(NETDIR) --to build/extracted/rc
+
+build/extracted/dac8_wires.spice: build/extracted/rc/dac8.spice prista/wires.py prista/merge.py $(VENV)/.done
+	$(PY) -m prista.wires $< build/extracted/rc/dac8_wires.spice $(foreach net,$(WIRE_NETS),'$(net)') --reduce 8
+	$(PY) -m prista.merge build/extracted/rc/dac8_wires.spice $@
+
+# static and the full-scale steps at tt on the bench netlist, on the netlist with the wire resistance
+# of WIRE_NETS and on Magic's whole extraction with wire resistance, side by side; the last takes
+# about an hour
+WIRE_RUNS := bench=build/extracted/dac8_merged.spice wires=build/extracted/dac8_wires.spice \
+	magic_rc=build/extracted/rc/dac8.spice
+wire-compare: extracted wires
+	mkdir -p build/wires
+	for run in $(WIRE_RUNS); do \
+		name=$${run%%=*}; \
+		/usr/bin/time -f "$$name: %e s" signoff sim signoff/wires.toml static fullscale --corner tt --samples 0 \
+			-j $(JOBS) -D bench_netlist=$${run#*=} --out build/wires/$$name > build/wires/$$name.log || exit 1; \
+	done
+	$(PY) -m prista.compare $(foreach run,$(WIRE_RUNS),$(firstword $(subst =, ,$(run)))=build/wires/$(firstword $(subst =, ,$(run))))
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q tests
