@@ -10,8 +10,8 @@ are combined in parallel, and one with both ends on a node is dropped.
 
 On a kept net each finger of a transistor has a terminal node of its own, behind the resistance
 of its own diffusion and contacts, and prista.merge could not join the fingers. So the terminal
-nodes of fingers that share their model, length, gate and bulk and join the same two nets are
-joined into one node on each kept net, which keeps every finger's resistance in parallel and
+nodes of fingers that share their model, length, gate and bulk nets and join the same two nets
+are joined into one node on each kept net, which keeps every finger's resistance in parallel and
 drops only the wiring between the fingers' terminals. --apart leaves the fingers as they are.
 
 Magic splits a wire into far more nodes than a simulation of dac8 needs. --reduce eliminates the
@@ -86,12 +86,13 @@ def fingers(lines, kept):
         if isinstance(element, list) and element[0] == "X" and len(element[2]) == 4 and MOS.fullmatch(element[3][0]):
             drain, gate, source, bulk = element[2]
             length = next((word for word in element[3] if word.lower().startswith("l=")), None)
-            groups[(element[3][0], length, gate, bulk, frozenset((net(drain), net(source))))].append(element[2])
+            key = (element[3][0], length, net(gate), net(bulk), frozenset((net(drain), net(source))))
+            groups[key].append(element[2])
     joined = {}
     for terminals in groups.values():
         nodes = collections.defaultdict(set)
-        for drain, _, source, _ in terminals:
-            for node in (drain, source):
+        for fingers in terminals:
+            for node in fingers:
                 if kept(net(node)):
                     nodes[net(node)].add(node)
         for group in nodes.values():
