@@ -100,7 +100,7 @@ build/extracted/dac8_wires.spice: build/extracted/rc/dac8.spice prista/wires.py 
 
 # static and the full-scale steps at tt on the bench netlist, on the netlist with the wire resistance
 # of WIRE_NETS and on Magic's whole extraction with wire resistance, side by side; the last takes
-# about an hour
+# about 40 minutes, most of it the static run
 WIRE_RUNS := bench=build/extracted/dac8_merged.spice wires=build/extracted/dac8_wires.spice \
 	magic_rc=build/extracted/rc/dac8.spice
 wire-compare: extracted wires
