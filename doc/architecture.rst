@@ -67,17 +67,20 @@ folder or file              contents
                             (``tables.py``), the model check (``check.py``), the settle
                             comparison (``converge.py``), the probe reader (``devices.py``), the
                             finger merge and netlist swap of extractions (``merge.py``,
-                            ``swap.py``), and outputs written whole or not at all
-                            (``files.py``)
+                            ``swap.py``), the wire resistance kept on chosen nets
+                            (``wires.py``) and its comparison (``compare.py``), and outputs
+                            written whole or not at all (``files.py``)
 ``netlist/``                the committed netlists of every cell and ``conditions.spice``
-``benches/``                ngspice decks: the row benches ``static.sp`` and ``settle.sp``, and
-                            the probes and studies ``ron.sp``, ``cap.sp``, ``rtemp.sp``,
-                            ``rtable.sp`` (res_xhigh_po against length, for ``kit.py``),
-                            ``decoder.sp``, ``pins.sp`` and ``unpowered.sp``
+``benches/``                ngspice decks: the row benches ``static.sp`` and ``settle.sp``, the
+                            full-scale steps alone (``fullscale.sp``), and the probes and
+                            studies ``ron.sp``, ``cap.sp``, ``rtemp.sp``, ``rtable.sp``
+                            (res_xhigh_po against length, for ``kit.py``), ``decoder.sp``,
+                            ``pins.sp`` and ``unpowered.sp``
 ``layout/``                 Magic Tcl scripts of every drawn cell, the top cell ``dac8.tcl`` among
                             them, and ``mos.tcl``, the procedures that most of them source
 ``signoff/``                the sign-off configuration ``dac8.toml``, the locked limits
                             ``dac8.limits.toml``, ``dac8_rc.toml`` (pex of dac8 with wire
+                            resistance), ``wires.toml`` (the benches on a netlist with wire
                             resistance), the probe configuration ``probes.toml``, and
                             ``pending``, the list of what is not met yet
 ``tests/``                  pytest, with inputs written here in ``tests/cases``, the planted

@@ -261,6 +261,8 @@ crossings (0.307 against 0.303 LSB at tt), all of it from the two shorter fold
 segments, since the same curve with 9.8 Ω in every segment leaves INL within
 0.001 LSB. DNL moves by less than 0.001 LSB. Leaving the metal out therefore
 errs high on reference_current, the row that binds, and moves the static
-figures by less than 0.01 LSB. No bench simulates wire resistance
-(``todo:extraction:wire_resistance``), so these figures come from this
-computation alone.
+figures by less than 0.01 LSB. No bench of a row simulates wire resistance
+(``todo:extraction:wire_resistance``). A simulation at tt of Magic's
+extraction with wire resistance gives 0.49 % less reference current and moves
+the largest DNL and INL by less than 0.004 LSB (*dac8 after extraction*, wire
+resistance).

@@ -11,6 +11,8 @@ On a fresh machine, from the project's root:
 
 `make` creates the virtual environment `.venv` with the command `.venv/bin/prista`, writes every netlist and `conditions.spice` under `netlist/` from `specs/dac8_sizes.json`, draws every layout into `build/gds/`, and writes the extracted netlist of dac8 that the benches simulate, `build/extracted/dac8_merged.spice`. `make test` runs the unit tests, among them the sizing model against ngspice on the one design of `tests/cases/model_*.json` whose predicted figures lie farthest from dac8's (`python -m prista.check ... --cases-only --farthest`), and then `signoff run signoff/dac8.toml`, and fails when either fails.
 
+`make wires` writes `build/extracted/dac8_wires.spice`, dac8 with the wire resistance of the strings' nets, and `make wire-compare` runs the static bench and the full-scale steps at tt on it, on the bench netlist and on Magic's whole extraction with wire resistance, and prints their figures side by side. It takes about 40 minutes and no CI run starts it (*dac8 after extraction*, wire resistance).
+
 The sizes file comes from the sizing model. `make size` runs `prista size specs/dac8.toml`, which writes `specs/dac8_sizes.json` and the sizing report `specs/dac8_sizing.md` and prints the paths of the two files. A following `make` rebuilds the netlists and layouts from the new sizes. `make model-check` compares the model's settling and reference current with ngspice at tt, on dac8 and on every design `tests/cases/model_*.json`.
 
 `prista size --help` describes the command and its one argument, the specification. While it searches, `prista size` writes one progress line to standard error for each of the 13 values of the interpolating unit r, as the value is started, for example `prista size: r 35 kohm (11 of 13), 28 candidates meet every row so far`. A refused specification exits 1 with one line on standard error, `prista size: ` followed by what is wrong, and nothing is written. The specification, its limits file and gate table, and both output paths are checked before the search, so a refusal there is the only line printed. An unknown key in any table of the specification is refused that way with a line that names the file and the key (`prista size: specs/dac8.toml: unknown key vref_n` for `vref_n = 0.2` written in place of `vrefn`), and so is an output path that cannot be written (`prista size: specs/none/dac8_sizing.md: no folder specs/none to write it in`). A specification that no candidate meets is refused after the search, and its line, `prista size: no sizes meet the specification; ` followed by each row that no candidate met with its best figure, comes last, after the progress lines.
