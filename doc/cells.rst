@@ -161,7 +161,7 @@ and the top cell's wires run between and around the two strings.
 ``layout/strings_clear.py`` checks the rule with KLayout (``klayout -b -r
 layout/strings_clear.py -rd gds=FILE``), and ``tests/test_layout_clear.py``
 runs it on the built ``main_string``, ``interp_string`` and ``dac8``. On the
-build of commit 9931db0 (``make layout``) it found 20, 23 and 43 resistor
+build of commit d779f9a (``make layout``) it found 20, 23 and 43 resistor
 bodies and no metal over any of them. The test also checks that one metal
 shape reaching 5 nm over a body fails, for each of the six layers, that one
 touching a body passes, and that a truncated GDS and a cell with no body fail.
