@@ -116,7 +116,7 @@ The sized schematic with binary four-level lower and upper trees missed DNL at t
 Fourth round: the plan for the first release
 --------------------------------------------
 
-The fourth round read the plan for the first release and for other specifications, the limits and the project as it stood, and looked for failures between the parts. It found five, U1 to U5 (*Design review of the dac8 plan*, section "Fourth round"). The FFT bench added three findings of its own, V1 to V3, and the planted layout faults three more, W1 to W3.
+The fourth round read the plan for the first release and for other specifications, the limits and the project as it stood, and looked for failures between the parts. It found five, U1 to U5 (*Design review of the dac8 plan*, section "Fourth round"). The FFT bench added three findings of its own, V1 to V3, the planted layout faults three more, W1 to W3, and the layout of the strings and supplies five, X1 to X5.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,28 @@ The fourth round read the plan for the first release and for other specification
      - a fault that cannot be built
      - ``short_main_segment_dnl`` draws the segment at 30 % of its length, which leaves the cell's size alone (DNL 0.668 LSB at tt).
      - The faults check in every ``signoff run``.
+   * - X1
+     - Main tap lines t0 to t7 of the top cell crossed the bodies of main segments 0 to 7 (0 to 69 % of each), and t0 and t1 crossed the interpolating unit row. Metal over a high-resistance poly body shifts its value in silicon, unevenly from segment to segment, which is INL that no simulation shows.
+     - margin risk on INL in silicon
+     - t0 to t7 run down a metal4 channel west of the main string, and t0 and t1 pass above the interpolating string and drop east of its bodies.
+     - ``tests/test_layout_clear.py`` (``layout/strings_clear.py`` on ``dac8.gds``), drc and lvs, and every row after extraction.
+   * - X2
+     - Inside both strings every tap strip ran over its own segment or unit: 16 metal2 strips (43.2 µm²) in ``main_string`` and 18 (38.3 µm²) in ``interp_string``.
+     - margin risk on INL in silicon
+     - Each tap runs in a metal2 lane in the 0.48 µm gap between resistor columns.
+     - ``tests/test_layout_clear.py`` on both cells.
+   * - X3
+     - The metal between tap joints was uneven: the metal1 fold carried about 3 Ω less than the other joints, and plain 0.2 µm lanes would have made that 5.7 Ω.
+     - margin risk on INL
+     - 0.28 µm lanes and a fold drawn as one more lane joint give 11.15 Ω a joint and 9.1 Ω at the fold, at most 0.017 LSB off the endpoint line.
+     - A Magic extraction with wire resistance of ``main_string`` alone with one operating point at tt, run by hand and written up in *dac8 cells as drawn*; no CI run, and no bench simulates wire resistance (``todo:extraction:wire_resistance``).
+   * - X4
+     - Both supply trunks were 1 µm metal1 (about 24 Ω on vdd), and the strings' guard rings shared vss with the logic through the selection.
+     - margin risk from supply drop and return current
+     - Trunks sized for about 1 % drop at the logic's peak current, and the rings and the output tree each have their own line to the vss pin.
+     - drc and lvs, and the trunks' resistances by their squares in *dac8 cells as drawn*; not simulated.
+   * - X5
+     - t16's tap branched off the vrefp riser near the north edge, so the riser's drop lay in the end tap.
+     - margin risk on the top end of the curve
+     - Each end pad of the main string has separate exits for the reference and for the selection's tap.
+     - lvs connectivity only; no test checks the split.
