@@ -68,19 +68,21 @@ folder or file              contents
                             (``tables.py``), the model check (``check.py``), the settle
                             comparison (``converge.py``), the probe reader (``devices.py``), the
                             finger merge and netlist swap of extractions (``merge.py``,
-                            ``swap.py``), and outputs written whole or not at all
-                            (``files.py``)
+                            ``swap.py``), the wire resistance kept on chosen nets
+                            (``wires.py``) and its comparison (``compare.py``), and outputs
+                            written whole or not at all (``files.py``)
 ``netlist/``                the committed netlists of every cell and ``conditions.spice``
 ``benches/``                ngspice decks: the row benches ``static.sp``, ``settle.sp`` and
-                            ``fft.sp``, the probes and studies ``ron.sp``, ``cap.sp``,
-                            ``rtemp.sp``, ``rtable.sp`` (res_xhigh_po against length, for
-                            ``kit.py``), ``decoder.sp``, ``pins.sp`` and ``unpowered.sp``, and
-                            ``conditions_record.spice``, which every bench includes to write
-                            the references of its run
+                            ``fft.sp``, the full-scale steps alone (``fullscale.sp``), the probes
+                            and studies ``ron.sp``, ``cap.sp``, ``rtemp.sp``, ``rtable.sp``
+                            (res_xhigh_po against length, for ``kit.py``), ``decoder.sp``,
+                            ``pins.sp`` and ``unpowered.sp``, and ``conditions_record.spice``,
+                            which every bench includes to write the references of its run
 ``layout/``                 Magic Tcl scripts of every drawn cell, the top cell ``dac8.tcl`` among
                             them, and ``mos.tcl``, the procedures that most of them source
 ``signoff/``                the sign-off configuration ``dac8.toml``, the locked limits
                             ``dac8.limits.toml``, ``dac8_rc.toml`` (pex of dac8 with wire
+                            resistance), ``wires.toml`` (the benches on a netlist with wire
                             resistance), the probe configuration ``probes.toml``, the crossings
                             of the design review for ``make crossings`` (``crossings.toml``),
                             and ``pending``, the list of what is not met yet

@@ -13,6 +13,8 @@ On a fresh machine, from the project's root:
 
 The sizes file comes from the sizing model. `make size` runs `prista size specs/dac8.toml`, which writes `specs/dac8_sizes.json` and the sizing report `specs/dac8_sizing.md` and prints the paths of the two files. A following `make` rebuilds the netlists and layouts from the new sizes. `make model-check` compares the model's settling and reference current with ngspice at tt, on dac8 and on every design `tests/cases/model_*.json`. `make crossings` runs the static, settle and FFT benches on the extracted dac8 at the three crossings of the design review (ss at −40 °C, ff at 125 °C and 1.62 V, ff transistors with high resistors), which no row names, into `build/crossings`.
 
+`make wires` writes `build/extracted/dac8_wires.spice`, dac8 with the wire resistance of the strings' nets, and `make wire-compare` runs the static bench and the full-scale steps at tt on it, on the bench netlist and on Magic's whole extraction with wire resistance, and prints their figures side by side. It takes about 40 minutes and no CI run starts it (*dac8 after extraction*, wire resistance).
+
 `prista size --help` describes the command and its one argument, the specification. While it searches, `prista size` writes one progress line to standard error for each of the 13 values of the interpolating unit r, as the value is started, for example `prista size: r 35 kohm (11 of 13), 28 candidates meet every row so far`. A refused specification exits 1 with one line on standard error, `prista size: ` followed by what is wrong, and nothing is written. The specification, its limits file and gate table, and both output paths are checked before the search, so a refusal there is the only line printed. An unknown key in any table of the specification is refused that way with a line that names the file and the key (`prista size: specs/dac8.toml: unknown key vref_n` for `vref_n = 0.2` written in place of `vrefn`), and so is an output path that cannot be written (`prista size: specs/none/dac8_sizing.md: no folder specs/none to write it in`). A specification that no candidate meets is refused after the search, and its line, `prista size: no sizes meet the specification; ` followed by each row that no candidate met with its best figure, comes last, after the progress lines.
 
 ## Sizing and verifying another specification
@@ -79,7 +81,7 @@ The radix of each tree (2, 4 or 16) is a field of the sizes file, and `prista si
 
 ## Pending
 
-Every binding row of the specification is met after extraction at the four corners, over the 40 mismatch samples and in the project's own rows `dnl_cold` and `dnl_low_supply`, and at the three crossings that `make crossings` runs (*dac8 after extraction*). `signoff/pending` lists what is still open: the stretch rows settling_fast and worst_settling, the two long-segment faults, the wire resistance that the benches do not simulate, layouts for other sizes, the model's prediction with the drawn metal, and the datasheet step. `.ci/run` prints the list at its end. No release is cut while it holds a row.
+Every binding row of the specification is met after extraction at the four corners, over the 40 mismatch samples and in the project's own rows `dnl_cold` and `dnl_low_supply`, and at the three crossings that `make crossings` runs (*dac8 after extraction*). `signoff/pending` lists what is still open: the stretch rows settling_fast and worst_settling, the planted fault `long_main_segment_dnl`, which spec:dnl cannot catch, a long segment in the middle of the string, which escapes spec:inl, the wire resistance that the benches do not simulate, layouts for other sizes, the model's prediction with the drawn metal, and the datasheet step. `.ci/run` prints the list at its end. No release is cut while it holds a row.
 
 ## CI
 
