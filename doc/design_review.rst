@@ -178,9 +178,9 @@ The fourth round read the plan for the first release and for other specification
      - None in the design. The run is recorded, not planted, for its CI cost.
      - *dac8 after extraction*, planted faults; ``todo:fault:middle_segment_inl`` in ``signoff/pending``.
    * - W3
-     - Main segment 0 drawn twice its length, the fault that spec:dnl was to catch, makes the string too tall for the top cell, and a build that stops is no catch.
+     - Main segment 0 drawn twice its length, the fault that spec:dnl was to catch, made the string too wide for the top cell of commit c9b7af6, and a build that stops is no catch. After the taps were rerouted, the 10 % longer segment stopped it too.
      - a fault that cannot be built
-     - ``short_main_segment_dnl`` draws the segment at 30 % of its length, which leaves the cell's size alone (DNL 0.668 LSB at tt).
+     - ``short_main_segment_dnl`` draws the segment at 30 % of its length, which leaves the cell's size alone (DNL 0.668 LSB at tt). ``layout/dac8.tcl`` widens its west column for a wider main string, so the 10 % faults build.
      - The faults check in every ``signoff run``.
    * - X1
      - Main tap lines t0 to t7 of the top cell crossed the bodies of main segments 0 to 7 (0 to 69 % of each), and t0 and t1 crossed the interpolating unit row. Metal over a high-resistance poly body shifts its value in silicon, unevenly from segment to segment, which is INL that no simulation shows.

@@ -224,8 +224,9 @@ lvs, which compares the resistors' lengths: ``signoff run signoff/dac8.toml
 The faults that must reach the rows draw the segment long in the netlist
 generator and the layout alike (``tests/faults/long_main_segment.patch``), so
 that the extraction matches its schematic. The patches come from
-``tests/faults/long_segment.py``. The top cell takes the 10 % longer string
-(the array grows by 0.54 µm a row).
+``tests/faults/long_segment.py``. The 10 % longer string grows by 0.54 µm a
+row, and ``layout/dac8.tcl`` widens its west column when the main string needs
+it; the committed layout comes out the same.
 
 The static bench in clones of commit c9b7af6 with the patch applied, after
 ``make extracted`` (``signoff sim signoff/dac8.toml static --corner
@@ -264,7 +265,8 @@ under ``taskset -c 0,1``, so the faults are checked in the whole run only.
 To show that spec:dnl catches what it should, ``short_main_segment_dnl`` draws
 segment 0 at 30 % of its length (``tests/faults/short_main_segment.patch``),
 about −0.7 LSB on each of its steps. Drawn twice its length instead, the
-string no longer fit the top cell (``layout: no room for the tap jogs``).
+string stopped the top cell of commit c9b7af6 (``layout: no room for the tap
+jogs``), so the fault was drawn short.
 
 Wire resistance
 ---------------
