@@ -265,4 +265,9 @@ figures by less than 0.01 LSB. No bench of a row simulates wire resistance
 (``todo:extraction:wire_resistance``). A simulation at tt of Magic's
 extraction with wire resistance gives 0.49 % less reference current and moves
 the largest DNL and INL by less than 0.004 LSB (*dac8 after extraction*, wire
-resistance).
+resistance). These figures describe the layout before the
+taps moved into lanes between the resistor columns. The same kind of run on
+the rerouted ``main_string`` gives 11.15 Ω a segment and 9.13 and 9.10 Ω for
+the two fold segments (*dac8 cells as drawn*, main_string), which the model
+leaves out in the same way; its effect on the current and INL was not
+recomputed.
