@@ -123,7 +123,8 @@ model-check: $(VENV)/.done
 	$(PY) -m prista.check $(SPEC) $(CHECK_CASES)
 
 # static, settle and fft on the extracted dac8 at the three crossings of the design review, which no
-# row of the specification names; JOBS runs at once
+# row of the specification names, the static bench also at the supplies and temperatures of the
+# rows that add them; JOBS runs at once
 JOBS ?= 2
 crossings: extracted
 	signoff sim signoff/crossings.toml static settle fft --corner ss_m40,ff_125_1v62,ff_rhigh --samples 0 \

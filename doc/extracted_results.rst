@@ -192,25 +192,33 @@ netlist at the three crossings of the design review, which
 ``signoff/crossings.toml`` adds as corners for ``signoff sim`` alone: ss at
 −40 °C and 1.8 V with high resistors (ss_m40), ff at 125 °C and 1.62 V with low
 resistors (ff_125_1v62), and ff transistors with high resistors at 27 °C
-(ff_rhigh). The run of 2026-12-25 on the files of commit 00f05a4 (``make
-crossings JOBS=4``, 6 min 20 s on four cores) gave:
+(ff_rhigh). The run of 2026-12-25 at commit 5c42922, on the layout with the
+taps rerouted off the strings (``make crossings JOBS=6``, 3 min 52 s on six
+cores), gave:
 
 ===========  ========  ========  =========  ==============  ======================  =========
 crossing     DNL       INL       iref       0 to 255 (ns)   slowest into 16k+8      SFDR
              (LSB)     (LSB)     (µA)                       (ns)                    (dB)
 ===========  ========  ========  =========  ==============  ======================  =========
-ss_m40       0.3237    0.3084    33.76      109.9           824.5 (0 to 216)        59.02
-ff_125_1v62  0.3258    0.3021    45.84      78.6            534.6 (0 to 184)        59.05
-ff_rhigh     0.3236    0.3082    33.73      102.8           707.5 (0 to 200)        59.05
+ss_m40       0.3237    0.3084    33.76      109.8           825.0 (0 to 216)        59.02
+ff_125_1v62  0.3258    0.3021    45.84      78.6            534.9 (0 to 184)        59.05
+ff_rhigh     0.3236    0.3082    33.73      102.7           707.9 (0 to 200)        59.05
 ===========  ========  ========  =========  ==============  ======================  =========
+
+The first run, on the files of commit 00f05a4 before the taps moved, gave the
+same static figures and SFDR within 0.001 dB, and settling within 0.5 ns.
+``signoff/crossings.toml`` takes its benches from ``signoff/dac8.toml``, so
+the static bench also runs there at the supplies and temperatures of the rows
+``dnl_low_supply`` and ``dnl_cold``, and every such run held DNL at 0.324 LSB
+or less.
 
 Every binding row holds at the three crossings. ngspice does not apply
 res_xhigh_po's temperature coefficients, so at ff and 125 °C it shows 45.84 µA
 where the sizing model, with the coefficients, gives 56.88 µA at 125 °C with
 low resistors against the 60 µA of row reference_current
 (``specs/dac8_sizing.md``). The stretch rows miss at the crossings as at the
-corners: full-scale settling reaches 109.9 ns and the slowest step into a code
-16k+8 reaches 824.5 ns, both at ss_m40, which ``signoff/pending`` records.
+corners: full-scale settling reaches 109.8 ns and the slowest step into a code
+16k+8 reaches 825.0 ns, both at ss_m40, which ``signoff/pending`` records.
 
 Planted faults
 --------------
