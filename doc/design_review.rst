@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page keeps the findings of four reviews of dac8: the first, made on the design intent before any design work, the second, made by reading that intent and the specification and simulating nothing, the third, on the single-level selection, and the fourth, on the plan for the first release. It gives each finding with its severity, the fix taken and the test or run that covers it. Where that test belongs to a later step, the step is named, and the item stands in ``signoff/pending`` until it exists.
+This page keeps the findings of four reviews of dac8: the first, made on the design intent before any design work, the second, made by reading that intent and the specification and simulating nothing, the third, on the single-level selection, and the fourth, on the scope of the first release. It gives each finding with its severity, the fix taken and the test or run that covers it. Where that test belongs to a later step, the step is named, and the item stands in ``signoff/pending`` until it exists.
 
 First review
 ------------
@@ -113,10 +113,10 @@ The sized schematic with binary four-level lower and upper trees missed DNL at t
      - One static run was timed on the revised schematic beside the old one; it takes about 2.3 times as long. The benches and rows are kept; the CI time is measured on two cores.
      - *dac8 on the schematic*, timing of one static run; the two-core CI time is written in the README.
 
-Fourth round: the plan for the first release
---------------------------------------------
+Fourth round: the first release
+-------------------------------
 
-The fourth round read the plan for the first release and for other specifications, the limits and the project as it stood, and looked for failures between the parts. It found five, U1 to U5 (*Design review of the dac8 plan*, section "Fourth round"). The FFT bench added three findings of its own, V1 to V3, the planted layout faults three more, W1 to W3, and the layout of the strings and supplies five, X1 to X5.
+The fourth round read the intended scope of the first release and of other specifications, the limits and the project as it stood, and looked for failures between the parts. It found five, U1 to U5 (*Design review of the dac8 plan*, section "Fourth round"). The FFT bench added three findings of its own, V1 to V3, the planted layout faults three more, W1 to W3, and the layout of the strings and supplies five, X1 to X5.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ The fourth round read the plan for the first release and for other specification
      - The deck computes the codes in ngspice, and ``prista.fft`` refuses a record whose codes differ from its own, row by row.
      - ``tests/test_fft.py`` (codes of 22 and 24 cycles refused), and every FFT run.
    * - W1
-     - The plan took a main segment drawn long in the layout alone to pass LVS, so that only the rows after extraction could find it. signoff's lvs compares the resistors' lengths and fails it (L 5.94 against 5.4), and ``signoff extract`` refuses the layout, so such a fault never reaches a row.
+     - A main segment drawn long in the layout alone was expected to pass LVS, so that only the rows after extraction could find it. signoff's lvs compares the resistors' lengths and fails it (L 5.94 against 5.4), and ``signoff extract`` refuses the layout, so such a fault never reaches a row.
      - a fault that cannot reach its row
      - ``long_main_segment_lvs`` plants the layout-only fault for lvs. The faults for spec:dnl and spec:inl draw the segment long in the netlist generator and the layout alike.
      - The faults check in every ``signoff run``; *dac8 after extraction*, planted faults.
