@@ -269,6 +269,11 @@ rebuilt layout extracted``, then ``signoff run signoff/dac8.toml -j 2``,
 Alone, ``signoff run signoff/dac8.toml --only faults -j 2`` first reruns every
 row of the specification without a patch on one core, and took 50 min 11 s
 under ``taskset -c 0,1``, so the faults are checked in the whole run only.
+In the clean-clone CI run of commit 5c42922 under ``taskset -c 0,1``
+(2026-12-25) the faults took 409 s on two cores. From each fault's patch to
+the end of its run: ``long_main_segment_lvs`` 33 s, ``long_main_segment_dnl``
+161 s, ``long_main_segment_inl`` 153 s, ``short_main_segment_dnl`` 203 s, and
+``halved_settling_rc`` 117 s after its own clean run of 104 s.
 
 To show that spec:dnl catches what it should, ``short_main_segment_dnl`` draws
 segment 0 at 30 % of its length (``tests/faults/short_main_segment.patch``),
