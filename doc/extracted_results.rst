@@ -345,6 +345,30 @@ The largest changes are taken over every code against the bench netlist. The
 run times are those of ``signoff sim``, with its check of the netlist (about
 10 s), on a machine whose other cores were busy.
 
+``make wire-compare JOBS=2`` was run again as it stands on the layout with the
+taps in lanes between the resistor columns (commit 5c42922, 2026-12-25, 38 min
+30 s under ``taskset -c 2,3,4,5``):
+
+=================================  ==========  ==========  ==========
+figure at tt                       bench       make        Magic's
+                                   netlist     wires       whole RC
+=================================  ==========  ==========  ==========
+largest \|DNL\| (LSB)              0.3231      0.3191      0.3192
+largest \|INL\| (LSB)              0.3078      0.2957      0.2963
+largest DNL change (LSB)           0           0.0048      0.0054
+largest INL change (LSB)           0           0.0132      0.0160
+iref (µA)                          38.769      38.550      38.550
+offset (LSB)                       0.3109      0.3326      0.3328
+gain error (LSB)                   0.3778      0.3339      0.3337
+0 to 255 (ns)                      91.97       92.71       93.18
+255 to 0 (ns)                      85.41       86.13       86.60
+=================================  ==========  ==========  ==========
+
+The lanes carry more metal than the old strips, so the reference current falls
+by 0.56 % and the gain error by 0.044 LSB, while the fold no longer carries
+less than the other joints and the INL of a code changes by at most 0.016 LSB.
+The text below describes the first run.
+
 Wire resistance lowers the reference current by 0.49 %. Nearly all of it is
 the metal between the taps inside ``main_string``, which the sizing model
 leaves out and estimates at 0.46 % (*Sizing model*, not modelled). Every
