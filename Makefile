@@ -65,7 +65,8 @@ $(GDSDIR)/dac8.gds: $(GDSDIR)/main_string.gds $(GDSDIR)/selection.gds $(GDSDIR)/
 # interp_string takes its lengths from prista.cells, so it needs the venv
 $(GDSDIR)/interp_string.gds: prista/cells.py prista/kit.py $(VENV)/.done
 
-# one Magic run a cell, in a folder of its own; SIZES and GDSDIR may be absolute or relative
+# one Magic run a cell, in a folder of its own beside GDSDIR (build/layout for build/gds); SIZES and
+# GDSDIR may be absolute or relative
 # PYTHONPATH puts this tree's prista ahead of the one that the venv's prista.pth names, which in a
 # fault's copy of the project is the original
 .SECONDEXPANSION:
@@ -73,9 +74,9 @@ $(GDSDIR)/%.gds: $$(call script,$$*) layout/mos.tcl $(SIZES)
 	@test -n "$(PDK_ROOT)" && test -f "$(MAGICRC)" || { echo "make: PDK_ROOT does not hold sky130A's magicrc ($(MAGICRC))" >&2; exit 1; }
 	@command -v magic >/dev/null || { echo "make: magic is not on PATH" >&2; exit 1; }
 	rm -f $@
-	rm -rf build/layout/$*
-	mkdir -p $(GDSDIR) build/layout/$*
-	cd build/layout/$* && PYTHONPATH=$(CURDIR) PRISTA_ROOT=$(CURDIR) PRISTA_SIZES=$(abspath $(SIZES)) PRISTA_CELL=$* \
+	rm -rf $(GDSDIR)/../layout/$*
+	mkdir -p $(GDSDIR) $(GDSDIR)/../layout/$*
+	cd $(GDSDIR)/../layout/$* && PYTHONPATH=$(CURDIR) PRISTA_ROOT=$(CURDIR) PRISTA_SIZES=$(abspath $(SIZES)) PRISTA_CELL=$* \
 		PRISTA_GDS=$(abspath $@) $(MAGIC) $(CURDIR)/$< </dev/null >magic.out 2>&1 \
 		|| { tail -n 30 magic.out; rm -f $(abspath $@); exit 1; }
 	test -s $@

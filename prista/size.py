@@ -3,17 +3,11 @@
 import json
 import math
 
-from . import files, kit, model, settle, static
+from . import files, kit, model, settle, space, static
+from .space import OUT_RADICES, OUT_SCALES, SELECT_RADIX, TREE_SCALES, UNITS
 from .spec import SpecError, load
 
-UNITS = range(10000, 40001, 2500)
-TREE_SCALES = (2, 3, 4, 5, 6, 8)
-OUT_SCALES = (0.5, 1, 1.5, 2)
-SELECT_RADIX = 16
 AREA_SLACK = 0.05
-OUT_RADICES = (4, 2)
-LENGTH_STEP = 0.1
-END_MIN_UM = 1.0
 HOLD_MARGIN = 1.5
 HOLD_STEP_US = 0.25
 HOLD_MIN_US = 1.0
@@ -129,23 +123,22 @@ def shortfall(verdicts):
 
 # search
 def main_length(spec):
-    """Shortest main segment, on a 0.1 um step, whose hot reference current holds with margin."""
+    """Shortest main segment of the search space whose hot reference current holds with margin."""
     allowed = spec["margin"]["reference_current"] * spec["rows"]["reference_current"]["limit"]
     factor = model.body_factor(spec["hot"]["res"], spec["hot"]["temp"])
-    for step in range(10, 401):
-        length = round(step * LENGTH_STEP, 3)
+    for length in space.MAIN_LENGTHS:
         main = model.resistor(model.MAIN_DEVICE, length, factor)
         if (spec["vref"] - spec["vrefn"]) / (2 ** spec["main_bits"] * main) * 1e6 <= allowed:
             return length
-    raise SpecError(f"reference_current: no main segment up to 40 um holds {allowed:.1f} uA at {spec['hot']['temp']} C")
+    raise SpecError(f"reference_current: no main segment up to {space.MAIN_LENGTHS[-1]:g} um holds {allowed:.1f} uA at {spec['hot']['temp']} C")
 
 
 def centred_path(spec, length, unit, scale):
     """The tree path that the end pieces are sized for, chosen to centre the boundary DNL."""
-    main = model.resistor(model.MAIN_DEVICE, length, 1.0)
-    top = (unit - main - 2 * kit.resistance(model.UNIT_DEVICE, END_MIN_UM)) / 2
-    if top <= 0:
+    paths = space.path_range(length, unit)
+    if paths is None:
         return None
+    top = paths[1]
     conditions = list(spec["corners"]) + [condition for condition, binds in spec["crossings"] if binds]
 
     def worst(path):

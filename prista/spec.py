@@ -23,7 +23,8 @@ PATHS = ("limits", "gates", "sizes", "report")
 # the keys of each table; any other key is refused
 KEYS = {
     "": {"kit", "block", "bits", "main_bits", "vref", "vrefn", "vdd", "load_pf", *PATHS, "wiring", "hot", "crossing",
-         "margin"},
+         "margin", "rows"},
+    "rows": {*ROWS, *STRETCH},
     "wiring": {"vrefp_ohm", "vrefn_ohm"},
     "hot": {"res", "temp"},
     "crossing": {"name", "ron", "caps", "res", "temp", "vdd", "binds"},
@@ -71,7 +72,7 @@ def subtable(spec, key, path):
 def known_keys(spec, path):
     """Refuse the first key that no table of a specification has, naming it and the file."""
     tables = [("", spec)]
-    for key in ("wiring", "hot", "margin"):
+    for key in ("wiring", "hot", "margin", "rows"):
         if isinstance(spec.get(key), dict):
             tables.append((key, spec[key]))
     crossings = spec.get("crossing", [])
@@ -128,10 +129,18 @@ def load(path):
     if number(margin, "sfdr_db", "margin.") < 0:
         raise SpecError("margin.sfdr_db: must not be negative")
 
+    own = subtable(spec, "rows", path) or {}
     limits = read_toml(spec["paths"]["limits"], "limits file")
     if limits.get("kit") != model.KIT:
         raise SpecError(f"{spec['limits']}: kit {limits.get('kit')!r} is not {model.KIT!r}")
     spec["rows"] = rows(limits, spec["limits"])
+    # the design's own limits, in place of the limits file's
+    for name, limit in own.items():
+        if name not in spec["rows"]:
+            raise SpecError(f"rows.{name}: {spec['limits']} has no row {name}")
+        if number({name: limit}, name, "rows.") <= 0:
+            raise SpecError(f"rows.{name}: must be positive")
+        spec["rows"][name]["limit"] = limit
     spec["corners"] = corners(limits, spec["limits"])
     spec["crossings"] = crossings(spec.get("crossing", []))
     gates = spec["paths"]["gates"]

@@ -112,6 +112,7 @@ def test_hot_current_is_held_to_the_row(tmp_path, root, monkeypatch):
     (lambda text: text.replace("binds = true", "bind = true", 1), "crossing.bind"),
     (lambda text: text.replace("sfdr_db = 3", "sfdr = 3"), "margin.sfdr"),
     # the hot current's limit is the row's now, so its key of old is refused
+    (lambda text: text.replace("[hot]", "[rows]\nreference_curent = 30\n\n[hot]"), "rows.reference_curent"),
     (lambda text: text.replace("temp = 125", "temp = 125\nmax_iref_ua = 60"), "hot.max_iref_ua"),
 ])
 def test_unknown_key_refused(tmp_path, root, change, key):
@@ -120,6 +121,30 @@ def test_unknown_key_refused(tmp_path, root, change, key):
     assert done.returncode == 1
     assert done.stderr.strip() == f"prista size: {spec}: unknown key {key}"
     assert outputs(tmp_path) == []
+
+
+@pytest.mark.parametrize("row, words", [
+    ("dnl = 0", "rows.dnl: must be positive"),
+    ('dnl = "0.25"', "rows.dnl: not a number"),
+])
+def test_bad_own_row_refused(tmp_path, root, row, words):
+    spec = project_copy(tmp_path, root, lambda text: text.replace("[hot]", f"[rows]\n{row}\n\n[hot]"))
+    done = prista_size(spec, tmp_path)
+    assert done.returncode == 1
+    assert done.stderr.strip().startswith(f"prista size: {words}"), done.stderr
+    assert outputs(tmp_path) == []
+
+
+def test_own_row_replaces_the_limits_file(tmp_path, root, monkeypatch):
+    # a design's own reference current row of 30 uA, in place of the limits file's 60 uA
+    spec_path = project_copy(tmp_path, root, lambda text: text.replace("[hot]", "[rows]\nreference_current = 30\n\n[hot]"))
+    spec = size.load(spec_path)
+    assert spec["rows"]["reference_current"]["limit"] == 30
+    assert spec["rows"]["dnl"]["limit"] == 0.5
+    design = committed_design(root, spec)
+    monkeypatch.setattr(size, "search", lambda spec, progress=None: design)
+    size.run(spec_path)
+    assert "against 30 uA, the limit of the row reference_current" in (tmp_path / "specs" / "dac8_sizing.md").read_text()
 
 
 def test_unwritable_report_refused_before_the_search(tmp_path, root, monkeypatch):
