@@ -19,7 +19,8 @@ endif
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice) $(NETDIR)/conditions.spice
 GDS := $(CELLS:%=$(GDSDIR)/%.gds)
 
-.PHONY: all venv size netlist rebuilt layout extracted wires wire-compare test pytest signoff model-check crossings lock clean
+.PHONY: all venv size netlist rebuilt layout extracted wires wire-compare test pytest signoff model-check crossings \
+	designs space lock clean
 
 all: netlist layout extracted
 
@@ -66,20 +67,24 @@ $(GDSDIR)/dac8.gds: $(GDSDIR)/main_string.gds $(GDSDIR)/selection.gds $(GDSDIR)/
 $(GDSDIR)/interp_string.gds: prista/cells.py prista/kit.py $(VENV)/.done
 
 # one Magic run a cell, in a folder of its own beside GDSDIR (build/layout for build/gds); SIZES and
-# GDSDIR may be absolute or relative
+# GDSDIR may be absolute or relative. A cell that cannot be drawn prints the script's one line
+# (layout: CELL: reason) and the path of Magic's log, not the log itself
 # PYTHONPATH puts this tree's prista ahead of the one that the venv's prista.pth names, which in a
 # fault's copy of the project is the original
+LAYOUT_WORK = $(patsubst $(CURDIR)/%,%,$(abspath $(GDSDIR)/../layout))
 .SECONDEXPANSION:
-$(GDSDIR)/%.gds: $$(call script,$$*) layout/mos.tcl $(SIZES)
+$(GDSDIR)/%.gds: $$(call script,$$*) layout/mos.tcl $(wildcard layout/lib.tcl) $(SIZES)
 	@test -n "$(PDK_ROOT)" && test -f "$(MAGICRC)" || { echo "make: PDK_ROOT does not hold sky130A's magicrc ($(MAGICRC))" >&2; exit 1; }
 	@command -v magic >/dev/null || { echo "make: magic is not on PATH" >&2; exit 1; }
-	rm -f $@
-	rm -rf $(GDSDIR)/../layout/$*
-	mkdir -p $(GDSDIR) $(GDSDIR)/../layout/$*
-	cd $(GDSDIR)/../layout/$* && PYTHONPATH=$(CURDIR) PRISTA_ROOT=$(CURDIR) PRISTA_SIZES=$(abspath $(SIZES)) PRISTA_CELL=$* \
+	@echo "magic: $* from $(SIZES)"
+	@rm -f $@
+	@rm -rf $(LAYOUT_WORK)/$*
+	@mkdir -p $(GDSDIR) $(LAYOUT_WORK)/$*
+	@cd $(LAYOUT_WORK)/$* && PYTHONPATH=$(CURDIR) PRISTA_ROOT=$(CURDIR) PRISTA_SIZES=$(abspath $(SIZES)) PRISTA_CELL=$* \
 		PRISTA_GDS=$(abspath $@) $(MAGIC) $(CURDIR)/$< </dev/null >magic.out 2>&1 \
-		|| { tail -n 30 magic.out; rm -f $(abspath $@); exit 1; }
-	test -s $@
+		|| { grep '^layout: ' magic.out >&2 || tail -n 30 magic.out >&2; \
+		     echo "make: $* not drawn; Magic's log is $(LAYOUT_WORK)/$*/magic.out" >&2; rm -f $(abspath $@); exit 1; }
+	@test -s $@ || { echo "make: $* drawn empty ($@)" >&2; exit 1; }
 
 # Magic's extraction of dac8 with the fingers of each transistor joined, which the benches simulate
 extracted: build/extracted/dac8_merged.spice
@@ -129,14 +134,40 @@ model-check: $(VENV)/.done
 JOBS ?= 2
 crossings: extracted
 	signoff sim signoff/crossings.toml static settle fft --corner ss_m40,ff_125_1v62,ff_rhigh --samples 0 \
-		-j $(JOBS) --out build/crossings
+		-j $(JOBS) -D variant=-crossings --out build/crossings
 
 # the whole sign-off, then pex of dac8 with wire resistance, which no bench simulates
 signoff: rebuilt layout extracted
 	signoff run $(CONFIG)
 	signoff run signoff/dac8_rc.toml --only pex
 
+# The designs of tests/cases that stress the layout generators, each drawn in build/designs/NAME and
+# judged by drc, lvs and pex under a name of its own (build/signoff/dac8-NAME), so that dac8's report
+# stays; make designs runs them all, make test the one that differs most from dac8 by drc and lvs.
+DESIGNS := vref1 dnl025 iref30
+TEST_DESIGN := dnl025
+CHECKS ?= drc,lvs,pex
+designs: $(DESIGNS:%=design-%)
+
+design-%: $(VENV)/.done
+	$(MAKE) --no-print-directory netlist layout SIZES=tests/cases/spec_$*_sizes.json \
+		NETDIR=build/designs/$*/netlist GDSDIR=build/designs/$*/gds
+	signoff run $(CONFIG) --only $(CHECKS) -D variant=-$* -D netlists=build/designs/$*/netlist \
+		-D gds=build/designs/$*/gds -D bench_netlist=
+
+# the corners of prista size's search space (prista/space.py), each drawn whole in build/space/NAME
+SPACE := least most wide_decoders wide_tree
+space: $(SPACE:%=space-%)
+
+build/space/%_sizes.json: prista/space.py prista/size.py $(VENV)/.done
+	mkdir -p build/space
+	$(PY) -m prista.space build/space
+
+space-%: build/space/space_%_sizes.json
+	$(MAKE) --no-print-directory layout SIZES=$< GDSDIR=build/space/$*/gds
+
 test: pytest signoff
+	$(MAKE) --no-print-directory design-$(TEST_DESIGN) CHECKS=drc,lvs
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
