@@ -1,4 +1,5 @@
 PYTHON ?= python3
+comma := ,
 VENV := .venv
 PY := $(VENV)/bin/python
 # the design: make SPEC=path/to/spec.toml size, then make SIZES=... NETDIR=... GDSDIR=... for its views
@@ -143,28 +144,31 @@ signoff: rebuilt layout extracted
 
 # The designs of tests/cases that stress the layout generators, each drawn in build/designs/NAME and
 # judged by drc, lvs and pex under a name of its own (build/signoff/dac8-NAME), so that dac8's report
-# stays; make designs runs them all, make test the one that differs most from dac8 by drc and lvs.
+# stays; make designs runs them all, make test the one that differs from dac8 in the most cells' sizes
+# by drc and lvs. The corners of prista size's search space (prista/space.py) go the same way with
+# make space, into build/space/NAME, by drc and lvs.
 DESIGNS := vref1 dnl025 iref30
 TEST_DESIGN := dnl025
+SPACE := least most wide_decoders wide_tree
 CHECKS ?= drc,lvs,pex
 designs: $(DESIGNS:%=design-%)
+space: $(SPACE:%=space-%)
+
+# $(call judge,SIZES,FOLDER,CHECKS,NAME): draw SIZES into FOLDER and judge it as dac8-NAME
+define judge
+	$(MAKE) --no-print-directory netlist layout SIZES=$(1) NETDIR=$(2)/netlist GDSDIR=$(2)/gds
+	signoff run $(CONFIG) --only $(3) -D variant=-$(4) -D netlists=$(2)/netlist -D gds=$(2)/gds -D bench_netlist=
+endef
 
 design-%: $(VENV)/.done
-	$(MAKE) --no-print-directory netlist layout SIZES=tests/cases/spec_$*_sizes.json \
-		NETDIR=build/designs/$*/netlist GDSDIR=build/designs/$*/gds
-	signoff run $(CONFIG) --only $(CHECKS) -D variant=-$* -D netlists=build/designs/$*/netlist \
-		-D gds=build/designs/$*/gds -D bench_netlist=
-
-# the corners of prista size's search space (prista/space.py), each drawn whole in build/space/NAME
-SPACE := least most wide_decoders wide_tree
-space: $(SPACE:%=space-%)
+	$(call judge,tests/cases/spec_$*_sizes.json,build/designs/$*,$(CHECKS),$*)
 
 build/space/%_sizes.json: prista/space.py prista/size.py $(VENV)/.done
 	mkdir -p build/space
 	$(PY) -m prista.space build/space
 
 space-%: build/space/space_%_sizes.json
-	$(MAKE) --no-print-directory layout SIZES=$< GDSDIR=build/space/$*/gds
+	$(call judge,$<,build/space/$*,drc$(comma)lvs,space_$*)
 
 test: pytest signoff
 	$(MAKE) --no-print-directory design-$(TEST_DESIGN) CHECKS=drc,lvs

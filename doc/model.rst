@@ -102,7 +102,7 @@ comparison.
 Search
 ------
 
-The main segment is the shortest on a 0.1 µm grid whose current at 125 °C with
+The main segment is the shortest on a 0.1 µm grid from 1 to 40 µm whose current at 125 °C with
 low resistors holds with margin. The lower and upper selections are single-level
 (radix 16). r is tried from 10 kΩ to 40 kΩ in steps of 2.5 kΩ and the selection
 gates at 2, 3, 4, 5, 6 and 8 times the measured 10/40 µm gate. For each r and
@@ -111,8 +111,16 @@ search to minimise the largest \|DNL\| over the corners and every binding
 crossing (ss_rlow at 1.62 V at 27 °C and −40 °C, ss_rlow and ss at −40 °C and
 1.8 V), which centres the boundary error between the strong gates near the
 rails and the weak ones near 0.9 V. A candidate whose static rows hold is then
-tried with a radix-4 and a binary output tree, each with output gates of 0.5 to
-2 times the measured 5/20 µm gate, against the settling row. The area estimate
+tried with a radix-4 output tree with output gates of 0.5 to 2 times the
+measured 5/20 µm gate, against the settling row. A binary output tree is not
+searched and the layout generators do not draw it. Without decoders it ranks
+about 3 % smaller, but on the committed design it settled in 125.6 ns against
+72.4 ns for radix 4 with 2.5/10 µm gates (the model's figures through
+``prista.size`` in Python on 2026-12-25, not kept), and the search writes the
+fastest design within 5 % of the least area, so it had never chosen it. The
+search space (main segment 1 to 40 µm, r, the gate scales and the radices) is
+``prista/space.py``, which the layout generators must draw whole;
+``make space`` draws its corners and judges them by drc and lvs. The area estimate
 counts the gates of the three trees, the NAND2 and NOR2 gates of their
 decoders, and both strings. Of the candidates whose every row holds, the one
 that settles fastest among those within 5 % of the least area is written. A
