@@ -117,7 +117,8 @@ searched and the layout generators do not draw it. Without decoders it ranks
 about 3 % smaller, but on the committed design it settled in 125.6 ns against
 72.4 ns for radix 4 with 2.5/10 µm gates (the model's figures through
 ``prista.size`` in Python on 2026-12-25, not kept), and the search writes the
-fastest design within 5 % of the least area, so it had never chosen it. The
+fastest design within 5 % of the least area, so radix 4 was chosen for every
+specification in ``specs`` and ``tests/cases`` while both were searched. The
 search space (main segment 1 to 40 µm, r, the gate scales and the radices) is
 ``prista/space.py``, which the layout generators must draw whole;
 ``make space`` draws its corners and judges them by drc and lvs. The area estimate
