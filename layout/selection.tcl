@@ -51,6 +51,11 @@ set tgate_bounds [leaf_bounds tgate]
 set tgate_well [leaf_bounds tgate mp]
 foreach leaf {nand2 nor2} {
     set bounds($leaf) [leaf_bounds $leaf]
+    set well($leaf,top) [leaf_bounds $leaf mpa]
+    set well($leaf,bottom) [leaf_bounds $leaf mpb]
+    if {[lindex $well($leaf,top) 3] != [lindex $bounds($leaf) 3] || [lindex $well($leaf,bottom) 1] != [lindex $bounds($leaf) 1]} {
+        fail "$leaf: its pfets do not reach its top and bottom edges"
+    }
 }
 
 start_cell $cell
@@ -118,11 +123,22 @@ proc port_pin {name index layer x1 y1 x2 y2} {
 
 # rows
 # Row k holds gate k of the lower tree, gate k of the upper tree and the
-# decoder's two gates of line k; the decoder's gates abut from row to row.
-lassign $bounds(nand2) - decoder_low - decoder_high
-set row_pitch [expr {$decoder_high - $decoder_low}]
+# decoder's gates of line k, each decoder gate with the middle of its output
+# riser on the row. The pitch is the least that keeps the gates of every
+# column apart: nor2 over nor2, nand2 over nand2 and, in the predecoder,
+# nand2 over nor2. Tgates of one column may abut, because their wells are
+# filled and their rings are of one net.
+foreach leaf {nand2 nor2} {
+    set decoder_raise($leaf) [expr {-[centre_y [pin_of $leaf y]]}]
+    lassign $bounds($leaf) - y1 - y2
+    set reach($leaf) [list [expr {$decoder_raise($leaf) + $y1}] [expr {$decoder_raise($leaf) + $y2}]]
+}
 lassign $tgate_bounds tgate_x1 tgate_y1 tgate_x2 tgate_y2
-if {$row_pitch < $tgate_y2 - $tgate_y1 + 1.0} {fail "tgate too tall for a row pitch of $row_pitch"}
+set row_pitch [expr {$tgate_y2 - $tgate_y1}]
+foreach {lower upper} {nor2 nor2 nand2 nand2 nor2 nand2} {
+    set row_pitch [expr {max($row_pitch, [lindex $reach($lower) 1] - [lindex $reach($upper) 0])}]
+}
+set row_pitch [expr {ceil($row_pitch / $grid - 1e-6) * $grid}]
 
 # The select lines run on metal4 at select_offset above and below the row
 # centre: on the lower gate they land on the gate buses clear of the metal2
@@ -162,10 +178,6 @@ set off_x [expr {$channel_x + 15 * $line_pitch + 0.8 - $nand2_x1}]
 set predecoder_x [expr {$off_x + $nand2_x2 + 1.2 - $nand2_x1}]
 set input_x [expr {$predecoder_x + $nand2_x2 + 0.8}]
 set east_edge [expr {$input_x + 7 * $line_pitch + 0.6}]
-
-# the decoder's gates sit with the centre of their output riser on the row
-set decoder_raise [expr {-[centre_y [pin_of nor2 y]]}]
-if {abs($decoder_raise + [centre_y [pin_of nand2 y]]) > 0.001} {fail "nand2 and nor2 outputs differ in height"}
 
 # predecoder, one gate a row: group g decodes bits 2g and 2g+1 into on
 # lines p (nor2 of the true or false bits) and off lines pb (nand2)
@@ -209,23 +221,40 @@ foreach y $row_y k [lsearch -all $row_y *] {
     place tgate $lower_x $y
     place tgate $upper_x [expr {$y + $upper_raise}]
     foreach {x leaves} $decoder_columns {
-        place [lindex $leaves $k] $x [expr {$y + $decoder_raise}]
+        set leaf [lindex $leaves $k]
+        place $leaf $x [expr {$y + $decoder_raise($leaf)}]
     }
 }
 
-# one well for the pfets of each tgate column
+# one well for the pfets of each column
+proc fill_well {x1 y1 x2 y2} {
+    if {$y2 > $y1 && $x2 > $x1} {rect nwell $x1 $y1 $x2 $y2}
+}
 lassign $tgate_well well_x1 well_y1 well_x2 well_y2
 foreach x [list $lower_x $upper_x] raise [list 0 $upper_raise] {
     foreach y [lrange $row_y 0 end-1] {
-        rect nwell [expr {$x + $well_x1}] [expr {$y + $raise + $well_y2}] \
+        fill_well [expr {$x + $well_x1}] [expr {$y + $raise + $well_y2}] \
             [expr {$x + $well_x2}] [expr {$y + $raise + $row_pitch + $well_y1}]
+    }
+}
+foreach {x leaves} $decoder_columns {
+    for {set k 0} {$k < 15} {incr k} {
+        set lower [lindex $leaves $k]
+        set upper [lindex $leaves [expr {$k + 1}]]
+        lassign $well($lower,top) x1 - x2 well_top
+        lassign $well($upper,bottom) x3 well_bottom x4
+        fill_well [expr {$x + max($x1, $x3)}] [expr {[lindex $row_y $k] + $decoder_raise($lower) + $well_top}] \
+            [expr {$x + min($x2, $x4)}] [expr {[lindex $row_y [expr {$k + 1}]] + $decoder_raise($upper) + $well_bottom}]
     }
 }
 
 # supplies
 # vss runs down to a rail along the south edge and vdd up to one along the
-# north edge. The decoder's gate pads stay 0.66 um inside a cell's edge, so
-# a join 1 um tall across the edge between two rows touches only the rails.
+# north edge. Between two rows a join runs along each gate's rail from the
+# middle of its ring's side to a band that reaches 0.5 um into both gates.
+# Only the vdd rails of a nor2 and a nand2 stand apart, and there the band
+# crosses the pfets' edges, whose gate pads stay 0.66 um inside them, so it
+# touches only their rings.
 rect metal1 $west_edge 0 $east_edge $south_rail
 rect metal1 $west_edge $north_rail_low $east_edge $north_rail_high
 foreach x [list $lower_x $upper_x] raise [list 0 $upper_raise] {
@@ -239,13 +268,21 @@ foreach {x leaves} $decoder_columns {
     rect metal1 [expr {$x + $x1}] [expr {$south_rail / 2.0}] [expr {$x + $x2}] $row0
     lassign [pin_of [lindex $leaves end] vdd] x1 - x2
     rect metal1 [expr {$x + $x1}] $top_row [expr {$x + $x2}] $north_rail_low
-    foreach net {vss vdd} {
-        for {set k 0} {$k < 15} {incr k} {
-            lassign [pin_of [lindex $leaves $k] $net] x1 - x2
-            lassign [pin_of [lindex $leaves [expr {$k + 1}]] $net] x3 - x4
-            set edge [expr {[lindex $row_y $k] + $decoder_raise + $decoder_high}]
-            rect metal1 [expr {$x + min($x1, $x3)}] [expr {$edge - 0.5}] \
-                [expr {$x + max($x2, $x4)}] [expr {$edge + 0.5}]
+    for {set k 0} {$k < 15} {incr k} {
+        set lower [lindex $leaves $k]
+        set upper [lindex $leaves [expr {$k + 1}]]
+        set lower_edge [expr {[lindex $row_y $k] + [lindex $reach($lower) 1]}]
+        set upper_edge [expr {[lindex $row_y [expr {$k + 1}]] + [lindex $reach($upper) 0]}]
+        set band_low [expr {$lower_edge - 0.5}]
+        set band_high [expr {$upper_edge + 0.5}]
+        foreach net {vss vdd} {
+            lassign [pin_of $lower $net] x1 - x2 y2
+            lassign [pin_of $upper $net] x3 y3 x4
+            rect metal1 [expr {$x + $x1}] [expr {[lindex $row_y $k] + $decoder_raise($lower) + $y2}] \
+                [expr {$x + $x2}] $band_high
+            rect metal1 [expr {$x + $x3}] $band_low \
+                [expr {$x + $x4}] [expr {[lindex $row_y [expr {$k + 1}]] + $decoder_raise($upper) + $y3}]
+            rect metal1 [expr {$x + min($x1, $x3)}] $band_low [expr {$x + max($x2, $x4)}] $band_high
         }
     }
 }
@@ -255,7 +292,7 @@ foreach {x leaves} $decoder_columns {
 # a metal3 jog between the columns takes it down to the a strap of the upper
 # gate one row below, which the raise of the upper column keeps clear of the
 # next tap's jog.
-set strap_width 0.4
+set tap_width 0.4
 lassign [pin_of tgate a] a_x1 a_y1 a_x2 a_y2
 lassign [pin_of tgate b] b_x1 b_y1 b_x2 b_y2
 set a_y [expr {($a_y1 + $a_y2) / 2.0}]
@@ -263,18 +300,18 @@ set b_y [expr {($b_y1 + $b_y2) / 2.0}]
 for {set k 0} {$k <= 16} {incr k} {
     if {$k < 16} {
         set y [expr {[lindex $row_y $k] + $a_y}]
-        horizontal metal2 $west_edge [expr {$lower_x + $a_x1 + 0.3}] $y $strap_width
+        horizontal metal2 $west_edge [expr {$lower_x + $a_x1 + 0.3}] $y $tap_width
     } else {
         set y $tap16_y
-        horizontal metal2 $west_edge [expr {$jog_x + $jog_width / 2.0}] $y $strap_width
+        horizontal metal2 $west_edge [expr {$jog_x + $jog_width / 2.0}] $y $tap_width
     }
     set tap_y($k) $y
     if {$k == 0} continue
     if {$k < 16} {
-        horizontal metal2 [expr {$lower_x + $a_x2 - 0.3}] [expr {$jog_x + $jog_width / 2.0}] $y $strap_width
+        horizontal metal2 [expr {$lower_x + $a_x2 - 0.3}] [expr {$jog_x + $jog_width / 2.0}] $y $tap_width
     }
     set upper_y [expr {[lindex $row_y [expr {$k - 1}]] + $upper_raise + $a_y}]
-    horizontal metal2 [expr {$jog_x - $jog_width / 2.0}] [expr {$upper_x + $a_x1 + 0.3}] $upper_y $strap_width
+    horizontal metal2 [expr {$jog_x - $jog_width / 2.0}] [expr {$upper_x + $a_x1 + 0.3}] $upper_y $tap_width
     vertical metal3 $jog_x [expr {$upper_y - 0.3}] [expr {$y + 0.3}] $jog_width
     patch via2 $jog_x $y 0.28 0.28
     patch via2 $jog_x $upper_y 0.28 0.28
@@ -286,10 +323,10 @@ rect metal3 $bottom_x1 0 $bottom_x2 [expr {$top_row + $b_y + 0.35}]
 rect metal3 $top_x1 0 $top_x2 $bus_top
 foreach y $row_y {
     set y_lower [expr {$y + $b_y}]
-    horizontal metal2 [expr {$lower_x + $b_x2 - 0.3}] [expr {$bottom_x2 - 0.05}] $y_lower $strap_width
+    horizontal metal2 [expr {$lower_x + $b_x2 - 0.3}] [expr {$bottom_x2 - 0.05}] $y_lower $tap_width
     rect via2 [expr {$bottom_x1 + 0.1}] [expr {$y_lower - 0.14}] [expr {$bottom_x2 - 0.1}] [expr {$y_lower + 0.14}]
     set y_upper [expr {$y + $upper_raise + $b_y}]
-    horizontal metal2 [expr {$top_x1 + 0.05}] [expr {$upper_x + $b_x1 + 0.3}] $y_upper $strap_width
+    horizontal metal2 [expr {$top_x1 + 0.05}] [expr {$upper_x + $b_x1 + 0.3}] $y_upper $tap_width
     rect via2 [expr {$top_x1 + 0.1}] [expr {$y_upper - 0.14}] [expr {$top_x2 - 0.1}] [expr {$y_upper + 0.14}]
 }
 
@@ -302,6 +339,25 @@ set en_x [expr {$en_x1 + 0.13}]
 set enb_x [expr {$enb_x2 - 0.13}]
 set on_riser [expr {$on_x + [centre_x [pin_of nor2 y]]}]
 set off_riser [expr {$off_x + [centre_x [pin_of nand2 y]]}]
+
+# A decoder gate's output riser ends on the outer edges of its inner straps.
+# Where a via's metal2 pad ends short of a strap by less than m2.2's 0.14 um,
+# the pad is run on into the strap.
+proc riser_stack {leaf x row y} {
+    stack $x $y 2 4
+    lassign [pin_of $leaf y] - riser_low - riser_high
+    set cell_y [expr {$row + $::decoder_raise($leaf)}]
+    set strap_low [expr {$cell_y + $riser_high - $::strap_width}]
+    set strap_high [expr {$cell_y + $riser_low + $::strap_width}]
+    set pad_low [expr {$y - 0.16}]
+    set pad_high [expr {$y + 0.16}]
+    if {$pad_high < $strap_low && $strap_low - $pad_high < 0.14} {
+        rect metal2 [expr {$x - 0.185}] $pad_high [expr {$x + 0.185}] $strap_low
+    }
+    if {$pad_low > $strap_high && $pad_low - $strap_high < 0.14} {
+        rect metal2 [expr {$x - 0.185}] $strap_high [expr {$x + 0.185}] $pad_low
+    }
+}
 foreach y $row_y {
     set select_y [expr {$y + $select_offset}]
     set select_bar_y [expr {$y - $select_offset}]
@@ -309,8 +365,8 @@ foreach y $row_y {
         stack [expr {$x + $en_x}] $select_y 1 4
         stack [expr {$x + $enb_x}] $select_bar_y 1 4
     }
-    stack $on_riser $select_y 2 4
-    stack $off_riser $select_bar_y 2 4
+    riser_stack nor2 $on_riser $y $select_y
+    riser_stack nand2 $off_riser $y $select_bar_y
     horizontal metal4 [expr {$lower_x + $en_x - 0.22}] [expr {$on_riser + 0.22}] $select_y 0.4
     horizontal metal4 [expr {$lower_x + $enb_x - 0.22}] [expr {$off_riser + 0.22}] $select_bar_y 0.4
 }
@@ -319,36 +375,65 @@ foreach y $row_y {
 # Gate inputs leave their bars on metal3 stubs to metal2 lines running north:
 # the final nor2 gates face the pb lines on their east, the nand2 gates the
 # p lines on their west, the predecoder the input lines on its east.
-proc input_stub {leaf x y pin net} {
+# A gate's inner straps end level with its output riser, and narrow fingers
+# bring them within reach of a via's metal2 pad at the middle of a bar. The
+# via then moves out from the bar, away from the other row, where no strap
+# crosses between the devices.
+foreach leaf {nand2 nor2} {
+    lassign [pin_of $leaf y] - riser_low - riser_high
+    set room [expr {min([centre_y [pin_of $leaf a]] - $riser_high, $riser_low - [centre_y [pin_of $leaf b]])}]
+    # pad half height 0.14, m2.2 space 0.14
+    set shift [expr {max(0.0, 0.28 - $room)}]
+    set bar_shift($leaf) [expr {ceil($shift / $grid - 1e-6) * $grid}]
+}
+proc input_stub {leaf x row pin net} {
     set bar [pin_of $leaf $pin]
     set bar_x [expr {$x + [centre_x $bar]}]
-    set bar_y [expr {$y + [centre_y $bar]}]
+    set bar_y [expr {$row + $::decoder_raise($leaf) + [centre_y $bar]}]
+    set via_y [expr {$pin eq "a" ? $bar_y + $::bar_shift($leaf) : $bar_y - $::bar_shift($leaf)}]
     set line $::line_x($net)
-    bar_stack $bar_x $bar_y
+    if {$via_y != $bar_y} {vertical metal1 $bar_x $bar_y $via_y 0.32}
+    bar_stack $bar_x $via_y
     set reach [expr {$line > $bar_x ? 0.22 : -0.22}]
-    horizontal metal3 [expr {$bar_x - $reach}] [expr {$line + $reach}] $bar_y 0.4
-    patch via2 $line $bar_y 0.28 0.28
-    lappend ::line_ys($net) $bar_y
+    horizontal metal3 [expr {$bar_x - $reach}] [expr {$line + $reach}] $via_y 0.4
+    patch via2 $line $via_y 0.28 0.28
+    lappend ::line_ys($net) $via_y
 }
+
+# The predecoder's outputs land at out_offset over the row, under the a
+# stubs that pass over their pads, and their metal4 keeps clear of the
+# select bar's pads on the off risers. The b stubs stand as far under the
+# row as the a stubs over it.
+set stub_low 1e9
+foreach leaf {nand2 nor2} {
+    set stub [expr {$decoder_raise($leaf) + [centre_y [pin_of $leaf a]] + $bar_shift($leaf)}]
+    set stub_low [expr {min($stub_low, $stub - 0.2)}]
+}
+# m3.2 space 0.3 from a pad 0.6 um tall
+set out_offset [expr {floor(min($select_offset, $stub_low - 0.6) / $grid + 1e-6) * $grid}]
+# m4.2 space 0.3 from the select bar's pads
+if {$out_offset < 0.8 - $select_offset || $out_offset < 0.6 - $stub_low} {
+    fail [format "decoder inputs %.3f um from the row, too close for the predecoder's outputs" $stub_low]
+}
+
 foreach net [concat $channel_nets $input_nets] {
     set line_ys($net) {}
 }
 foreach y $row_y k [lsearch -all $row_y *] {
-    set cell_y [expr {$y + $decoder_raise}]
     set low [expr {$k % 4}]
     set high [expr {$k / 4}]
-    input_stub nor2 $on_x $cell_y a pb0_$low
-    input_stub nor2 $on_x $cell_y b pb1_$high
-    input_stub nand2 $off_x $cell_y a p0_$low
-    input_stub nand2 $off_x $cell_y b p1_$high
+    input_stub nor2 $on_x $y a pb0_$low
+    input_stub nor2 $on_x $y b pb1_$high
+    input_stub nand2 $off_x $y a p0_$low
+    input_stub nand2 $off_x $y b p1_$high
     lassign [lindex $predecoder_gates $k] leaf a b out
-    input_stub $leaf $predecoder_x $cell_y a $a
-    input_stub $leaf $predecoder_x $cell_y b $b
+    input_stub $leaf $predecoder_x $y a $a
+    input_stub $leaf $predecoder_x $y b $b
 
     # predecoder output west on metal4, down to its line
     set riser [expr {$predecoder_x + [centre_x [pin_of $leaf y]]}]
-    set out_y [expr {$y + $select_offset}]
-    stack $riser $out_y 2 4
+    set out_y [expr {$y + $out_offset}]
+    riser_stack $leaf $riser $y $out_y
     stack $line_x($out) $out_y 2 4
     horizontal metal4 [expr {$line_x($out) - 0.22}] [expr {$riser + 0.22}] $out_y 0.4
     lappend line_ys($out) $out_y
