@@ -102,13 +102,62 @@ proc vertical {layer x half y1 y2} {
 # Magic's via1, via2 and via3 are 0.26, 0.28 and 0.32 um squares that need
 # 0.03, 0.045 and 0.03 um more of the lower metal on one axis.
 
-# metal1 to metal3 on (x, y), widening a 0.23 um bar for via1
-proc stack_m1_m3 {x y} {
+# metal1 to metal3 on (x, y), widening a 0.23 um bar for via1; the metal2
+# pad is longer along y or along x
+proc stack_m1_m3 {x y {along y}} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     square via1 $x $y 0.13
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    lassign [m2_pad $along] half_x half_y
+    rect metal2 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
     square via2 $x $y 0.14
     square metal3 $x $y $::pad_half
+}
+
+# half sizes of via2's metal2 pad
+proc m2_pad {along} {
+    if {$along eq "x"} {return {0.185 0.14}}
+    return {0.14 0.185}
+}
+
+# whether a leaf, loaded as the top cell, has no metal2 or via1 closer
+# than 0.14 um to the rectangle (m2.2 space 0.14); paint that only touches
+# the box is not selected
+proc clear_of_metal2 {x1 y1 x2 y2} {
+    set reach 0.14
+    box values [internal [expr {$x1 - $reach}]] [internal [expr {$y1 - $reach}]] \
+        [internal [expr {$x2 + $reach}]] [internal [expr {$y2 + $reach}]]
+    select area metal2,via1
+    set layers [lindex [what -list] 0]
+    select clear
+    return [expr {$layers eq ""}]
+}
+
+# The gate's own metal2 straps cross its input bars between the devices,
+# closer to the bar the narrower the fingers. The via on an input bar
+# bar_inset from its end is moved along y, with its metal2 pad laid along x,
+# until the pad keeps clear of them. Returns x from the bar's left end, dy
+# from the bar's centre line and the pad's long axis.
+proc input_via {type port end} {
+    set bar [dict get $::leaves $type $port]
+    lassign $bar x1 - x2
+    lassign [centre $bar] - y
+    set x [expr {$end eq "left" ? $x1 + $::bar_inset : $x2 - $::bar_inset}]
+    load $type
+    snap internal
+    set tries [list [list 0 y]]
+    for {set step 0} {$step <= 40} {incr step} {
+        set dy [expr {$step * $::grid}]
+        lappend tries [list $dy x] [list [expr {-$dy}] x]
+    }
+    foreach try $tries {
+        lassign $try dy along
+        lassign [m2_pad $along] half_x half_y
+        set via_y [expr {$y + $dy}]
+        if {[clear_of_metal2 [expr {$x - $half_x}] [expr {$via_y - $half_y}] [expr {$x + $half_x}] [expr {$via_y + $half_y}]]} {
+            return [list [expr {$x - $x1}] $dy $along]
+        }
+    }
+    fail "$type input $port: no room for a via to metal3 clear of the gate's metal2"
 }
 
 # via2 on a leaf's metal2 strap (along x) or riser (along y); Magic's drc
@@ -187,17 +236,24 @@ proc power {ports vss_rail vdd_rail} {
     rect metal1 $x1 $y1 $x2 [lindex $vdd_rail 3]
 }
 
+proc tree_width {} {
+    lassign [dict get $::leaves tgate_out bounds] x1 - x2
+    return [expr {($::radix + 1) * $::radix * ($x2 - $x1 + $::gate_gap) - $::gate_gap}]
+}
+
 # the radix-4 tree: tgate_out gates in one row centred on y = 0 from x = 0,
 # each group's four first-level gates with its second-level gate, flipped,
 # in the middle, so that one metal2 bar at the height of the b straps is the
-# group's inner node. The select tracks run above the vdd rail.
-proc draw_tree {inputs out flank} {
+# group's inner node. The select tracks run above the vdd rail. The vdd rail
+# and the output line run on to reach, where the cell is wider than the tree.
+proc draw_tree {inputs out flank reach} {
     global leaves radix gate_gap rail_gap rail_width channel_margin track_pitch track_width input_width pad_half pin_length riser_width
     lassign [dict get $leaves tgate_out bounds] lx1 ly1 lx2 ly2
     set pitch [expr {$lx2 - $lx1 + $gate_gap}]
-    set width [expr {($radix + 1) * $radix * $pitch - $gate_gap}]
+    set width [tree_width]
+    set right [expr {max($width, $reach) + $flank}]
     set vss_rail [list [expr {-$flank}] [expr {$ly1 - $rail_gap - $rail_width}] $width [expr {$ly1 - $rail_gap}]]
-    set vdd_rail [list 0 [expr {$ly2 + $rail_gap}] [expr {$width + $flank}] [expr {$ly2 + $rail_gap + $rail_width}]]
+    set vdd_rail [list 0 [expr {$ly2 + $rail_gap}] $right [expr {$ly2 + $rail_gap + $rail_width}]]
     set bottom [lindex $vss_rail 1]
 
     # first level nearest the gates
@@ -252,7 +308,6 @@ proc draw_tree {inputs out flank} {
         power $ports $vss_rail $vdd_rail
     }
 
-    set right [expr {$width + $flank}]
     set half [expr {$riser_width / 2.0}]
     set vout [list [expr {[lindex $vout_xs 0] - $half}] [expr {$oy - $half}] $right [expr {$oy + $half}]]
     rect metal4 {*}$vout
@@ -260,7 +315,7 @@ proc draw_tree {inputs out flank} {
 
     rect metal1 {*}$vss_rail
     rect metal1 {*}$vdd_rail
-    return [dict create width $width vss_rail $vss_rail vdd_rail $vdd_rail channel_top $channel_top]
+    return [dict create vss_rail $vss_rail vdd_rail $vdd_rail channel_top $channel_top]
 }
 
 # decoder4: a row of nor2 and nand2 gates from x0 with its origin on y0 and
@@ -304,14 +359,20 @@ proc draw_decoder {prefix x0 y0 inputs outputs} {
         set left [expr {$x + $gx2 + $gate_gap}]
 
         # inputs up to their tracks
-        set a_x [expr {[lindex [dict get $ports a] 0] + $bar_inset}]
-        set b_x [expr {[lindex [dict get $ports b] 2] - $bar_inset}]
+        foreach port {a b} {
+            lassign [dict get $::vias $type $port] dx dy along
+            set bar [dict get $ports $port]
+            set via_x($port) [expr {[lindex $bar 0] + $dx}]
+            set via_y($port) [expr {[lindex [centre $bar] 1] + $dy}]
+            set via_along($port) $along
+        }
+        set a_x $via_x(a)
+        set b_x $via_x(b)
         if {$b_x - $a_x < $riser_width + $riser_space} {fail "$type inputs too close for two metal4 risers"}
-        foreach generic [list $a $b] input_x [list $a_x $b_x] port {a b} {
-            lassign [centre [dict get $ports $port]] - input_y
-            stack_m1_m3 $input_x $input_y
-            riser $input_x $input_y [dict get $track_ys $generic]
-            dict lappend input_xs $generic $input_x
+        foreach generic [list $a $b] port {a b} {
+            stack_m1_m3 $via_x($port) $via_y($port) $via_along($port)
+            riser $via_x($port) $via_y($port) [dict get $track_ys $generic]
+            dict lappend input_xs $generic $via_x($port)
         }
 
         lassign [centre [dict get $ports y]] out_x out_y
@@ -362,6 +423,12 @@ set leaves [dict create]
 foreach name [dict get $needs $cell] {
     dict set leaves $name [leaf $name [dict get $ports $name]]
 }
+set vias [dict create]
+foreach type {nand2 nor2} {
+    if {![dict exists $leaves $type]} continue
+    dict set vias $type a [input_via $type a left]
+    dict set vias $type b [input_via $type b right]
+}
 set tracks [dict create]
 set pins [dict create]
 start_cell $cell
@@ -369,7 +436,7 @@ start_cell $cell
 switch $cell {
     output_tree {
         set inputs [numbered in 16]
-        set tree [draw_tree $inputs out 0]
+        set tree [draw_tree $inputs out 0 0]
         draw_tracks
         add_pin vss metal1 [rail_end [dict get $tree vss_rail] left]
         add_pin vdd metal1 [rail_end [dict get $tree vdd_rail] right]
@@ -393,21 +460,21 @@ switch $cell {
         draw_pins [concat {dp0 dp1 dn0 dn1} $outputs vdd vss]
     }
     output {
-        set inputs [numbered i 16]
-        set tree [draw_tree $inputs vout $flank]
-        set width [dict get $tree width]
-        set right [expr {$width + $flank}]
-
         # decoders side by side over the middle of the tree, clear of the
-        # drops
+        # drops; where they are the wider, the cell takes their width and the
+        # tree stays at its west end
         set gates_width 0
         foreach type {nor2 nand2} {
             lassign [dict get $leaves $type bounds] x1 - x2
             set gates_width [expr {$gates_width + 4 * ($x2 - $x1 + $gate_gap)}]
         }
         set span [expr {2 * ($gates_width - $gate_gap) + $decoder_gap}]
-        if {$span > $width} {fail "decoders wider than the tree"}
+        set width [expr {max([tree_width], $span)}]
+        set right [expr {$width + $flank}]
         set x0 [expr {round(($width - $span) / 2.0 / 0.01) * 0.01}]
+
+        set inputs [numbered i 16]
+        set tree [draw_tree $inputs vout $flank $width]
         lassign [dict get $leaves nand2 bounds] - ly1
         set y0 [expr {[dict get $tree channel_top] + $channel_margin - $ly1}]
         set decoders {}
