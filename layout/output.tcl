@@ -143,9 +143,12 @@ proc input_via {type port end} {
     lassign [centre $bar] - y
     set x [expr {$end eq "left" ? $x1 + $::bar_inset : $x2 - $::bar_inset}]
     load $type
+    # box values sets in the snap's units, though it reports internal ones
     snap internal
-    set tries [list [list 0 y]]
-    for {set step 0} {$step <= 40} {incr step} {
+
+    # up to 0.2 um off the line, where the via's metal1 still overlaps the bar
+    set tries [list {0 y} {0 x}]
+    for {set step 1} {$step <= 40} {incr step} {
         set dy [expr {$step * $::grid}]
         lappend tries [list $dy x] [list [expr {-$dy}] x]
     }
@@ -366,9 +369,7 @@ proc draw_decoder {prefix x0 y0 inputs outputs} {
             set via_y($port) [expr {[lindex [centre $bar] 1] + $dy}]
             set via_along($port) $along
         }
-        set a_x $via_x(a)
-        set b_x $via_x(b)
-        if {$b_x - $a_x < $riser_width + $riser_space} {fail "$type inputs too close for two metal4 risers"}
+        if {$via_x(b) - $via_x(a) < $riser_width + $riser_space} {fail "$type inputs too close for two metal4 risers"}
         foreach generic [list $a $b] port {a b} {
             stack_m1_m3 $via_x($port) $via_y($port) $via_along($port)
             riser $via_x($port) $via_y($port) [dict get $track_ys $generic]
@@ -385,7 +386,7 @@ proc draw_decoder {prefix x0 y0 inputs outputs} {
         # four gates
         if {$index < 4} {
             set generic [lindex {p0 p1 n0 n1} $index]
-            set pin_x [expr {round(([lindex [dict get $ports vss] 2] + $a_x) / 2.0 / $::grid) * $::grid}]
+            set pin_x [expr {round(([lindex [dict get $ports vss] 2] + $via_x(a)) / 2.0 / $::grid) * $::grid}]
             set track [dict get $track_ys $generic]
             set half [expr {$riser_width / 2.0}]
             square via3 $pin_x $track 0.16
