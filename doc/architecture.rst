@@ -79,7 +79,8 @@ folder or file              contents
                             ``pins.sp`` and ``unpowered.sp``, and ``conditions_record.spice``,
                             which every bench includes to write the references of its run
 ``layout/``                 Magic Tcl scripts of every drawn cell, the top cell ``dac8.tcl`` among
-                            them, and ``mos.tcl``, the procedures that most of them source
+                            them, ``lib.tcl``, the procedures and kit rules that every script
+                            sources, and ``mos.tcl``, the transistor procedures of the gates
 ``signoff/``                the sign-off configuration ``dac8.toml``, the locked limits
                             ``dac8.limits.toml``, ``dac8_rc.toml`` (pex of dac8 with wire
                             resistance), ``wires.toml`` (the benches on a netlist with wire

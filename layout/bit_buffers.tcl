@@ -8,28 +8,16 @@ set ring_inside(p) 0.29
 set gate_inside(n) 0.61
 set gate_inside(p) 0.66
 set tap_inside(n) 0.13
-set metal_space 0.14
 set margin 0.17
-set tap_space 0.27
 set rail_width 0.44
-set wire_half 0.13
+set wire_width 0.26
+set wire_half [expr {$wire_width / 2.0}]
 
 proc bits_of {cell key} {
     set value [size_of [read_sizes $cell] $key]
     set bits [expr {round(log($value) / log(2))}]
     if {$bits < 1 || 2 ** $bits != $value} {fail "size $cell.$key is not a power of two"}
     return $bits
-}
-
-proc round_grid {value} {
-    return [expr {round($value / $::grid) * $::grid}]
-}
-
-# box of a port label of the loaded leaf, in um
-proc label_box {name} {
-    box values 0 0 0 0
-    if {[catch {findlabel $name}]} {fail "leaf [cellname list self] has no label $name"}
-    return [lmap value [box values] {expr {$value * $::grid}}]
 }
 
 # a leaf's port boxes, its two devices, the extent of the devices (box) and
@@ -67,7 +55,7 @@ proc place_leaf {leaf geometry name mirrored dx dy} {
 }
 
 # a rectangle of a leaf in the top cell
-proc placed {transform rect} {
+proc transformed {transform rect} {
     lassign $transform sign dx dy
     lassign $rect x1 y1 x2 y2
     set xa [expr {$sign * $x1 + $dx}]
@@ -76,25 +64,13 @@ proc placed {transform rect} {
         [round_grid [expr {max($xa, $xb)}]] [round_grid [expr {$y2 + $dy}]]]
 }
 
-proc centre_x {rect} {
-    return [round_grid [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0}]]
-}
-
-proc centre_y {rect} {
-    return [round_grid [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}]]
-}
-
-proc wire {layer x y1 y2} {
-    rect $layer [expr {$x - $::wire_half}] $y1 [expr {$x + $::wire_half}] $y2
-}
-
 # the via side of a device's ring, as wide as the vias on it, in the top cell
 proc ring_metal {transform geometry port device kind} {
     lassign [dict get $geometry $port] x1 - x2 -
     lassign [dict get $geometry $device] - y1 - y2
     set overhang [expr {($::via_pad_width - ($x2 - $x1)) / 2.0}]
     set inside $::ring_inside($kind)
-    return [placed $transform [list [expr {$x1 - $overhang}] [expr {$y1 + $inside}] \
+    return [transformed $transform [list [expr {$x1 - $overhang}] [expr {$y1 + $inside}] \
         [expr {$x2 + $overhang}] [expr {$y2 - $inside}]]]
 }
 
@@ -103,11 +79,8 @@ set bits [expr {[bits_of main_string segments] + [bits_of interp_string taps]}]
 start_cell $cell
 
 # leaves from their own GDS, next to this cell's
-set gds_dir [file dirname $env(PRISTA_GDS)]
 foreach leaf {input_inverter inverter} {
-    set path [file join $gds_dir $leaf.gds]
-    if {![file readable $path]} {fail "cannot read $path"}
-    gds read $path
+    read_leaf [leaf_gds $leaf]
 }
 set first [leaf_geometry input_inverter]
 set second [leaf_geometry inverter]
@@ -126,8 +99,8 @@ foreach geometry [list $first $second] {
     set vss_high [expr {min($vss_high, $p_low + $ring_inside(p), $p_low + $gate_inside(p),
         $n_low + $gate_inside(n))}]
 }
-set vdd_low [round_grid [expr {$vdd_low + $metal_space}]]
-set vss_high [round_grid [expr {$vss_high - $metal_space}]]
+set vdd_low [round_grid [expr {$vdd_low + [rule m1.2]}]]
+set vss_high [round_grid [expr {$vss_high - [rule m1.2]}]]
 set dy [round_grid [expr {$rail_width - $vss_high}]]
 set bottom 0
 set top [round_grid [expr {max([lindex [dict get $first box] 3], [lindex [dict get $second box] 3],
@@ -137,14 +110,14 @@ set vdd_rail [list 0 [expr {$vdd_low + $dy}] 0 [expr {$vdd_low + $rail_width + $
 
 # the lane from the first inverter's output to the second's input runs under
 # both leaves' source straps and their ring vias
-set strap_y [expr {max([centre_y [dict get $first y]], [centre_y [dict get $second y]])}]
+set strap_y [expr {max([round_grid [centre_y [dict get $first y]]], [round_grid [centre_y [dict get $second y]]])}]
 set lane_y [round_grid [expr {$dy - $strap_y - $via_pad_height / 2.0 - $margin - $wire_half}]]
 
 # one bit a pair: the input inverter, then the inverter mirrored so that the
 # two pfets share a well
 set first_width [expr {[lindex [dict get $first box] 2] - [lindex [dict get $first box] 0]}]
 set second_width [expr {[lindex [dict get $second box] 2] - [lindex [dict get $second box] 0]}]
-set nfet_gap [round_grid [expr {$tap_space - 2 * $tap_inside(n)}]]
+set nfet_gap [round_grid [expr {[rule difftap.3] - 2 * $tap_inside(n)}]]
 set left 0
 set vss_ties {}
 for {set bit 0} {$bit < $bits} {incr bit} {
@@ -155,36 +128,36 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     set left [round_grid [expr {$left + $first_width + $second_width + $nfet_gap}]]
 
     # input through a via under its gate bar, down to the bottom edge
-    set bar [placed $one [dict get $first a]]
+    set bar [transformed $one [dict get $first a]]
     set input_x [round_grid [expr {[lindex $bar 0] + $bus_width + $margin + $wire_half}]]
     set via_y [expr {[lindex $bar 1] - $via_pad_height / 2.0}]
     strip_via $input_x $via_y
-    wire metal2 $input_x $bottom $via_y
+    vertical metal2 $input_x $bottom $via_y $wire_width
     set input_pin($bit) [list [expr {$input_x - $wire_half}] $bottom \
         [expr {$input_x + $wire_half}] [expr {$bottom + $via_pad_height}]]
 
     # complement from the first output strap up to the top edge and down to the lane
     set complement_x [round_grid [expr {[lindex $bar 2] - $wire_half}]]
-    if {$complement_x - $input_x < 2 * $wire_half + $metal_space} {
+    if {$complement_x - $input_x < $wire_width + [rule m2.2]} {
         fail "gate bar of input_inverter too short for two risers"
     }
-    wire metal2 $complement_x [expr {$lane_y - $wire_half}] $top
+    vertical metal2 $complement_x [expr {$lane_y - $wire_half}] $top $wire_width
     set complement_pin($bit) [list [expr {$complement_x - $wire_half}] [expr {$top - $via_pad_height}] \
         [expr {$complement_x + $wire_half}] $top]
 
     # lane to a via on the second gate bar; true phase from its output strap up
-    set bar [placed $two [dict get $second a]]
-    set strap [placed $two [dict get $second y]]
-    set true_x [centre_x $bar]
-    set bar_y [centre_y $bar]
-    if {[lindex $strap 1] - $bar_y - $via_pad_height / 2.0 < $metal_space} {
+    set bar [transformed $two [dict get $second a]]
+    set strap [transformed $two [dict get $second y]]
+    set true_x [round_grid [centre_x $bar]]
+    set bar_y [round_grid [centre_y $bar]]
+    if {[lindex $strap 1] - $bar_y - $via_pad_height / 2.0 < [rule m2.2]} {
         fail "inverter output strap too close to its gate bar"
     }
     rect metal2 [expr {$complement_x - $wire_half}] [expr {$lane_y - $wire_half}] \
         [expr {$true_x + $wire_half}] [expr {$lane_y + $wire_half}]
     strip_via $true_x $bar_y
-    wire metal2 $true_x [expr {$lane_y - $wire_half}] $bar_y
-    wire metal2 $true_x [lindex $strap 1] $top
+    vertical metal2 $true_x [expr {$lane_y - $wire_half}] $bar_y $wire_width
+    vertical metal2 $true_x [lindex $strap 1] $top $wire_width
     set true_pin($bit) [list [expr {$true_x - $wire_half}] [expr {$top - $via_pad_height}] \
         [expr {$true_x + $wire_half}] $top]
 

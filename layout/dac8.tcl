@@ -1,4 +1,4 @@
-source $env(PRISTA_ROOT)/layout/mos.tcl
+source $env(PRISTA_ROOT)/layout/lib.tcl
 
 # routing in um
 # The supply trunks carry the logic's switching current, about 6 mA at peak
@@ -31,132 +31,6 @@ if {$segments != 16 || $taps != 16 || $select_radix != 16 || $output_radix != 4}
 set cell $env(PRISTA_CELL)
 if {$cell ne "dac8"} {fail "no layout for $cell"}
 
-proc numbered {prefix count} {
-    set names {}
-    for {set k 0} {$k < $count} {incr k} {lappend names $prefix$k}
-    return $names
-}
-
-proc centre {rect} {
-    lassign $rect x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc horizontal {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vertical {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# Magic's via2 and via3 are 0.28 and 0.32 um squares; its drc counts only
-# the top cell's metal in a via's surround, so the pads are drawn here even
-# over a leaf's own metal.
-# On a track the track itself is the via's upper metal.
-proc via2 {x y along {pad 0.26}} {
-    if {$along eq "x"} {
-        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    } else {
-        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    }
-    square via2 $x $y 0.14
-    if {$pad > 0} {square metal3 $x $y $pad}
-}
-
-proc via3 {x y {pad 0.22}} {
-    square via3 $x $y 0.16
-    if {$pad > 0} {
-        square metal3 $x $y $pad
-        square metal4 $x $y $pad
-    }
-}
-
-# a leaf's bounds and every rectangle of each of its port labels, in um
-proc leaf {name} {
-    set path [file join [file dirname $::env(PRISTA_GDS)] $name.gds]
-    if {![file exists $path]} {fail "no $path; build the cells below dac8 first"}
-    read_leaf $path
-    load $name
-    select top cell
-    set bounds [lmap value [box values] {expr {$value * $::grid}}]
-    select area label
-    set ports [dict create]
-    foreach text [setlabel text] rectangle [setlabel box] {
-        set rectangle [lmap value $rectangle {expr {$value * $::grid}}]
-        if {[dict exists $ports $text] && $rectangle in [dict get $ports $text]} continue
-        dict lappend ports $text $rectangle
-    }
-    select clear
-    return [dict create bounds $bounds ports $ports]
-}
-
-# a leaf point in the parent, for an instance turned by orientation (R0,
-# R90 clockwise, R180, or MY mirrored left to right) with the lower left
-# corner of its turned bounds at (x, y)
-proc turned {name orientation x y px py} {
-    lassign [dict get $::leaves $name bounds] bx1 by1 bx2 by2
-    switch $orientation {
-        R0 {return [list [expr {$x + $px - $bx1}] [expr {$y + $py - $by1}]]}
-        R90 {return [list [expr {$x + $py - $by1}] [expr {$y - $px + $bx2}]]}
-        R180 {return [list [expr {$x - $px + $bx2}] [expr {$y - $py + $by2}]]}
-        MY {return [list [expr {$x - $px + $bx2}] [expr {$y + $py - $by1}]]}
-    }
-    fail "no orientation $orientation"
-}
-
-proc turned_rect {name orientation x y rect} {
-    lassign $rect x1 y1 x2 y2
-    lassign [turned $name $orientation $x $y $x1 $y1] ax ay
-    lassign [turned $name $orientation $x $y $x2 $y2] bx by
-    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
-}
-
-proc extent {name orientation} {
-    lassign [dict get $::leaves $name bounds] bx1 by1 bx2 by2
-    if {$orientation eq "R90"} {return [list [expr {$by2 - $by1}] [expr {$bx2 - $bx1}]]}
-    return [list [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
-}
-
-# an instance placed; returns each port's rectangles in the parent, sorted
-# from low to high
-proc place {name instance orientation x y} {
-    box values 0 0 0 0
-    getcell $name
-    identify $instance
-    switch $orientation {
-        R90 {clockwise 90}
-        R180 {clockwise 180}
-        MY {sideways}
-    }
-    select cell $instance
-    lassign [box values] x1 y1
-    set dx [expr {[internal $x] - $x1}]
-    set dy [expr {[internal $y] - $y1}]
-    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
-    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
-    select clear
-    set ports [dict create]
-    dict for {port rects} [dict get $::leaves $name ports] {
-        set placed [lmap rect $rects {turned_rect $name $orientation $x $y $rect}]
-        dict set ports $port [lsort -real -index 1 [lsort -real -index 0 $placed]]
-    }
-    return $ports
-}
-
-proc pin_rect {ports name {which 0}} {
-    if {![dict exists $ports $name]} {fail "no port $name"}
-    set rects [dict get $ports $name]
-    if {$which eq "end"} {return [lindex $rects end]}
-    return [lindex $rects $which]
-}
-
 # tracks of a channel: each net an interval of x, packed low to high so that
 # intervals on one track keep a metal3 space apart
 proc pack {intervals} {
@@ -167,7 +41,7 @@ proc pack {intervals} {
         lassign $item net x1 x2
         set track -1
         foreach end $ends index [lsearch -all $ends *] {
-            if {$end + 0.3 + $::track_width < $x1} {set track $index; break}
+            if {$end + [rule m3.2] + $::track_width < $x1} {set track $index; break}
         }
         if {$track < 0} {
             set track [llength $ends]
@@ -180,15 +54,11 @@ proc pack {intervals} {
     return [list [llength $ends] $assigned]
 }
 
-proc add_pin {name layer rect} {
-    dict set ::pins $name [list $layer $rect]
-}
-
 # leaves
 gds readonly true
 set leaves [dict create]
 foreach name {main_string selection interp_string output bit_buffers} {
-    dict set leaves $name [leaf $name]
+    leaf $name
 }
 set pins [dict create]
 start_cell $cell
@@ -236,7 +106,7 @@ foreach polarity {dp dn} {
         set bx [expr {$bx + $buffers_x}]
         if {$bit < 4} {
             set rect [lindex [dict get [dict get [dict get $leaves output] ports] $net] 0]
-            lassign [turned_rect output R180 $output_x 0 $rect] x1 - x2
+            lassign [placed output R180 $output_x 0 $rect] x1 - x2
             set tx [expr {($x1 + $x2) / 2.0}]
         } else {
             set rect [lindex [dict get $select_leaf $polarity[expr {$bit - 4}]] 0]
@@ -262,9 +132,9 @@ set fan_from [dict create]
 set fan_to [dict create]
 for {set k 0} {$k < $taps} {incr k} {
     set net i$k
-    lassign [turned_rect interp_string MY $interp_x 0 [lindex [dict get $interp_leaf $net] 0]] x1 - x2
+    lassign [placed interp_string MY $interp_x 0 [lindex [dict get $interp_leaf $net] 0]] x1 - x2
     set ix [expr {($x1 + $x2) / 2.0}]
-    lassign [turned_rect output R180 $output_x 0 [lindex [dict get [dict get [dict get $leaves output] ports] $net] 0]] x1 - x2
+    lassign [placed output R180 $output_x 0 [lindex [dict get [dict get [dict get $leaves output] ports] $net] 0]] x1 - x2
     set ox [expr {($x1 + $x2) / 2.0}]
     dict set fan_from $net $ix
     dict set fan_to $net $ox
@@ -514,14 +384,7 @@ lassign [pin_rect $out vout] x1 y1 x2 y2
 rect metal4 0 $y1 $x2 $y2
 add_pin vout metal4 [list 0 $y1 $pin_length $y2]
 
-set index 0
-foreach name [concat [numbered d 8] vrefp vrefn vout vdd vss] {
-    lassign [dict get $pins $name] layer rectangle
-    rect $layer {*}$rectangle
-    label $name c $layer
-    port make [incr index]
-    puts [format "dac8: pin %s %s %.3f %.3f %.3f %.3f" $name $layer {*}$rectangle]
-}
+write_pins [concat [numbered d 8] vrefp vrefn vout vdd vss]
 foreach name {vrefp vrefn} riser [list $vrefp_riser $vrefn_riser] {
     lassign $riser x1 y1 x2 y2
     puts [format "dac8: %s metal2 %.2f um wide, %.2f um long" $name [expr {$x2 - $x1}] [expr {$y2 - $y1}]]

@@ -1,96 +1,34 @@
-package require json
+source $env(PRISTA_ROOT)/layout/lib.tcl
 
 # drawing units
-set grid 0.005
 set via_width 0.32
 set via_length 1.4
 set strip_width 0.5
 set lane_width 0.28
 set pin_length 0.5
 
-proc fail {message} {
-    puts stderr "main_string: $message"
-    exit 1
-}
-
-proc internal {value} {
-    return [expr {int(round($value / $::grid))}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
-    paint $layer
-}
-
-proc pin {name index layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make $index
-    puts [format "main_string: pin %s %s %.3f %.3f %.3f %.3f" $name $layer $x0 $y0 $x1 $y1]
-}
-
-# array geometry
-proc pad_y {r end} {
-    global row_y pad_offset
-    set y [lindex $row_y $r]
-    if {$end eq "top"} {
-        return [expr {$y + $pad_offset}]
-    }
-    return [expr {$y - $pad_offset}]
-}
-
 # the via slot at one side of a column's pad, or at its middle
-proc slot {c side} {
-    global column_x pad_half_width strip_width
-    set x [lindex $column_x $c]
+proc slot {array c side} {
+    set x [column_x $array $c]
+    set strip_width $::strip_width
     if {$side == 0} {
         return [list [expr {$x - $strip_width / 2.0}] [expr {$x + $strip_width / 2.0}]]
     }
-    set outer [expr {$x + $side * ($pad_half_width - 0.1)}]
+    set outer [expr {$x + $side * ([dict get $array pad_half_width] - 0.1)}]
     set inner [expr {$outer - $side * $strip_width}]
     return [lsort -real [list $outer $inner]]
 }
 
-proc gap_x {c side} {
-    global column_x column_pitch
-    return [expr {[lindex $column_x $c] + $side * $column_pitch / 2.0}]
-}
-
-proc via {slot y} {
-    global via_width via_length
-    lassign $slot a b
-    set inset [expr {($b - $a - $via_width) / 2.0}]
-    set half [expr {$via_length / 2.0}]
-    rect metal2 $a [expr {$y - $half - 0.1}] $b [expr {$y + $half + 0.1}]
-    rect via1 [expr {$a + $inset}] [expr {$y - $half}] [expr {$b - $inset}] [expr {$y + $half}]
-}
-
-proc jog {from to y} {
-    global strip_width
-    set span [lsort -real [concat $from $to]]
-    set half [expr {$strip_width / 2.0}]
-    rect metal2 [lindex $span 0] [expr {$y - $half}] [lindex $span end] [expr {$y + $half}]
-}
-
-# A lane runs in the gap between two columns from y, at a pad, to the
-# cell edge at edge. It is narrow in the gap and widens to a strip from
-# wide, past the pads' vias, to the edge.
-proc lane {x y edge wide} {
-    global lane_width strip_width
-    set half [expr {$lane_width / 2.0}]
-    rect metal2 [expr {$x - $half}] [expr {min($y, $edge)}] [expr {$x + $half}] [expr {max($y, $edge)}]
-    set half [expr {$strip_width / 2.0}]
-    rect metal2 [expr {$x - $half}] [expr {min($wide, $edge)}] [expr {$x + $half}] [expr {max($wide, $edge)}]
-    return [list [expr {$x - $half}] [expr {$x + $half}]]
-}
-
-proc draw {} {
-    global column_x column_pitch row_y pad_offset pad_half_width strip_width lane_width pin_length via_length grid
+proc draw_main_string {} {
+    global strip_width lane_width pin_length via_length via_width
 
     # sizes
-    set file [open $::env(PRISTA_SIZES)]
-    set sizes [dict get [::json::json2dict [read $file]] main_string]
-    close $file
+    # The fault patches of tests/faults edit the lines that read the sizes
+    # and check the array, so those keep their text.
+    set sizes [read_sizes main_string]
+    device_of $sizes device
+    foreach key {w l} {size_of $sizes $key}
+    foreach key {segments rows} {fingers_of $sizes $key}
     set device [dict get $sizes device]
     set w [dict get $sizes w]
     set l [dict get $sizes l]
@@ -99,39 +37,27 @@ proc draw {} {
     if {$device ne "sky130_fd_pr__res_xhigh_po_5p73" || $w != 5.73} {
         fail "no layout for $device with w $w"
     }
-    if {$rows < 1 || $segments % $rows != 0} {
+    if {$segments % $rows != 0} {
         fail "$segments segments do not fill $rows rows"
     }
     set per_row [expr {$segments / $rows}]
     set columns [expr {$per_row + 2}]
     set bottom_rows [expr {($rows + 1) / 2}]
-
-    # The pitches restate the spacing rules of the kit's generator, so they
-    # are checked against the bounding box of the array it draws.
-    set column_pitch [expr {$w + 0.48}]
-    set poly_length [expr {$l + 4.16}]
-    set row_pitch [expr {$poly_length + 0.52}]
-    set pad_height 2.045
-    set pad_half_width [expr {$w / 2.0 - 0.02}]
-    set pad_offset [expr {$poly_length / 2.0 - 0.06 - $pad_height / 2.0}]
-    set array_half_width [expr {($columns * $column_pitch - 0.48) / 2.0}]
-    set array_half_height [expr {($rows * $row_pitch - 0.52) / 2.0}]
+    set geometry [array_geometry $device $w $l $columns $rows]
+    set column_pitch [dict get $geometry pitch]
+    set row_pitch [dict get $geometry row_pitch]
 
     # resistor array
     # Segments and dummies share one generated cell and one guard ring, so
     # every segment sees the same neighbours.
-    cellname create main_string
-    load main_string
+    start_cell main_string
     units internal
     set array [magic::gencell_makecell sky130::$device w $w l $l \
         nx $columns m $rows guard 1 full_metal 1 viagl 100 viagr 100]
     load $array
     select top cell
-    set drawn [select bbox]
-    set expected [list [internal [expr {-$array_half_width - 0.83}]] \
-        [internal [expr {-$array_half_height - 0.83}]] \
-        [internal [expr {$array_half_width + 0.83}]] \
-        [internal [expr {$array_half_height + 0.83}]]]
+    set drawn [box values]
+    set expected [array_box $geometry]
     foreach a $drawn b $expected {
         if {abs($a - $b) > 1} {
             fail "array $array spans $drawn, expected $expected"
@@ -141,20 +67,13 @@ proc draw {} {
     select clear
 
     # placement with the origin at the lower left
-    set x0 [expr {$array_half_width + 0.775}]
-    set y0 [expr {$array_half_height + 0.775 + $pin_length}]
+    set half_width [dict get $geometry half_width]
+    set half_height [dict get $geometry half_height]
+    set x0 [expr {$half_width + 0.775}]
+    set y0 [expr {$half_height + 0.775 + $pin_length}]
     set bottom_edge 0.0
     set top_edge [expr {2.0 * $y0}]
-    box values 0 0 0 0
-    getcell $array child 0 0 parent [internal $x0] [internal $y0]
-    set column_x {}
-    set row_y {}
-    for {set c 0} {$c < $columns} {incr c} {
-        lappend column_x [expr {$x0 + ($c - ($columns - 1) / 2.0) * $column_pitch}]
-    }
-    for {set r 0} {$r < $rows} {incr r} {
-        lappend row_y [expr {$y0 + ($r - ($rows - 1) / 2.0) * $row_pitch}]
-    }
+    set array [place_array [dict set geometry cell $array] $x0 $y0]
 
     # Lanes run in the gaps between the columns, so a lane can pass only
     # the row that it serves.
@@ -196,18 +115,19 @@ proc draw {} {
             set edge $top_edge
             set last [expr {$k % $per_row == 0}]
         }
-        set x [gap_x $c $side]
-        set slot [slot $c $side]
-        set y [pad_y $r $from]
-        via $slot $y
-        jog $slot [list $x $x] $y
-        set wide [expr {[pad_y $r $to] + $sign * $clear}]
-        lappend exits [list $node $to [lane $x [expr {$y - $sign * $strip_width / 2.0}] $edge $wide]]
+        set x [gap_x $array $c $side]
+        set slot [slot $array $c $side]
+        set y [pad_y $array $r $from]
+        pad_via $slot $y $via_length $via_width
+        jog metal2 $slot [list $x $x] $y $strip_width
+        set wide [expr {[pad_y $array $r $to] + $sign * $clear}]
+        set strip [lane $x [expr {$y - $sign * $strip_width / 2.0}] $edge $wide $lane_width $strip_width]
+        lappend exits [list $node $to $strip]
         if {!$last} {
-            set landing [slot [expr {$c + $side}] [expr {-$side}]]
-            set y [pad_y $r $to]
-            via $landing $y
-            jog [list $x $x] $landing $y
+            set landing [slot $array [expr {$c + $side}] [expr {-$side}]]
+            set y [pad_y $array $r $to]
+            pad_via $landing $y $via_length $via_width
+            jog metal2 [list $x $x] $landing $y $strip_width
         }
     }
 
@@ -228,15 +148,16 @@ proc draw {} {
             lassign {bottom 1} other sign
             set edge $top_edge
         }
-        set x [gap_x $c $side]
-        set slot [slot $c $side]
-        set y [pad_y $r $at]
-        via $slot $y
-        jog $slot [list $x $x] $y
-        set inner [expr {[pad_y $r $other] - $sign * $strip_width / 2.0}]
-        lappend exits [list $node $at [lane $x $inner $edge [expr {$y + $sign * $clear}]]]
-        set stub [slot $c 0]
-        via $stub $y
+        set x [gap_x $array $c $side]
+        set slot [slot $array $c $side]
+        set y [pad_y $array $r $at]
+        pad_via $slot $y $via_length $via_width
+        jog metal2 $slot [list $x $x] $y $strip_width
+        set inner [expr {[pad_y $array $r $other] - $sign * $strip_width / 2.0}]
+        set strip [lane $x $inner $edge [expr {$y + $sign * $clear}] $lane_width $strip_width]
+        lappend exits [list $node $at $strip]
+        set stub [slot $array $c 0]
+        pad_via $stub $y $via_length $via_width
         set y [expr {$y - $sign * $patch}]
         rect metal2 [lindex $stub 0] [expr {min($y, $edge)}] [lindex $stub 1] [expr {max($y, $edge)}]
         lappend exits [list $node $at $stub]
@@ -246,13 +167,13 @@ proc draw {} {
     # A fold is drawn as one more tap joint: the two lanes of its column meet
     # through a U over the dummy's heads, as long as a lane between the pads
     # of one row, so that every joint carries the same metal.
-    set lane_length [expr {[pad_y 0 top] - [pad_y 0 bottom]}]
+    set lane_length [expr {[pad_y $array 0 top] - [pad_y $array 0 bottom]}]
     set half [expr {$lane_width / 2.0}]
     for {set r 0} {$r < $rows - 1} {incr r} {
         lassign [lindex $place [expr {($r + 1) * $per_row - 1}]] c - direction
-        set x [gap_x $c $direction]
-        set low [pad_y $r top]
-        set high [pad_y [expr {$r + 1}] bottom]
+        set x [gap_x $array $c $direction]
+        set low [pad_y $array $r top]
+        set high [pad_y $array [expr {$r + 1}] bottom]
         set reach [expr {$direction * ($lane_length - ($high - $low)) / 2.0}]
         set middle [expr {($low + $high) / 2.0}]
         lassign [list [expr {$middle - 0.4}] [expr {$middle + 0.4}]] leg1 leg2
@@ -266,16 +187,17 @@ proc draw {} {
     }
 
     # dummies to the guard ring
-    set guard_inner [expr {$array_half_width + 0.45}]
-    set guard_outer [expr {$array_half_width + 0.68}]
-    set guard_bottom [expr {$y0 - $array_half_height - 0.54}]
-    set guard_top [expr {$y0 + $array_half_height + 0.54}]
-    set half_pad [expr {$pad_height / 2.0}]
-    set left [lindex $column_x 0]
-    set right [lindex $column_x end]
+    set guard_inner [expr {$half_width + 0.45}]
+    set guard_outer [expr {$half_width + 0.68}]
+    set guard_bottom [expr {$y0 - $half_height - 0.54}]
+    set guard_top [expr {$y0 + $half_height + 0.54}]
+    set half_pad [expr {[dict get $array pad_height] / 2.0}]
+    set pad_half_width [dict get $array pad_half_width]
+    set left [column_x $array 0]
+    set right [column_x $array [expr {$columns - 1}]]
     for {set r 0} {$r < $rows} {incr r} {
         foreach end {bottom top} {
-            set y [pad_y $r $end]
+            set y [pad_y $array $r $end]
             rect metal1 [expr {$x0 - $guard_outer}] [expr {$y - $half_pad}] \
                 [expr {$left - $pad_half_width + 0.5}] [expr {$y + $half_pad}]
             rect metal1 [expr {$right + $pad_half_width - 0.5}] [expr {$y - $half_pad}] \
@@ -288,28 +210,17 @@ proc draw {} {
         lassign $exit k edge strip
         lassign $strip a b
         if {$edge eq "bottom"} {
-            pin t$k [expr {$k + 1}] metal2 $a $bottom_edge $b [expr {$bottom_edge + $pin_length}]
+            pin t$k metal2 $a $bottom_edge $b [expr {$bottom_edge + $pin_length}] [expr {$k + 1}]
         } else {
-            pin t$k [expr {$k + 1}] metal2 $a [expr {$top_edge - $pin_length}] $b $top_edge
+            pin t$k metal2 $a [expr {$top_edge - $pin_length}] $b $top_edge [expr {$k + 1}]
         }
     }
     set index [expr {$segments + 2}]
-    pin vss $index metal1 [expr {$x0 - $guard_outer}] $guard_bottom [expr {$x0 - $guard_inner}] $guard_top
-    pin vss $index metal1 [expr {$x0 + $guard_inner}] $guard_bottom [expr {$x0 + $guard_outer}] $guard_top
-
-    select top cell
-    set bounds [select bbox]
-    select clear
-    if {[lindex $bounds 2] - [lindex $bounds 0] < 200 || [lindex $bounds 3] - [lindex $bounds 1] < 200} {
-        fail "top cell spans only $bounds"
-    }
+    pin vss metal1 [expr {$x0 - $guard_outer}] $guard_bottom [expr {$x0 - $guard_inner}] $guard_top $index
+    pin vss metal1 [expr {$x0 + $guard_inner}] $guard_bottom [expr {$x0 + $guard_outer}] $guard_top $index
 }
 
-if {[catch draw message]} {
+if {[catch draw_main_string message]} {
     fail $message
 }
-if {[catch {gds write $env(PRISTA_GDS)} message] || ![file exists $env(PRISTA_GDS)]} {
-    file delete -force $env(PRISTA_GDS)
-    fail "no GDS written: $message"
-}
-quit -noprompt
+finish_cell main_string kit

@@ -1,7 +1,6 @@
-package require json
+source $env(PRISTA_ROOT)/layout/lib.tcl
 
 # geometry of the kit's mos generator at 0.15 um length, measured from its output
-set grid 0.005
 set finger_pitch_extra 0.33
 set strip_half 0.115
 set ring_inset 0.57
@@ -14,43 +13,6 @@ set bus_clearance 0.17
 set strap_width 0.26
 set via_pad_width 0.26
 set via_pad_height 0.32
-
-proc fail {message} {
-    puts stderr "layout: $message"
-    exit 1
-}
-
-proc internal {value} {
-    return [expr {round($value / $::grid)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-proc read_sizes {cell} {
-    set path $::env(PRISTA_SIZES)
-    if {[catch {open $path} handle]} {fail "cannot read $path"}
-    set text [read $handle]
-    close $handle
-    if {[catch {json::json2dict $text} sizes]} {fail "$path: not JSON"}
-    if {![dict exists $sizes $cell]} {fail "$path: no entry $cell"}
-    return [dict get $sizes $cell]
-}
-
-proc size_of {sizes key} {
-    if {![dict exists $sizes $key]} {fail "size $key missing"}
-    set value [dict get $sizes $key]
-    if {![string is double -strict $value] || $value <= 0} {fail "size $key is not a positive number"}
-    return $value
-}
 
 # one device of nf fingers, centred on (x, y); returns its drawn geometry
 proc place_mos {name kind device width length fingers x y ring_side} {
@@ -193,80 +155,6 @@ proc place_pair {sizes} {
     return [list $nfet $pfet $strap_y]
 }
 
-proc start_cell {cell} {
-    drc off
-    snap internal
-    load $cell -force
-    box values 0 0 0 0
-}
-
-# The kit names a generated device by a hash of its parameters, so two
-# leaves of one parent could hold different devices under one name. Each
-# takes the name of the cell that draws it instead.
-proc own_devices {cell} {
-    foreach child [cellname list children $cell] {
-        if {[lsearch -index 0 [cellname list property $child] gencell] < 0} continue
-        cellname rename $child ${cell}_[regsub {^sky130_fd_pr__} $child {}]
-    }
-}
-
-# a cell as stored in the GDS it was read from under gds readonly
-proc stored_cell {name} {
-    set properties [concat {*}[cellname list property $name]]
-    if {![dict exists $properties GDS_FILE]} {return ""}
-    set path [dict get $properties GDS_FILE]
-    set start [dict get $properties GDS_START]
-    set handle [open $path rb]
-    seek $handle $start
-    set bytes [read $handle [expr {[dict get $properties GDS_END] - $start}]]
-    close $handle
-    return [list $path $bytes]
-}
-
-# A leaf's GDS, read under gds readonly. Magic keeps only the last copy of
-# a cell that two leaves carry, so every copy must be the same.
-proc read_leaf {path} {
-    set before [dict create]
-    foreach name [cellname list allcells] {
-        set stored [stored_cell $name]
-        if {$stored ne ""} {dict set before $name $stored}
-    }
-    gds read $path
-    dict for {name stored} $before {
-        lassign $stored first bytes
-        if {[lindex [stored_cell $name] 1] ne $bytes} {
-            fail "$name in $path differs from $name in $first"
-        }
-    }
-}
-
-proc finish_cell {cell} {
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    if {$x2 - $x1 < 10 || $y2 - $y1 < 10} {fail "$cell came out empty"}
-    own_devices $cell
-    gds write $::env(PRISTA_GDS)
-    quit -noprompt
-}
-
-proc device_of {sizes key} {
-    if {![dict exists $sizes $key]} {fail "size $key missing"}
-    return [dict get $sizes $key]
-}
-
-proc fingers_of {sizes key} {
-    set value [size_of $sizes $key]
-    if {$value != round($value)} {fail "size $key is not a whole number"}
-    return [expr {int(round($value))}]
-}
-
-proc bounds_of {name} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    return [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $::grid}}]
-}
-
 # two rows of an nfet and a pfet, columns as in place_pair: row a at y = 0,
 # row b under it. Returns the four devices and the strap heights, inner
 # being the side that faces the other row.
@@ -308,7 +196,7 @@ proc place_rows {sizes} {
 }
 
 # vertical metal2 from one strap height to another
-proc riser {x y1 y2} {
+proc strap_riser {x y1 y2} {
     set half [expr {$::via_pad_width / 2.0}]
     set reach [expr {$::strap_width / 2.0}]
     set low [expr {min($y1, $y2) - $reach}]

@@ -11,7 +11,7 @@ set y_xs [concat [strips_to_strap $nfet_a 1 $inner_a] [strips_to_strap $pfet_a 1
 strap [lindex $y_xs 0] [lindex $y_xs end] $inner_a
 set y_xs [strips_to_strap $pfet_b 1 $inner_b]
 strap [lindex $y_xs 0] [lindex $y_xs end] $inner_b
-set y_riser [riser [lindex $y_xs 0] $inner_b $inner_a]
+set y_riser [strap_riser [lindex $y_xs 0] $inner_b $inner_a]
 
 # series node from the even strips of mna to the odd strips of mnb; its riser
 # stands on strip 0, left of the output strap
@@ -20,7 +20,7 @@ strap [lindex $x_xs 0] [lindex $x_xs end] $outer_a
 set x_xs [strips_to_strap $nfet_b 1 $inner_b]
 set first_strip [lindex [dict get $nfet_b strips] 0]
 strap $first_strip [lindex $x_xs end] $inner_b
-riser $first_strip $inner_b $outer_a
+strap_riser $first_strip $inner_b $outer_a
 
 # sources to the rings
 set vss_xs [strips_to_strap $nfet_b 0 $outer_b]

@@ -16,14 +16,14 @@ set y_xs [concat [strips_to_strap $nfet_b 1 $inner_b] [strips_to_strap $pfet_b $
 strap [lindex $y_xs 0] [lindex $y_xs end] $inner_b
 set y_xs [strips_to_strap $nfet_a 1 $inner_a]
 strap [lindex $y_xs 0] [lindex $y_xs end] $inner_a
-set y_riser [riser [lindex $y_xs 0] $inner_b $inner_a]
+set y_riser [strap_riser [lindex $y_xs 0] $inner_b $inner_a]
 
 # series node from mpb up to mpa
 set x_xs [strips_to_strap $pfet_b $last $outer_b]
 strap [lindex $x_xs 0] [lindex $x_xs end] $outer_b
 set x_xs [strips_to_strap $pfet_a $last $inner_a]
 strap [lindex $x_xs 0] [lindex $x_xs end] $inner_a
-riser [lindex $x_xs end] $outer_b $inner_a
+strap_riser [lindex $x_xs end] $outer_b $inner_a
 
 # sources to the rings
 foreach nfet [list $nfet_a $nfet_b] height [list $outer_a $outer_b] {
