@@ -24,11 +24,6 @@ proc um {value} {
     return [expr {$value * $::grid}]
 }
 
-proc numbered {prefix count} {
-    set names {}
-    for {set k 0} {$k < $count} {incr k} {lappend names $prefix$k}
-    return $names
-}
 
 # a pin patch at one end of a horizontal rail
 proc rail_end {rail side} {
@@ -37,13 +32,9 @@ proc rail_end {rail side} {
     return [list [expr {$x2 - $::pin_length}] $y1 $x2 $y2]
 }
 
-proc centre {rect} {
-    lassign $rect x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
 
 # a leaf's bounds and the rectangles of its port labels, in its own um
-proc leaf {name ports} {
+proc gate_leaf {name ports} {
     set path [file join [file dirname $::env(PRISTA_GDS)] $name.gds]
     if {![file exists $path]} {fail "no $path; build the leaf cells first"}
     read_leaf $path
@@ -62,7 +53,7 @@ proc leaf {name ports} {
 
 # a leaf rectangle in the parent, for an instance with its origin at (x, y),
 # flipped about its x axis or not
-proc placed {rect x y flip} {
+proc flipped {rect x y flip} {
     lassign $rect x1 y1 x2 y2
     if {$flip} {
         return [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
@@ -71,8 +62,8 @@ proc placed {rect x y flip} {
 }
 
 # an instance with its origin at (x, y); returns its port rectangles
-proc place {name instance x y flip} {
-    set target [placed [dict get $::leaves $name bounds] $x $y $flip]
+proc place_gate {name instance x y flip} {
+    set target [flipped [dict get $::leaves $name bounds] $x $y $flip]
     box values 0 0 0 0
     getcell $name
     identify $instance
@@ -86,18 +77,12 @@ proc place {name instance x y flip} {
     select clear
     set ports [dict create]
     dict for {port rect} [dict get $::leaves $name] {
-        dict set ports $port [placed $rect $x $y $flip]
+        dict set ports $port [flipped $rect $x $y $flip]
     }
     return $ports
 }
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
-proc vertical {layer x half y1 y2} {
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
 
 # Magic's via1, via2 and via3 are 0.26, 0.28 and 0.32 um squares that need
 # 0.03, 0.045 and 0.03 um more of the lower metal on one axis.
@@ -177,16 +162,13 @@ proc stack_m2_m3 {x y along} {
 }
 
 # metal4 riser from a via3 on (x, y1) to a via3 on (x, y2)
-proc riser {x y1 y2} {
+proc via3_riser {x y1 y2} {
     set half [expr {$::riser_width / 2.0}]
     square via3 $x $y1 0.16
     square via3 $x $y2 0.16
-    vertical metal4 $x $half [expr {min($y1, $y2) - $half}] [expr {max($y1, $y2) + $half}]
+    vertical metal4 $x [expr {min($y1, $y2) - $half}] [expr {max($y1, $y2) + $half}] $::riser_width
 }
 
-proc add_pin {name layer rect} {
-    dict set ::pins $name [list $layer $rect]
-}
 
 proc draw_pins {names} {
     foreach name $names {
@@ -276,7 +258,7 @@ proc draw_tree {inputs out flank reach} {
         set bar {}
         foreach j {0 1 2 3} slot {0 1 3 4} {
             set x [expr {(($radix + 1) * $g + $slot) * $pitch - $lx1}]
-            set ports [place tgate_out gate_1_${g}_$j $x 0 0]
+            set ports [place_gate tgate_out gate_1_${g}_$j $x 0 0]
 
             # input down to the bottom edge on metal3
             lassign [centre [dict get $ports a]] ax ay
@@ -294,7 +276,7 @@ proc draw_tree {inputs out flank reach} {
         }
 
         set x [expr {(($radix + 1) * $g + 2) * $pitch - $lx1}]
-        set ports [place tgate_out gate_2_$g $x 0 1]
+        set ports [place_gate tgate_out gate_2_$g $x 0 1]
         lassign [dict get $ports a] - ay1 - ay2
         if {$ay1 != $by1 || $ay2 != $by2} {fail "tgate_out straps a and b are not mirror images"}
 
@@ -358,7 +340,7 @@ proc draw_decoder {prefix x0 y0 inputs outputs} {
     foreach {type a b out} $gates {
         lassign [dict get $leaves $type bounds] gx1 - gx2
         set x [expr {$left - $gx1}]
-        set ports [place $type ${prefix}_$out $x $y0 0]
+        set ports [place_gate $type ${prefix}_$out $x $y0 0]
         set left [expr {$x + $gx2 + $gate_gap}]
 
         # inputs up to their tracks
@@ -372,7 +354,7 @@ proc draw_decoder {prefix x0 y0 inputs outputs} {
         if {$via_x(b) - $via_x(a) < $riser_width + $riser_space} {fail "$type inputs too close for two metal4 risers"}
         foreach generic [list $a $b] port {a b} {
             stack_m1_m3 $via_x($port) $via_y($port) $via_along($port)
-            riser $via_x($port) $via_y($port) [dict get $track_ys $generic]
+            via3_riser $via_x($port) $via_y($port) [dict get $track_ys $generic]
             dict lappend input_xs $generic $via_x($port)
         }
 
@@ -390,7 +372,7 @@ proc draw_decoder {prefix x0 y0 inputs outputs} {
             set track [dict get $track_ys $generic]
             set half [expr {$riser_width / 2.0}]
             square via3 $pin_x $track 0.16
-            vertical metal4 $pin_x $half [expr {$track - $half}] $top
+            vertical metal4 $pin_x [expr {$track - $half}] $top $riser_width
             dict lappend input_xs $generic $pin_x
             add_pin [dict get $names $generic] metal4 \
                 [list [expr {$pin_x - $half}] [expr {$top - $pin_length}] [expr {$pin_x + $half}] $top]
@@ -422,7 +404,7 @@ if {![dict exists $needs $cell]} {fail "no layout for $cell"}
 gds readonly true
 set leaves [dict create]
 foreach name [dict get $needs $cell] {
-    dict set leaves $name [leaf $name [dict get $ports $name]]
+    dict set leaves $name [gate_leaf $name [dict get $ports $name]]
 }
 set vias [dict create]
 foreach type {nand2 nor2} {
@@ -490,7 +472,7 @@ switch $cell {
             # outputs down to their tracks
             dict for {net pad} [dict get $decoder pads] {
                 lassign $pad x y
-                riser $x $y [dict get $tracks $net y]
+                via3_riser $x $y [dict get $tracks $net y]
                 tap_track $net $x
             }
         }

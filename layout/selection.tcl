@@ -64,17 +64,9 @@ proc pin_of {leaf name} {
     return [dict get $::pins($leaf) $name]
 }
 
-proc centre_x {rectangle} {
-    lassign $rectangle x1 - x2
-    return [expr {($x1 + $x2) / 2.0}]
-}
 
-proc centre_y {rectangle} {
-    lassign $rectangle - y1 - y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
 
-proc place {leaf x y} {
+proc place_origin {leaf x y} {
     box values 0 0 0 0
     getcell $leaf child 0 0 parent [internal $x] [internal $y]
 }
@@ -104,15 +96,7 @@ proc bar_stack {x y} {
     patch via2 $x $y 0.28 0.28
 }
 
-proc horizontal {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
 
-proc vertical {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
 
 proc port_pin {name index layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -218,11 +202,11 @@ foreach net $input_nets index [lsearch -all $input_nets *] {
 set decoder_columns [list $on_x [lrepeat 16 nor2] $off_x [lrepeat 16 nand2] \
     $predecoder_x [lmap gate $predecoder_gates {lindex $gate 0}]]
 foreach y $row_y k [lsearch -all $row_y *] {
-    place tgate $lower_x $y
-    place tgate $upper_x [expr {$y + $upper_raise}]
+    place_origin tgate $lower_x $y
+    place_origin tgate $upper_x [expr {$y + $upper_raise}]
     foreach {x leaves} $decoder_columns {
         set leaf [lindex $leaves $k]
-        place $leaf $x [expr {$y + $decoder_raise($leaf)}]
+        place_origin $leaf $x [expr {$y + $decoder_raise($leaf)}]
     }
 }
 
