@@ -1,5 +1,6 @@
 """The Makefile's entry points as a user of another specification meets them."""
 
+import json
 import os
 import subprocess
 
@@ -23,6 +24,23 @@ def test_layout_with_absolute_sizes(tmp_path, root):
     done = make(root, f"SIZES={sizes}", f"GDSDIR={tmp_path}", f"{tmp_path}/input_inverter.gds")
     assert done.returncode == 0, done.stdout + done.stderr
     assert (tmp_path / "input_inverter.gds").stat().st_size > 0
+
+
+def test_layout_refusal_is_one_line(tmp_path, root):
+    # a 4:1 selection lies outside the search space: make prints the script's line and the log's path
+    sizes = json.loads((root / "specs" / "dac8_sizes.json").read_text())
+    sizes["select_tree"]["radix"] = 4
+    source = tmp_path / "sizes.json"
+    source.write_text(json.dumps(sizes))
+    gds = tmp_path / "gds"
+    done = make(root, f"SIZES={source}", f"GDSDIR={gds}", f"{gds}/selection.gds")
+    assert done.returncode != 0
+    lines = done.stderr.splitlines()
+    refusals = [line for line in lines if line.startswith("layout: ")]
+    assert refusals == ["layout: selection: no layout for a 4:1 selection of 16 segments"], done.stderr
+    assert f"make: selection not drawn; Magic's log is {tmp_path}/layout/selection/magic.out" in lines
+    assert not any("Magic" in line and "log" not in line for line in lines), done.stderr
+    assert not (gds / "selection.gds").exists()
 
 
 def test_layout_without_pdk_root(tmp_path, root):
