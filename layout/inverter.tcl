@@ -17,10 +17,7 @@ set vdd_xs [strips_to_strap $pfet 0 -$strap_y]
 strap [lindex $vdd_xs 0] [ring_landing $pfet right -$strap_y] -$strap_y
 
 # gates joined between the devices
-set n_bus [gate_bus $nfet right]
-set p_bus [gate_bus $pfet left]
-set a_bar [list [lindex $n_bus 0] -0.115 [lindex $p_bus 2] 0.115]
-rect metal1 {*}$a_bar
+set a_bar [gate_row $nfet $pfet]
 
 # ports
 pin a metal1 {*}$a_bar

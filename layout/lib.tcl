@@ -9,6 +9,9 @@ set kit_rules {
     m1.2 {space 0.14}
     m2.2 {space 0.14}
     m3.2 {space 0.3}
+    m4.2 {space 0.3}
+    via.4a {enclosure 0.055}
+    via.5a {enclosure 0.085}
     via2.4 {enclosure 0.04}
     via2.4a {enclosure 0.085}
 }
@@ -19,6 +22,7 @@ proc rule {name} {
 }
 
 # Magic's via cuts are squares of the kit's cut and its least enclosure
+set via_side(via1) 0.26
 set via_side(via2) 0.28
 set via_side(via3) 0.32
 

@@ -10,9 +10,30 @@ set gate_pad_height 0.23
 set gate_pad_half 0.145
 set bus_width 0.23
 set bus_clearance 0.17
-set strap_width 0.26
-set via_pad_width 0.26
-set via_pad_height 0.32
+# an nfet ring's implant edge and a pfet ring's well edge, from the ring's
+# centre; the implant reaches tap_implant past the tap
+set ring_implant 0.21
+set ring_well 0.265
+set tap_implant 0.125
+# chosen room between the nfet's implant and the pfet's well
+set well_gap 0.6
+
+# a sum of rules and choices, as the decimal on the drawing grid that it
+# stands for, so that it compares as that literal would
+proc snapped {value} {
+    return [expr {[format %.3f [round_grid $value]] * 1.0}]
+}
+
+# Magic's via squares need more of the metal below on one axis, via1
+# via.5a - via.4a (and as much of metal2) and via2 via2.4a - via2.4.
+set via_pad_width $via_side(via1)
+set via_pad_height [snapped [expr {$via_side(via1) + 2 * ([rule via.5a] - [rule via.4a])}]]
+set via2_pad_length [snapped [expr {$via_side(via2) + 2 * ([rule via2.4a] - [rule via2.4])}]]
+
+# Straps are as wide as a via1. Where two run at plus and minus strap_y, a
+# via's pad on one must keep m2.2 from the other, which sets strap_y's floor.
+set strap_width $via_side(via1)
+set strap_floor [snapped [expr {($via_pad_height / 2.0 + $strap_width / 2.0 + [rule m2.2]) / 2.0}]]
 
 # one device of nf fingers, centred on (x, y); returns its drawn geometry
 proc place_mos {name kind device width length fingers x y ring_side} {
@@ -130,7 +151,7 @@ proc ring_pin {name mos side} {
     set x [dict get $mos x]
     set y [dict get $mos y]
     set ring_center [expr {$side eq "left" ? $x - $ring : $x + $ring}]
-    pin $name metal1 [expr {$ring_center - 0.115}] [expr {$y - 0.3}] [expr {$ring_center + 0.115}] [expr {$y + 0.3}]
+    pin $name metal1 [expr {$ring_center - $::strip_half}] [expr {$y - 0.3}] [expr {$ring_center + $::strip_half}] [expr {$y + 0.3}]
 }
 
 # an nfet on the left and a pfet on the right, both centred on y = 0, and the
@@ -143,7 +164,7 @@ proc place_pair {sizes} {
     # The pfet's column is set from the ring of a row of fingers, which gives
     # a single-finger nfet 0.02 um more room than it needs and keeps the
     # outline of the cell. Its straps and pins follow its true strips and ring.
-    set spacing [expr {[dict get $nfet ring_x] + 0.21 + 0.6 + 0.265}]
+    set spacing [expr {[dict get $nfet ring_x] + $::ring_implant + $::well_gap + $::ring_well}]
     set nfet [single_finger $nfet $length]
     set pfet_fingers [size_of $sizes nfp]
     set pfet_ring [expr {$pfet_fingers * ($length + $finger_pitch_extra) / 2.0 + $ring_inset}]
@@ -169,16 +190,17 @@ proc place_rows {sizes} {
     set pfet_fingers [fingers_of $sizes nfp]
 
     set nfet_a [single_finger [place_mos mna n $nfet_device $nfet_width $length $nfet_fingers 0 0 left] $length]
-    set spacing [expr {[dict get $nfet_a ring_x] + 0.21 + 0.6 + 0.265}]
+    set spacing [expr {[dict get $nfet_a ring_x] + $::ring_implant + $::well_gap + $::ring_well}]
     set pfet_ring [expr {$pfet_fingers * ($length + $finger_pitch_extra) / 2.0 + $ring_inset}]
     set pfet_x [expr {round(($spacing + $pfet_ring) / 0.01) * 0.01}]
     set pfet_a [single_finger [place_mos mpa p $pfet_device $pfet_width $length $pfet_fingers $pfet_x 0 right] $length]
 
-    # taps of two nfet rings need 0.27 between them; their implants grow
-    # 0.125 past the tap
+    # the nfets' bounds are their implants, so their taps keep difftap.3
+    # apart, with 0.01 um to spare
     lassign [bounds_of mna] - nfet_low - nfet_high
     lassign [bounds_of mpa] - pfet_low - pfet_high
-    set pitch [expr {max($nfet_high - $nfet_low + 0.03, $pfet_high - $pfet_low)}]
+    set tap_gap [snapped [expr {[rule difftap.3] - 2 * $::tap_implant + 0.01}]]
+    set pitch [expr {max($nfet_high - $nfet_low + $tap_gap, $pfet_high - $pfet_low)}]
     set row_b [expr {-ceil($pitch / 0.01) * 0.01}]
     set nfet_b [single_finger [place_mos mnb n $nfet_device $nfet_width $length $nfet_fingers 0 $row_b left] $length]
     set pfet_b [single_finger [place_mos mpb p $pfet_device $pfet_width $length $pfet_fingers $pfet_x $row_b right] $length]
@@ -188,9 +210,8 @@ proc place_rows {sizes} {
     lassign [bounds_of mpb] - - - well_top
     if {$well_top < $well_bottom} {rect nwell $well_x1 $well_top $well_x2 $well_bottom}
 
-    # a via's 0.32 um pad on one strap keeps 0.14 um from the other strap
     set strap_y [expr {floor(min([dict get $nfet_a half], [dict get $pfet_a half]) / 2.0 / $::grid) * $::grid}]
-    if {$strap_y < 0.215} {fail "fingers too narrow for two straps"}
+    if {$strap_y < $::strap_floor} {fail "fingers too narrow for two straps"}
     return [list $nfet_a $pfet_a $nfet_b $pfet_b \
         [expr {-$strap_y}] $strap_y [expr {$row_b + $strap_y}] [expr {$row_b - $strap_y}]]
 }
@@ -210,7 +231,7 @@ proc join_rings {upper lower side} {
     set ring [dict get $upper ring_x]
     set x [dict get $upper x]
     set ring_center [expr {$side eq "left" ? $x - $ring : $x + $ring}]
-    set rail [list [expr {$ring_center - 0.115}] [dict get $lower y] [expr {$ring_center + 0.115}] [dict get $upper y]]
+    set rail [list [expr {$ring_center - $::strip_half}] [dict get $lower y] [expr {$ring_center + $::strip_half}] [dict get $upper y]]
     rect metal1 {*}$rail
     return $rail
 }
@@ -220,7 +241,8 @@ proc gate_row {nfet pfet} {
     set n_bus [gate_bus $nfet right]
     set p_bus [gate_bus $pfet left]
     set y [dict get $nfet y]
-    set bar [list [lindex $n_bus 0] [expr {$y - 0.115}] [lindex $p_bus 2] [expr {$y + 0.115}]]
+    set half [expr {$::bus_width / 2.0}]
+    set bar [list [lindex $n_bus 0] [expr {$y - $half}] [lindex $p_bus 2] [expr {$y + $half}]]
     rect metal1 {*}$bar
     return $bar
 }
