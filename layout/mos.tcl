@@ -172,7 +172,7 @@ proc place_pair {sizes} {
     set pfet [single_finger [place_mos mp p [dict get $sizes pfet] [size_of $sizes wp] $length $pfet_fingers $pfet_x 0 right] $length]
 
     set strap_y [expr {min([dict get $nfet half], [dict get $pfet half]) / 2.0}]
-    if {$strap_y < 0.2} {fail "fingers too narrow for two straps"}
+    if {$strap_y < $::strap_floor} {fail "fingers too narrow for two straps"}
     return [list $nfet $pfet $strap_y]
 }
 
