@@ -78,22 +78,28 @@ proc patch {layer x y width height} {
         [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
 
-# vias from metal level low to level high at one point; the pads meet
-# each metal's minimum area and the vias' directional enclosures
+# vias from metal level low to level high at one point. The metal2 pad
+# holds via1's and via2's longer sides, and the metal3 and metal4 pads
+# meet m3.6 and m4.4a's 0.24 um2.
+set stack_pad_width 0.44
+set stack_pad_height 0.60
 proc stack {x y low high} {
-    if {$low <= 2 && $high >= 2} {patch metal2 $x $y 0.37 0.32}
-    if {$low <= 3 && $high >= 3} {patch metal3 $x $y 0.44 0.60}
-    if {$high >= 4} {patch metal4 $x $y 0.44 0.60}
-    if {$low <= 1 && $high >= 2} {patch via1 $x $y 0.26 0.32}
-    if {$low <= 2 && $high >= 3} {patch via2 $x $y 0.28 0.28}
-    if {$low <= 3 && $high >= 4} {patch via3 $x $y 0.32 0.32}
+    global via_side via_pad_width via_pad_height via2_pad_length stack_pad_width stack_pad_height
+    if {$low <= 2 && $high >= 2} {patch metal2 $x $y $via2_pad_length $via_pad_height}
+    if {$low <= 3 && $high >= 3} {patch metal3 $x $y $stack_pad_width $stack_pad_height}
+    if {$high >= 4} {patch metal4 $x $y $stack_pad_width $stack_pad_height}
+    if {$low <= 1 && $high >= 2} {patch via1 $x $y $via_pad_width $via_pad_height}
+    if {$low <= 2 && $high >= 3} {patch via2 $x $y $via_side(via2) $via_side(via2)}
+    if {$low <= 3 && $high >= 4} {patch via3 $x $y $via_side(via3) $via_side(via3)}
 }
 
 # a via on a horizontal metal1 bar, up to a metal3 stub
+set bar_pad_length 0.40
 proc bar_stack {x y} {
-    patch metal2 $x $y 0.40 0.28
-    patch via1 $x $y 0.32 0.26
-    patch via2 $x $y 0.28 0.28
+    global via_side via_pad_width via_pad_height bar_pad_length
+    patch metal2 $x $y $bar_pad_length $via_side(via2)
+    patch via1 $x $y $via_pad_height $via_pad_width
+    patch via2 $x $y $via_side(via2) $via_side(via2)
 }
 
 
@@ -129,6 +135,9 @@ set row_pitch [expr {ceil($row_pitch / $grid - 1e-6) * $grid}]
 # straps, and the upper column is raised by the same amount so that its nfet
 # bus is tapped at its centre, between the straps.
 set select_offset 1.1
+set select_width 0.4
+# metal4 lines and metal3 stubs run half a stack pad's width past their vias
+set pad_reach [expr {$stack_pad_width / 2.0}]
 set upper_raise $select_offset
 set south_rail 1.0
 set row0 [expr {$south_rail + 4.7}]
@@ -297,21 +306,22 @@ for {set k 0} {$k <= 16} {incr k} {
     set upper_y [expr {[lindex $row_y [expr {$k - 1}]] + $upper_raise + $a_y}]
     horizontal metal2 [expr {$jog_x - $jog_width / 2.0}] [expr {$upper_x + $a_x1 + 0.3}] $upper_y $tap_width
     vertical metal3 $jog_x [expr {$upper_y - 0.3}] [expr {$y + 0.3}] $jog_width
-    patch via2 $jog_x $y 0.28 0.28
-    patch via2 $jog_x $upper_y 0.28 0.28
+    patch via2 $jog_x $y $via_side(via2) $via_side(via2)
+    patch via2 $jog_x $upper_y $via_side(via2) $via_side(via2)
 }
 
 # bottom and top buses
+set via_half [expr {$via_side(via2) / 2.0}]
 set bus_top [expr {$top_row + $upper_raise + $b_y + 0.35}]
 rect metal3 $bottom_x1 0 $bottom_x2 [expr {$top_row + $b_y + 0.35}]
 rect metal3 $top_x1 0 $top_x2 $bus_top
 foreach y $row_y {
     set y_lower [expr {$y + $b_y}]
     horizontal metal2 [expr {$lower_x + $b_x2 - 0.3}] [expr {$bottom_x2 - 0.05}] $y_lower $tap_width
-    rect via2 [expr {$bottom_x1 + 0.1}] [expr {$y_lower - 0.14}] [expr {$bottom_x2 - 0.1}] [expr {$y_lower + 0.14}]
+    rect via2 [expr {$bottom_x1 + 0.1}] [expr {$y_lower - $via_half}] [expr {$bottom_x2 - 0.1}] [expr {$y_lower + $via_half}]
     set y_upper [expr {$y + $upper_raise + $b_y}]
     horizontal metal2 [expr {$top_x1 + 0.05}] [expr {$upper_x + $b_x1 + 0.3}] $y_upper $tap_width
-    rect via2 [expr {$top_x1 + 0.1}] [expr {$y_upper - 0.14}] [expr {$top_x2 - 0.1}] [expr {$y_upper + 0.14}]
+    rect via2 [expr {$top_x1 + 0.1}] [expr {$y_upper - $via_half}] [expr {$top_x2 - 0.1}] [expr {$y_upper + $via_half}]
 }
 
 # select lines
@@ -319,27 +329,29 @@ foreach y $row_y {
 # and stands 0.03 um out on the other side.
 lassign [pin_of tgate en] en_x1 - en_x2
 lassign [pin_of tgate enb] enb_x1 - enb_x2
-set en_x [expr {$en_x1 + 0.13}]
-set enb_x [expr {$enb_x2 - 0.13}]
+set en_x [expr {$en_x1 + $via_side(via1) / 2.0}]
+set enb_x [expr {$enb_x2 - $via_side(via1) / 2.0}]
 set on_riser [expr {$on_x + [centre_x [pin_of nor2 y]]}]
 set off_riser [expr {$off_x + [centre_x [pin_of nand2 y]]}]
 
 # A decoder gate's output riser ends on the outer edges of its inner straps.
-# Where a via's metal2 pad ends short of a strap by less than m2.2's 0.14 um,
-# the pad is run on into the strap.
+# Where a via's metal2 pad ends short of a strap by less than m2.2, the pad
+# is run on into the strap.
 proc riser_stack {leaf x row y} {
+    global strap_width via_pad_height via2_pad_length
     stack $x $y 2 4
     lassign [pin_of $leaf y] - riser_low - riser_high
     set cell_y [expr {$row + $::decoder_raise($leaf)}]
-    set strap_low [expr {$cell_y + $riser_high - $::strap_width}]
-    set strap_high [expr {$cell_y + $riser_low + $::strap_width}]
-    set pad_low [expr {$y - 0.16}]
-    set pad_high [expr {$y + 0.16}]
-    if {$pad_high < $strap_low && $strap_low - $pad_high < 0.14} {
-        rect metal2 [expr {$x - 0.185}] $pad_high [expr {$x + 0.185}] $strap_low
+    set strap_low [expr {$cell_y + $riser_high - $strap_width}]
+    set strap_high [expr {$cell_y + $riser_low + $strap_width}]
+    set pad_low [expr {$y - $via_pad_height / 2.0}]
+    set pad_high [expr {$y + $via_pad_height / 2.0}]
+    set half [expr {$via2_pad_length / 2.0}]
+    if {$pad_high < $strap_low && $strap_low - $pad_high < [rule m2.2]} {
+        rect metal2 [expr {$x - $half}] $pad_high [expr {$x + $half}] $strap_low
     }
-    if {$pad_low > $strap_high && $pad_low - $strap_high < 0.14} {
-        rect metal2 [expr {$x - 0.185}] $strap_high [expr {$x + 0.185}] $pad_low
+    if {$pad_low > $strap_high && $pad_low - $strap_high < [rule m2.2]} {
+        rect metal2 [expr {$x - $half}] $strap_high [expr {$x + $half}] $pad_low
     }
 }
 foreach y $row_y {
@@ -351,8 +363,8 @@ foreach y $row_y {
     }
     riser_stack nor2 $on_riser $y $select_y
     riser_stack nand2 $off_riser $y $select_bar_y
-    horizontal metal4 [expr {$lower_x + $en_x - 0.22}] [expr {$on_riser + 0.22}] $select_y 0.4
-    horizontal metal4 [expr {$lower_x + $enb_x - 0.22}] [expr {$off_riser + 0.22}] $select_bar_y 0.4
+    horizontal metal4 [expr {$lower_x + $en_x - $pad_reach}] [expr {$on_riser + $pad_reach}] $select_y $select_width
+    horizontal metal4 [expr {$lower_x + $enb_x - $pad_reach}] [expr {$off_riser + $pad_reach}] $select_bar_y $select_width
 }
 
 # decoder inputs
@@ -363,11 +375,12 @@ foreach y $row_y {
 # bring them within reach of a via's metal2 pad at the middle of a bar. The
 # via then moves out from the bar, away from the other row, where no strap
 # crosses between the devices.
+set stub_width 0.4
 foreach leaf {nand2 nor2} {
     lassign [pin_of $leaf y] - riser_low - riser_high
     set room [expr {min([centre_y [pin_of $leaf a]] - $riser_high, $riser_low - [centre_y [pin_of $leaf b]])}]
-    # pad half height 0.14, m2.2 space 0.14
-    set shift [expr {max(0.0, 0.28 - $room)}]
+    # the via's metal2 pad, a via2 high, keeps m2.2 from the straps
+    set shift [expr {max(0.0, $via_side(via2) / 2.0 + [rule m2.2] - $room)}]
     set bar_shift($leaf) [expr {ceil($shift / $grid - 1e-6) * $grid}]
 }
 proc input_stub {leaf x row pin net} {
@@ -376,11 +389,11 @@ proc input_stub {leaf x row pin net} {
     set bar_y [expr {$row + $::decoder_raise($leaf) + [centre_y $bar]}]
     set via_y [expr {$pin eq "a" ? $bar_y + $::bar_shift($leaf) : $bar_y - $::bar_shift($leaf)}]
     set line $::line_x($net)
-    if {$via_y != $bar_y} {vertical metal1 $bar_x $bar_y $via_y 0.32}
+    if {$via_y != $bar_y} {vertical metal1 $bar_x $bar_y $via_y $::via_pad_height}
     bar_stack $bar_x $via_y
-    set reach [expr {$line > $bar_x ? 0.22 : -0.22}]
-    horizontal metal3 [expr {$bar_x - $reach}] [expr {$line + $reach}] $via_y 0.4
-    patch via2 $line $via_y 0.28 0.28
+    set reach [expr {$line > $bar_x ? $::pad_reach : -$::pad_reach}]
+    horizontal metal3 [expr {$bar_x - $reach}] [expr {$line + $reach}] $via_y $::stub_width
+    patch via2 $line $via_y $::via_side(via2) $::via_side(via2)
     lappend ::line_ys($net) $via_y
 }
 
@@ -391,12 +404,14 @@ proc input_stub {leaf x row pin net} {
 set stub_low 1e9
 foreach leaf {nand2 nor2} {
     set stub [expr {$decoder_raise($leaf) + [centre_y [pin_of $leaf a]] + $bar_shift($leaf)}]
-    set stub_low [expr {min($stub_low, $stub - 0.2)}]
+    set stub_low [expr {min($stub_low, $stub - $stub_width / 2.0)}]
 }
-# m3.2 space 0.3 from a pad 0.6 um tall
-set out_offset [expr {floor(min($select_offset, $stub_low - 0.6) / $grid + 1e-6) * $grid}]
-# m4.2 space 0.3 from the select bar's pads
-if {$out_offset < 0.8 - $select_offset || $out_offset < 0.6 - $stub_low} {
+# An output's metal3 pads keep m3.2 from the stubs over and under the row,
+# and its metal4 line keeps m4.2 from the select bar's pads.
+set metal3_reach [snapped [expr {$stack_pad_height / 2.0 + [rule m3.2]}]]
+set metal4_reach [snapped [expr {$select_width / 2.0 + $stack_pad_height / 2.0 + [rule m4.2]}]]
+set out_offset [expr {floor(min($select_offset, $stub_low - $metal3_reach) / $grid + 1e-6) * $grid}]
+if {$out_offset < $metal4_reach - $select_offset || $out_offset < $metal3_reach - $stub_low} {
     fail [format "decoder inputs %.3f um from the row, too close for the predecoder's outputs" $stub_low]
 }
 
@@ -419,7 +434,7 @@ foreach y $row_y k [lsearch -all $row_y *] {
     set out_y [expr {$y + $out_offset}]
     riser_stack $leaf $riser $y $out_y
     stack $line_x($out) $out_y 2 4
-    horizontal metal4 [expr {$line_x($out) - 0.22}] [expr {$riser + 0.22}] $out_y 0.4
+    horizontal metal4 [expr {$line_x($out) - $pad_reach}] [expr {$riser + $pad_reach}] $out_y $select_width
     lappend line_ys($out) $out_y
 }
 foreach net $channel_nets {
