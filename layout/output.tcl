@@ -10,12 +10,11 @@ set track_width 0.34
 set track_overhang 0.3
 set track_length 0.8
 set riser_width 0.33
-set riser_space 0.3
 set input_width 0.4
-# pads 0.52 um square for metal3's 0.24 um2 minimum area
+# pads 0.52 um square, over m3.6's 0.24 um2
 set pad_half 0.26
 set pin_length 0.5
-# via1 on a gate's input bar, 0.14 um clear of the gate buses at its ends
+# via1 on a gate's input bar, m1.2 clear of the gate buses at its ends
 set bar_inset 0.5
 set flank 1.0
 set decoder_gap 5.0
@@ -83,32 +82,32 @@ proc place_gate {name instance x y flip} {
 }
 
 
-
-# Magic's via1, via2 and via3 are 0.26, 0.28 and 0.32 um squares that need
-# 0.03, 0.045 and 0.03 um more of the lower metal on one axis.
-
-# metal1 to metal3 on (x, y), widening a 0.23 um bar for via1; the metal2
+# metal1 to metal3 on (x, y), widening a gate's bar for via1; the metal2
 # pad is longer along y or along x
 proc stack_m1_m3 {x y {along y}} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    square via1 $x $y 0.13
+    set half [expr {$::via_side(via1) / 2.0}]
+    set long [expr {$::via_pad_height / 2.0}]
+    rect metal1 [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
+    square via1 $x $y $half
     lassign [m2_pad $along] half_x half_y
     rect metal2 [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-    square via2 $x $y 0.14
+    square via2 $x $y [expr {$::via_side(via2) / 2.0}]
     square metal3 $x $y $::pad_half
 }
 
 # half sizes of via2's metal2 pad
 proc m2_pad {along} {
-    if {$along eq "x"} {return {0.185 0.14}}
-    return {0.14 0.185}
+    set half [expr {$::via_side(via2) / 2.0}]
+    set long [expr {$::via2_pad_length / 2.0}]
+    if {$along eq "x"} {return [list $long $half]}
+    return [list $half $long]
 }
 
 # whether a leaf, loaded as the top cell, has no metal2 or via1 closer
-# than 0.14 um to the rectangle (m2.2 space 0.14); paint that only touches
-# the box is not selected
+# than m2.2 to the rectangle; paint that only touches the box is not
+# selected
 proc clear_of_metal2 {x1 y1 x2 y2} {
-    set reach 0.14
+    set reach [rule m2.2]
     box values [internal [expr {$x1 - $reach}]] [internal [expr {$y1 - $reach}]] \
         [internal [expr {$x2 + $reach}]] [internal [expr {$y2 + $reach}]]
     select area metal2,via1
@@ -148,24 +147,12 @@ proc input_via {type port end} {
     fail "$type input $port: no room for a via to metal3 clear of the gate's metal2"
 }
 
-# via2 on a leaf's metal2 strap (along x) or riser (along y); Magic's drc
-# counts only the top cell's metal2 in the via's surround, so it is
-# repeated here
-proc stack_m2_m3 {x y along} {
-    if {$along eq "x"} {
-        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    } else {
-        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    }
-    square via2 $x $y 0.14
-    square metal3 $x $y $::pad_half
-}
-
 # metal4 riser from a via3 on (x, y1) to a via3 on (x, y2)
 proc via3_riser {x y1 y2} {
     set half [expr {$::riser_width / 2.0}]
-    square via3 $x $y1 0.16
-    square via3 $x $y2 0.16
+    set cut [expr {$::via_side(via3) / 2.0}]
+    square via3 $x $y1 $cut
+    square via3 $x $y2 $cut
     vertical metal4 $x [expr {min($y1, $y2) - $half}] [expr {max($y1, $y2) + $half}] $::riser_width
 }
 
@@ -200,16 +187,19 @@ proc draw_tracks {} {
 }
 
 # a gate bus to the track of net: via1 just past the bus's end, then a
-# metal2 drop
+# metal2 drop as wide as via2
 proc drop {bus net} {
+    global via_side via_pad_height via2_pad_length
     lassign [centre $bus] x
     set top [lindex $bus 3]
-    set via [expr {$top + 0.16}]
-    rect metal1 [expr {$x - 0.13}] [expr {$top - 0.1}] [expr {$x + 0.13}] [expr {$via + 0.16}]
-    square via1 $x $via 0.13
+    set half [expr {$via_side(via1) / 2.0}]
+    set via [expr {$top + $via_pad_height / 2.0}]
+    rect metal1 [expr {$x - $half}] [expr {$top - 0.1}] [expr {$x + $half}] [expr {$via + $via_pad_height / 2.0}]
+    square via1 $x $via $half
     set y [dict get $::tracks $net y]
-    rect metal2 [expr {$x - 0.14}] $top [expr {$x + 0.14}] [expr {$y + 0.185}]
-    square via2 $x $y 0.14
+    set half [expr {$via_side(via2) / 2.0}]
+    rect metal2 [expr {$x - $half}] $top [expr {$x + $half}] [expr {$y + $via2_pad_length / 2.0}]
+    square via2 $x $y $half
     tap_track $net $x
 }
 
@@ -262,7 +252,7 @@ proc draw_tree {inputs out flank reach} {
 
             # input down to the bottom edge on metal3
             lassign [centre [dict get $ports a]] ax ay
-            stack_m2_m3 $ax $ay x
+            via2 $ax $ay x $pad_half
             set half [expr {$input_width / 2.0}]
             rect metal3 [expr {$ax - $half}] $bottom [expr {$ax + $half}] [expr {$ay + $pad_half}]
             add_pin [lindex $inputs [expr {$radix * $g + $j}]] metal3 \
@@ -285,8 +275,8 @@ proc draw_tree {inputs out flank reach} {
 
         # output up to the vout line on metal4
         lassign [centre [dict get $ports b]] ox oy
-        stack_m2_m3 $ox $oy x
-        square via3 $ox $oy 0.16
+        via2 $ox $oy x $pad_half
+        square via3 $ox $oy [expr {$::via_side(via3) / 2.0}]
         lappend vout_xs $ox
         drop [dict get $ports en] s1_$g
         drop [dict get $ports enb] sb1_$g
@@ -308,7 +298,7 @@ proc draw_tree {inputs out flank reach} {
 # p1, n0 and n1, outputs s0..s3 and sb0..sb3. Returns the rails and the
 # centre of every output's metal3 pad.
 proc draw_decoder {prefix x0 y0 inputs outputs} {
-    global leaves gate_gap rail_gap rail_width channel_margin track_pitch track_width bar_inset pin_length riser_width riser_space
+    global leaves gate_gap rail_gap rail_width channel_margin track_pitch track_width bar_inset pin_length riser_width
     set gates {
         nor2 p0 p1 s0  nand2 n0 n1 sb0  nor2 n0 p1 s1  nand2 p0 n1 sb1
         nor2 p0 n1 s2  nand2 n0 p1 sb2  nor2 n0 n1 s3  nand2 p0 p1 sb3
@@ -351,7 +341,7 @@ proc draw_decoder {prefix x0 y0 inputs outputs} {
             set via_y($port) [expr {[lindex [centre $bar] 1] + $dy}]
             set via_along($port) $along
         }
-        if {$via_x(b) - $via_x(a) < $riser_width + $riser_space} {fail "$type inputs too close for two metal4 risers"}
+        if {$via_x(b) - $via_x(a) < $riser_width + [rule m4.2]} {fail "$type inputs too close for two metal4 risers"}
         foreach generic [list $a $b] port {a b} {
             stack_m1_m3 $via_x($port) $via_y($port) $via_along($port)
             via3_riser $via_x($port) $via_y($port) [dict get $track_ys $generic]
@@ -359,7 +349,7 @@ proc draw_decoder {prefix x0 y0 inputs outputs} {
         }
 
         lassign [centre [dict get $ports y]] out_x out_y
-        stack_m2_m3 $out_x $out_y y
+        via2 $out_x $out_y y $::pad_half
         dict set pads [dict get $names $out] [list $out_x $out_y]
 
         power $ports $vss_rail $vdd_rail
@@ -371,7 +361,7 @@ proc draw_decoder {prefix x0 y0 inputs outputs} {
             set pin_x [expr {round(([lindex [dict get $ports vss] 2] + $via_x(a)) / 2.0 / $::grid) * $::grid}]
             set track [dict get $track_ys $generic]
             set half [expr {$riser_width / 2.0}]
-            square via3 $pin_x $track 0.16
+            square via3 $pin_x $track [expr {$::via_side(via3) / 2.0}]
             vertical metal4 $pin_x [expr {$track - $half}] $top $riser_width
             dict lappend input_xs $generic $pin_x
             add_pin [dict get $names $generic] metal4 \
@@ -434,7 +424,7 @@ switch $cell {
         rect metal1 {*}$vdd_rail
         dict for {name pad} $pads {
             lassign $pad x y
-            square via3 $x $y 0.16
+            square via3 $x $y [expr {$via_side(via3) / 2.0}]
             square metal4 $x $y $pad_half
             add_pin $name metal4 [list [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]]
         }
