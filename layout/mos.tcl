@@ -8,14 +8,15 @@ set gate_pad_gap(n) 0.16
 set gate_pad_gap(p) 0.205
 set gate_pad_height 0.23
 set gate_pad_half 0.145
-set bus_width 0.23
-set bus_clearance 0.17
 # an nfet ring's implant edge and a pfet ring's well edge, from the ring's
-# centre; the implant reaches tap_implant past the tap
+# centre, and how far the implant reaches past the tap
 set ring_implant 0.21
 set ring_well 0.265
 set tap_implant 0.125
-# chosen room between the nfet's implant and the pfet's well
+
+# gate bus, and the room between an nfet's implant and a pfet's well
+set bus_width 0.23
+set bus_clearance 0.17
 set well_gap 0.6
 
 # a sum of rules and choices, as the decimal on the drawing grid that it
