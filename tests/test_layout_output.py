@@ -35,5 +35,5 @@ def test_output_refuses_a_binary_tree_in_one_line(root, tmp_path, sizes):
     sizes["output_tree"]["radix"] = 2
     result, gds = run_magic(root, tmp_path, sizes, "output", "output.tcl")
     assert result.returncode != 0
-    assert result.stderr.strip().splitlines() == ["layout: output_tree radix 2: only radix 4 is drawn"]
+    assert result.stderr.strip().splitlines() == ["layout: output: output_tree radix 2: only radix 4 is drawn"]
     assert not gds.exists()
