@@ -85,10 +85,23 @@ set channel_width 0.45
 set main_x [expr {$channel_x + 8 * $channel_pitch + 0.1}]
 # a main string wider than the interpolating string widens the west column
 set select_x [expr {max($select_x, $main_x + $main_width + $reference_width + 4.7)}]
-set right [expr {$select_x + $select_width}]
+
+# The selection's phases rise on metal2 past the output's east end, so an
+# output that reaches under them moves the selection east. The east trunk
+# stands clear of the output and the buffers clear of the west trunk.
 set output_x $edge_trunk
+set phase_west 1e9
+foreach polarity {dp dn} {
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set rect [lindex [dict get [dict get $leaves selection] ports $polarity$bit] 0]
+        lassign [placed selection R0 0 0 $rect] x1
+        set phase_west [expr {min($phase_west, $x1)}]
+    }
+}
+set select_x [expr {max($select_x, $output_x + $output_width + 1.0 - $phase_west)}]
+set right [expr {max($select_x + $select_width, $output_x + $output_width + $east_trunk + 1.0,
+    $edge_trunk + $cell_gap + $buffers_width + 3.5)}]
 set buffers_x [expr {$right - 3.5 - $buffers_width}]
-if {$output_x + $output_width > $right} {fail "output wider than the selection row"}
 
 # phase tracks
 # The buffers' phases rise on metal2 to metal3 tracks; d0..d3's go on up to
@@ -222,8 +235,8 @@ rect via3 [expr {$stub_x + 0.45}] [expr {$bus_low + 0.15}] [expr {$stub_x + 1.15
 # t8..t15 leave the east face on metal2 and jog on metal3 to the selection's
 # taps. t0..t7 leave the west face, run down on metal4 in a channel west of
 # the string, and in on metal3 below it.
-# t0 and t1 reach the selection beside the interpolating string, so they
-# pass above it and drop on metal4 east of its bodies. Every tap lands on
+# The lowest taps reach the selection beside the interpolating string, so
+# they pass above it and drop on metal4 east of its bodies. Every tap lands on
 # the selection's metal2 strap just inside its west edge, and no wire of
 # this cell crosses a resistor body of either string.
 set landing_x [expr {$select_x + 0.8}]
@@ -285,11 +298,40 @@ lassign $vrefn_riser x1 - x2
 add_pin vrefn metal2 [list $x1 [expr {$top_edge - $pin_length}] $x2 $top_edge]
 
 # west channel
-# One metal4 track a tap west of the string, t0 nearest it; t0 and t1 turn
-# east above the interpolating string.
+# One metal4 track a tap west of the string, t0 nearest it. The taps whose
+# landings would cross the interpolating string turn east above it and drop
+# on metal4 east of its bodies: the first beside the selection, the second
+# between the units and the end piece. Their lines run over the landings of
+# the taps that drop further west, so they keep a metal3 space above those
+# landings and below the next tap's.
 set interp_top [expr {$select_y + $interp_height}]
-set pass_y [list [expr {$interp_top + 0.8}] [expr {$interp_top + 0.8 + $tap_pitch}]]
-set drop_x [list [expr {$select_x - $cell_gap / 2.0}] [expr {$select_x - $cell_gap - 4.5}]]
+set drop_x [list [expr {$select_x - $cell_gap / 2.0}] [expr {$interp_x + $interp_width - 4.5}]]
+set landing_gap [expr {$tap_width + [rule m3.2]}]
+set pass_low [expr {$interp_top + 0.8}]
+set passing 0
+for {set k 0} {$k < 8} {incr k} {
+    set to_y [select_tap $k]
+    if {$passing == 0} {
+        if {$to_y - $tap_width / 2.0 >= $interp_top} break
+    } elseif {$to_y - ($pass_low + ($passing - 1) * $tap_pitch) >= $landing_gap} {
+        break
+    }
+    if {$passing > 0} {set pass_low [expr {max($pass_low, $to_y + $landing_gap)}]}
+    incr passing
+}
+if {$passing > [llength $drop_x]} {
+    set last t[expr {$passing - 1}]
+    fail "selection taps t0 to $last land beside the interpolating string, and only [llength $drop_x] can pass above it"
+}
+# the landings pass under the main string's guard ring, and at most a long
+# fold's metal2 hangs lower
+set pass_top [expr {$pass_low + ($passing - 1) * $tap_pitch}]
+set landing_top [expr {max($pass_top, [select_tap 7]) + $tap_width / 2.0}]
+set ring_foot [lindex [pin_rect $main vss 0] 1]
+if {$landing_top + [rule m3.2] > $ring_foot} {
+    fail [format "the main string's taps t0 to t7 reach up to %.2f um, less than a metal3 space under its guard ring at %.2f um" \
+        $landing_top $ring_foot]
+}
 for {set k 0} {$k < 8} {incr k} {
     lassign [pin_rect $main t$k 0] fx1 fy1 fx2 fy2
     set from_y [expr {($fy1 + $fy2) / 2.0}]
@@ -299,8 +341,8 @@ for {set k 0} {$k < 8} {incr k} {
     via2 $face_x $from_y x
     horizontal metal3 [expr {$x - 0.22}] [expr {$face_x + 0.26}] $from_y $tap_width
     via3 $x $from_y
-    if {$k < 2} {
-        set turn_y [lindex $pass_y $k]
+    if {$k < $passing} {
+        set turn_y [expr {$pass_low + $k * $tap_pitch}]
         set drop [lindex $drop_x $k]
         vertical metal4 $x $from_y $turn_y $channel_width
         via3 $x $turn_y
@@ -346,6 +388,9 @@ set east_x1 [expr {$right - $east_trunk}]
 lassign [pin_rect $buffer vss] x1 y1 x2 y2
 rect metal1 [expr {$x2 - 0.5}] $y1 $right $y2
 rect metal1 $east_x1 0 $right [expr {$select_y + 0.5}]
+if {$select_x + $select_width < $right} {
+    rect metal1 [expr {$select_x + $select_width - 0.5}] $select_y $right [expr {$select_y + 0.5}]
+}
 
 set output_line [list [expr {$output_top + 0.3}] [expr {$output_top + 0.3 + $quiet_width}]]
 set ring_line [list [expr {[lindex $output_line 1] + 0.4}] [expr {[lindex $output_line 1] + 0.4 + $quiet_width}]]
