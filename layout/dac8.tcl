@@ -83,8 +83,86 @@ set channel_x 0.5
 set channel_pitch 0.75
 set channel_width 0.45
 set main_x [expr {$channel_x + 8 * $channel_pitch + 0.1}]
-# a main string wider than the interpolating string widens the west column
-set select_x [expr {max($select_x, $main_x + $main_width + $reference_width + 4.7)}]
+# jog columns
+# t8..t15 jog on metal3 between the main string's east face and the
+# selection, each from its face pin to its selection tap, and then run east
+# to the selection. A jog that spans the height of another tap's run must
+# stand west of that tap's jog, and jogs that never meet share a column. The
+# spans are taken with the selection at y = 0: the main string's height
+# follows the selection's. t16 and t0..t7 reach the selection from west of
+# every jog, so no jog may span their heights.
+set main_ports [dict get [dict get $leaves main_string] ports]
+set select_ports [dict get [dict get $leaves selection] ports]
+set main_rel [expr {[lindex [pin_rect $select_ports vdd] 1] - 0.4 - $main_height}]
+set reach [expr {$tap_width + [rule m3.2]}]
+proc tap_heights {k} {
+    set face [lindex [lsort -real -index 0 [lmap rect [dict get $::main_ports t$k] {placed main_string R90 0 $::main_rel $rect}]] end]
+    set tap [placed selection R0 0 0 [lindex [dict get $::select_ports t$k] 0]]
+    return [list [centre_y $face] [centre_y $tap]]
+}
+proc spans {j y} {
+    lassign $::jog_span($j) low high
+    return [expr {$y > $low - $::reach && $y < $high + $::reach}]
+}
+set jogs {}
+for {set k 8} {$k < 16} {incr k} {
+    lassign [tap_heights $k] from to
+    set tap_height($k) $to
+    if {abs($from - $to) < 0.6} continue
+    set jog_span($k) [list [expr {min($from, $to)}] [expr {max($from, $to)}]]
+    lappend jogs $k
+}
+foreach k [concat 16 0 1 2 3 4 5 6 7] {
+    lassign [tap_heights $k] - y
+    foreach j $jogs {
+        if {[spans $j $y]} {fail "main tap t$j jogs across the height of t$k (main segment [size_of [read_sizes main_string] l] um)"}
+    }
+}
+set columns 0
+set placed_jogs {}
+while {[llength $placed_jogs] < [llength $jogs]} {
+    set ready {}
+    foreach k $jogs {
+        if {$k in $placed_jogs} continue
+        set waits 0
+        foreach j $jogs {
+            if {$j != $k && !($j in $placed_jogs) && [spans $k $tap_height($j)]} {set waits 1}
+        }
+        if {!$waits} {lappend ready $k}
+    }
+    if {$ready eq ""} {fail "main taps t8..t15 have no order of jog columns"}
+    # counted from the east, as far east as each jog may stand
+    foreach k $ready {
+        set depth 0
+        foreach j $placed_jogs {
+            if {[spans $k $tap_height($j)]} {set depth [expr {max($depth, $jog_depth($j) + 1)}]}
+        }
+        lassign $jog_span($k) low high
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach j $placed_jogs {
+                lassign $jog_span($j) other_low other_high
+                if {$jog_depth($j) == $depth && $low < $other_high + $reach && $other_low < $high + $reach} {
+                    incr depth
+                    set moved 1
+                }
+            }
+        }
+        set jog_depth($k) $depth
+        set columns [expr {max($columns, $depth + 1)}]
+        lappend placed_jogs $k
+    }
+}
+foreach k $jogs {
+    set jog_column($k) [expr {$columns - 1 - $jog_depth($k)}]
+}
+puts "dac8: jog columns [lmap k $jogs {format t%d:%d $k $jog_column($k)}] of $columns"
+
+# a main string wider than the interpolating string widens the west column,
+# and so do more than two jog columns
+set jog_pitch 1.6
+set select_x [expr {max($select_x, $main_x + $main_width + $reference_width + 4.7 + max(0, $columns - 2) * $jog_pitch)}]
 
 # The selection's phases rise on metal2 past the output's east end, so an
 # output that reaches under them moves the selection east. The east trunk
@@ -252,7 +330,6 @@ proc select_tap {k} {
 lassign [pin_rect $main t16 end] fx1 fy1 fx2 fy2
 set east_face $fx2
 set jog_far [expr {$select_x - 1.0 - $tap_width / 2.0}]
-set jog_near [expr {$jog_far - 1.6}]
 for {set k 8} {$k < 16} {incr k} {
     lassign [pin_rect $main t$k end] fx1 fy1 fx2 fy2
     set from_y [expr {($fy1 + $fy2) / 2.0}]
@@ -262,7 +339,7 @@ for {set k 8} {$k < 16} {incr k} {
         rect metal2 [expr {$fx2 - 0.1}] [expr {min($fy1, $sy1)}] [expr {$select_x + 0.6}] [expr {max($fy2, $sy2)}]
         continue
     }
-    set x [expr {$k == 15 ? $jog_near : $jog_far}]
+    set x [expr {$jog_far - ($columns - 1 - $jog_column($k)) * $jog_pitch}]
     horizontal metal2 [expr {$fx2 - 0.1}] [expr {$x + $tap_width / 2.0}] $from_y $tap_width
     via2 $x $from_y x
     vertical metal3 $x [expr {min($from_y, $to_y) - $tap_width / 2.0}] [expr {max($from_y, $to_y) + $tap_width / 2.0}] $tap_width

@@ -31,7 +31,9 @@ The first writes `tests/cases/spec_vref1_sizes.json` and its report, the second 
 
 `python -m prista.check --help` gives the model check's usage. It can be started from any folder. The specification and sizes files are taken relative to the current folder, and each design's netlists and runs go into `build/model-check/NAME` of the project that holds the `prista` package, where `signoff sim` runs. It prints a table of model, ngspice and ratio for each design on standard output. A check that cannot run exits 1 with one line `model-check: cannot run: ...` on standard error. One such case is a copy of the package whose parent folder holds no `signoff/dac8.toml`, and so is not the project.
 
-The layouts do not yet follow other sizes, and `signoff/pending` lists it. For this design, whose selection gates are 60/240 µm, `make layout SIZES=$PWD/tests/cases/spec_vref1_sizes.json GDSDIR=build/vref1/gds` draws every leaf cell, `main_string`, `interp_string` and `bit_buffers`, and then stops at `selection`. It prints the last 30 lines of Magic's log, ending in `layout: nand2 and nor2 outputs differ in height`, and make exits 2 without trying `output`. With `make -k` the same run goes on to `output`, which stops with `layout: decoders wider than the tree`, and make ends with `Target 'layout' not remade because of errors`. `dac8`, which needs both, is not tried.
+The layout scripts draw every size that `prista size` may choose: its search space is written once, in `prista/space.py`, and the sizer searches nothing outside it. `make layout SIZES=tests/cases/spec_vref1_sizes.json GDSDIR=build/vref1/gds` draws that design whole. A size that a script still cannot draw stops `make` with one line from the script, `layout: CELL: ` and the reason, for example `layout: selection: no layout for a 4:1 selection of 16 segments`, followed by `make: CELL not drawn; Magic's log is ...` with the path of Magic's log, which is not printed.
+
+`make design-NAME` writes the netlists of `tests/cases/spec_NAME_sizes.json` into `build/designs/NAME/netlist`, draws it into `build/designs/NAME/gds`, and runs `signoff run signoff/dac8.toml --only drc,lvs,pex` on it under the name `dac8-NAME` (`-D variant=-NAME`), so that dac8's own report in `build/signoff/dac8` stays. `make designs` does so for the three designs that stress the layout generators: `vref1` (vrefp 1.0 V, 60/240 µm selection gates), `dnl025` (a DNL row of 0.25 LSB, 80/320 µm selection gates, the widest that the sizer chooses) and `iref30` (a reference current row of 30 µA, 11 µm main segments). `make space` draws the four corners of the search space that `python -m prista.space build/space` writes and judges each by drc and lvs under `dac8-space_NAME`. No CI run starts these two targets; `make test` runs `make design-dnl025 CHECKS=drc,lvs`, the design that differs from dac8 in the most cells' sizes.
 
 ## Tools
 
