@@ -114,8 +114,16 @@ at the top edge, where the decoders take them.
 selection
 ---------
 
-The selection is 16 rows at a pitch of 8.39 µm, the height of a NAND2, so that
-the decoder gates abut from row to row. Row k holds lower gate k, upper gate k
+The selection is 16 rows. Their pitch is the least that keeps apart the gates
+of every column (NOR2 over NOR2, NAND2 over NAND2, and in the predecoder
+column NAND2 over NOR2), and never less than the height of a ``tgate``: 8.39
+µm for the committed sizes, where the decoder gates abut from row to row, and
+7.58 to 8.22 µm at the other tree scales of the search space (the selection
+drawn from the committed sizes at each scale, 2026-12-25, drc and lvs clean).
+Each decoder gate
+is centred on its own output riser, so a NAND2 and a NOR2 of different heights
+share a row, and their supply rails and wells are joined across any gap
+between rows. Row k holds lower gate k, upper gate k
 (1.1 µm higher), and the NOR2 and NAND2 that drive select line k and its
 complement. Each select line runs straight along its row on metal4, with vias
 down to the gate buses. Each main tap enters on metal2 at the west edge
@@ -133,11 +141,15 @@ the two cells.
 output
 ------
 
-The 20 ``tgate_out`` gates sit in one row at a pitch of 5.76 µm. In each group
+The 20 ``tgate_out`` gates sit in one row, at a pitch of 5.76 µm for the
+committed sizes. In each group
 of five the second-level gate sits in the middle, flipped, so that one metal2
 bar at the height of the b straps forms the group's inner node. A channel of 16
 metal3 select tracks lies above the row, and the two ``decoder4`` rows above
-it. i0 to i15 enter on metal3 at the bottom edge, vout leaves on metal4 at the
+it, side by side over the middle of the tree. Where the decoders are wider
+than the tree (selection gates of 60/240 µm and more with output gates of
+2.5/10 µm), the cell takes their width, and the tree's vdd rail and the vout
+line run on to its east end. i0 to i15 enter on metal3 at the bottom edge, vout leaves on metal4 at the
 right edge, and the phases enter on metal4 at the top edge. The tree's vss rail
 and the decoders' vss rail are not joined in the cell. Each ends in a vss pin
 at the left edge, so that the decoders' switching current stays out of the
