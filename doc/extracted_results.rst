@@ -14,6 +14,14 @@ vdd on metal1 at the south end of the west edge and vss on metal1 at the east
 edge (*dac8 cells as drawn*, supplies of the top cell); vrefn and vss are
 separate nets.
 
+The floorplan follows the cells' sizes. A main string wider than the
+interpolating string widens the west column, and an output that would reach
+under the selection's phase pins moves the selection east, since those phases
+rise on metal2 past the output's east end. The lowest main taps, whose
+landings would cross the interpolating string, pass above it on lines that
+keep a metal3 space from every landing, so their number follows the string's
+height.
+
 Extraction
 ----------
 

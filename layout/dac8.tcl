@@ -31,6 +31,20 @@ if {$segments != 16 || $taps != 16 || $select_radix != 16 || $output_radix != 4}
 set cell $env(PRISTA_CELL)
 if {$cell ne "dac8"} {fail "no layout for $cell"}
 
+# A track runs past both of its vias, and a track between two vias that
+# nearly line up is drawn longer, to metal3's least area.
+proc track_span {from to} {
+    set x1 [expr {min($from, $to) - $::track_overhang}]
+    set x2 [expr {max($from, $to) + $::track_overhang}]
+    set short [expr {[rule m3.6] / $::track_width - ($x2 - $x1)}]
+    if {$short > 0} {
+        set reach [expr {ceil($short / 2.0 / $::grid + 1) * $::grid}]
+        set x1 [expr {$x1 - $reach}]
+        set x2 [expr {$x2 + $reach}]
+    }
+    return [list $x1 $x2]
+}
+
 # tracks of a channel: each net an interval of x, packed low to high so that
 # intervals on one track keep a metal3 space apart
 proc pack {intervals} {
@@ -93,7 +107,7 @@ set output_x $edge_trunk
 set phase_west 1e9
 foreach polarity {dp dn} {
     for {set bit 0} {$bit < 4} {incr bit} {
-        set rect [lindex [dict get [dict get $leaves selection] ports $polarity$bit] 0]
+        set rect [pin_rect [dict get [dict get $leaves selection] ports] $polarity$bit]
         lassign [placed selection R0 0 0 $rect] x1
         set phase_west [expr {min($phase_west, $x1)}]
     }
@@ -128,7 +142,7 @@ foreach polarity {dp dn} {
         }
         dict set phase_from $net $bx
         dict set phase_to $net $tx
-        lappend phase_intervals [list $net [expr {min($bx, $tx) - $track_overhang}] [expr {max($bx, $tx) + $track_overhang}]]
+        lappend phase_intervals [list $net {*}[track_span $bx $tx]]
     }
 }
 lassign [pack $phase_intervals] phase_tracks phase_track
@@ -151,7 +165,7 @@ for {set k 0} {$k < $taps} {incr k} {
     set ox [expr {($x1 + $x2) / 2.0}]
     dict set fan_from $net $ix
     dict set fan_to $net $ox
-    lappend fan_intervals [list $net [expr {min($ix, $ox) - $track_overhang}] [expr {max($ix, $ox) + $track_overhang}]]
+    lappend fan_intervals [list $net {*}[track_span $ix $ox]]
 }
 lassign [pack $fan_intervals] fan_tracks fan_track
 set fan_y0 [expr {$output_top + 1.0}]
@@ -175,7 +189,7 @@ dict for {net track} $phase_track {
     set y [expr {$phase_y0 + $track * $track_pitch}]
     set bx [dict get $phase_from $net]
     set tx [dict get $phase_to $net]
-    horizontal metal3 [expr {min($bx, $tx) - $track_overhang}] [expr {max($bx, $tx) + $track_overhang}] $y $track_width
+    horizontal metal3 {*}[track_span $bx $tx] $y $track_width
     set pin [pin_rect $buffer $net]
     vertical metal2 $bx [expr {[lindex $pin 1]}] [expr {$y + 0.185}] [expr {[lindex $pin 2] - [lindex $pin 0]}]
     via2 $bx $y y 0
@@ -196,7 +210,7 @@ dict for {net track} $fan_track {
     set y [expr {$fan_y0 + $track * $track_pitch}]
     set ix [dict get $fan_from $net]
     set ox [dict get $fan_to $net]
-    horizontal metal3 [expr {min($ix, $ox) - $track_overhang}] [expr {max($ix, $ox) + $track_overhang}] $y $track_width
+    horizontal metal3 {*}[track_span $ix $ox] $y $track_width
     set pin [pin_rect $interp $net]
     vertical metal2 $ix [expr {$y - 0.185}] [lindex $pin 3] $line_width
     via2 $ix $y y 0

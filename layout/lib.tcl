@@ -9,6 +9,7 @@ set kit_rules {
     m1.2 {space 0.14}
     m2.2 {space 0.14}
     m3.2 {space 0.3}
+    m3.6 {area 0.24}
     via2.4 {enclosure 0.04}
     via2.4a {enclosure 0.085}
 }
