@@ -418,6 +418,12 @@ set decoder_line [list [expr {$y2 - $y1 + 1.5}] [expr {$east_x1 - $x2 - 0.3}]]
 
 set spine [list [expr {$select_x - $cell_gap - 0.57}] [expr {$select_x - 0.27}]]
 lassign $spine spine_x1 spine_x2
+# A spine that the west column's width moves just off the interpolating
+# string's ring is widened back over it, to avoid a notch under m1.2.
+set interp_east [expr {$interp_x + $interp_width}]
+if {$spine_x1 > $interp_east - 0.57 + $grid && $spine_x1 < $interp_east + [rule m1.2]} {
+    set spine_x1 [expr {$interp_east - 0.57}]
+}
 rect metal1 $spine_x1 [lindex $ring_line 0] $east_x1 [lindex $ring_line 1]
 lassign [pin_rect $main vss] x1 y1 x2 main_vss_y
 rect metal1 $spine_x1 [lindex $ring_line 0] $spine_x2 $main_vss_y
