@@ -31,6 +31,20 @@ if {$segments != 16 || $taps != 16 || $select_radix != 16 || $output_radix != 4}
 set cell $env(PRISTA_CELL)
 if {$cell ne "dac8"} {fail "no layout for $cell"}
 
+# A track runs past both of its vias, and a track between two vias that
+# nearly line up is drawn longer, to metal3's least area.
+proc track_span {from to} {
+    set x1 [expr {min($from, $to) - $::track_overhang}]
+    set x2 [expr {max($from, $to) + $::track_overhang}]
+    set short [expr {[rule m3.6] / $::track_width - ($x2 - $x1)}]
+    if {$short > 0} {
+        set reach [expr {ceil($short / 2.0 / $::grid + 1) * $::grid}]
+        set x1 [expr {$x1 - $reach}]
+        set x2 [expr {$x2 + $reach}]
+    }
+    return [list $x1 $x2]
+}
+
 # tracks of a channel: each net an interval of x, packed low to high so that
 # intervals on one track keep a metal3 space apart
 proc pack {intervals} {
@@ -171,7 +185,7 @@ set output_x $edge_trunk
 set phase_west 1e9
 foreach polarity {dp dn} {
     for {set bit 0} {$bit < 4} {incr bit} {
-        set rect [lindex [dict get [dict get $leaves selection] ports $polarity$bit] 0]
+        set rect [pin_rect [dict get [dict get $leaves selection] ports] $polarity$bit]
         lassign [placed selection R0 0 0 $rect] x1
         set phase_west [expr {min($phase_west, $x1)}]
     }
@@ -206,7 +220,7 @@ foreach polarity {dp dn} {
         }
         dict set phase_from $net $bx
         dict set phase_to $net $tx
-        lappend phase_intervals [list $net [expr {min($bx, $tx) - $track_overhang}] [expr {max($bx, $tx) + $track_overhang}]]
+        lappend phase_intervals [list $net {*}[track_span $bx $tx]]
     }
 }
 lassign [pack $phase_intervals] phase_tracks phase_track
@@ -229,7 +243,7 @@ for {set k 0} {$k < $taps} {incr k} {
     set ox [expr {($x1 + $x2) / 2.0}]
     dict set fan_from $net $ix
     dict set fan_to $net $ox
-    lappend fan_intervals [list $net [expr {min($ix, $ox) - $track_overhang}] [expr {max($ix, $ox) + $track_overhang}]]
+    lappend fan_intervals [list $net {*}[track_span $ix $ox]]
 }
 lassign [pack $fan_intervals] fan_tracks fan_track
 set fan_y0 [expr {$output_top + 1.0}]
@@ -253,7 +267,7 @@ dict for {net track} $phase_track {
     set y [expr {$phase_y0 + $track * $track_pitch}]
     set bx [dict get $phase_from $net]
     set tx [dict get $phase_to $net]
-    horizontal metal3 [expr {min($bx, $tx) - $track_overhang}] [expr {max($bx, $tx) + $track_overhang}] $y $track_width
+    horizontal metal3 {*}[track_span $bx $tx] $y $track_width
     set pin [pin_rect $buffer $net]
     vertical metal2 $bx [expr {[lindex $pin 1]}] [expr {$y + 0.185}] [expr {[lindex $pin 2] - [lindex $pin 0]}]
     via2 $bx $y y 0
@@ -274,7 +288,7 @@ dict for {net track} $fan_track {
     set y [expr {$fan_y0 + $track * $track_pitch}]
     set ix [dict get $fan_from $net]
     set ox [dict get $fan_to $net]
-    horizontal metal3 [expr {min($ix, $ox) - $track_overhang}] [expr {max($ix, $ox) + $track_overhang}] $y $track_width
+    horizontal metal3 {*}[track_span $ix $ox] $y $track_width
     set pin [pin_rect $interp $net]
     vertical metal2 $ix [expr {$y - 0.185}] [lindex $pin 3] $line_width
     via2 $ix $y y 0
@@ -481,6 +495,12 @@ set decoder_line [list [expr {$y2 - $y1 + 1.5}] [expr {$east_x1 - $x2 - 0.3}]]
 
 set spine [list [expr {$select_x - $cell_gap - 0.57}] [expr {$select_x - 0.27}]]
 lassign $spine spine_x1 spine_x2
+# A spine that the west column's width moves just off the interpolating
+# string's ring is widened back over it, to avoid a notch under m1.2.
+set interp_east [expr {$interp_x + $interp_width}]
+if {$spine_x1 > $interp_east - 0.57 + $grid && $spine_x1 < $interp_east + [rule m1.2]} {
+    set spine_x1 [expr {$interp_east - 0.57}]
+}
 rect metal1 $spine_x1 [lindex $ring_line 0] $east_x1 [lindex $ring_line 1]
 lassign [pin_rect $main vss] x1 y1 x2 main_vss_y
 rect metal1 $spine_x1 [lindex $ring_line 0] $spine_x2 $main_vss_y
