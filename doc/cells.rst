@@ -156,6 +156,51 @@ at the left edge, so that the decoders' switching current stays out of the
 rail that ties the tree's bulk; the cell's extraction joins the two through
 the substrate, as lvs sees it.
 
+Other sizes
+-----------
+
+Every layout script draws what the sizes file says, within the search space of
+``prista size`` (``prista/space.py``: main segments of 1 to 40 µm, units of 10
+to 40 kΩ with end pieces from 1 µm, selection gates of 20/80 to 80/320 µm,
+output gates of 2.5/10 to 10/40 µm in an output tree of radix 4). The scripts share one Tcl
+library, ``layout/lib.tcl``, which holds the kit's rule numbers that they use,
+and no script defines a procedure of its own under another's name
+(``tests/test_layout_library.py``). The top cell widens its west column for a
+long main string or for more jog columns of t8 to t15, and its row for a wide
+output cell.
+
+Three designs besides dac8 stress the generators. Each was drawn whole and
+judged by ``make designs`` on 2026-12-25 at commit 0c45dab, which runs
+``signoff run signoff/dac8.toml --only drc,lvs,pex -D variant=-NAME -D
+netlists=build/designs/NAME/netlist -D gds=build/designs/NAME/gds -D
+bench_netlist=`` for each. All three passed drc, lvs and pex on every cell
+(12 of 12 items each). The area is signoff's ``dac8.area_um2``.
+
+==========  ===============================================  =============  ===========
+design      what differs from dac8                           selection      dac8 area
+                                                             (µm²)          (µm²)
+==========  ===============================================  =============  ===========
+dac8        (the committed sizes)                            15405          28690
+``vref1``   vrefp 1.0 V: gates 60/240 µm, NAND2 2.4/9.6 µm,  17083          31181
+            main segments 4.5 µm
+``dnl025``  a DNL row of 0.25 LSB: gates 80/320 µm, NAND2    20066          35849
+            3.2/12.8 µm, unit 37.5 kΩ with longer end pieces
+``iref30``  a reference current row of 30 µA: main           15405          30813
+            segments 11 µm
+==========  ===============================================  =============  ===========
+
+``make test`` draws ``dnl025``, which differs from dac8 in the most cells'
+sizes, and judges it by drc and lvs under the name ``dac8-dnl025``, so that a
+generator that draws only the committed sizes fails CI. ``make space`` draws
+the four corners of the search space and judges each by drc and lvs. In the
+run of 0c45dab the corners ``least`` (23018 µm²), ``most`` (48973 µm²) and
+``wide_decoders`` (35591 µm²) passed both on every cell. ``wide_tree`` (main
+segments 40 µm, units of 40 kΩ with 1 µm end pieces, 20/80 µm selection gates
+and 10/40 µm output gates) is not drawn: with the selection's rows at 7.58 µm
+the taps t0 to t2 land beside the interpolating string, where only two taps
+can pass above it, and the top cell stops with one line saying so. It stands
+in ``signoff/pending``.
+
 Resistor bodies clear of metal
 ------------------------------
 

@@ -9,7 +9,7 @@ On a fresh machine, from the project's root:
     make
     make test
 
-`make` creates the virtual environment `.venv` with the command `.venv/bin/prista`, writes every netlist and `conditions.spice` under `netlist/` from `specs/dac8_sizes.json`, draws every layout into `build/gds/`, and writes the extracted netlist of dac8 that the benches simulate, `build/extracted/dac8_merged.spice`. `make test` runs the unit tests, among them the sizing model against ngspice on the one design of `tests/cases/model_*.json` whose predicted figures lie farthest from dac8's (`python -m prista.check ... --cases-only --farthest`), and then `signoff run signoff/dac8.toml`, and fails when either fails.
+`make` creates the virtual environment `.venv` with the command `.venv/bin/prista`, writes every netlist and `conditions.spice` under `netlist/` from `specs/dac8_sizes.json`, draws every layout into `build/gds/`, and writes the extracted netlist of dac8 that the benches simulate, `build/extracted/dac8_merged.spice`. `make test` runs the unit tests, among them the sizing model against ngspice on the one design of `tests/cases/model_*.json` whose predicted figures lie farthest from dac8's (`python -m prista.check ... --cases-only --farthest`), then `signoff run signoff/dac8.toml`, and then `make design-dnl025 CHECKS=drc,lvs` (below), and fails when any of them fails.
 
 The sizes file comes from the sizing model. `make size` runs `prista size specs/dac8.toml`, which writes `specs/dac8_sizes.json` and the sizing report `specs/dac8_sizing.md` and prints the paths of the two files. A following `make` rebuilds the netlists and layouts from the new sizes. `make model-check` compares the model's settling and reference current with ngspice at tt, on dac8 and on every design `tests/cases/model_*.json`. `make crossings` runs the static, settle and FFT benches on the extracted dac8 at the three crossings of the design review (ss at −40 °C, ff at 125 °C and 1.62 V, ff transistors with high resistors), which no row names, into `build/crossings`.
 
@@ -83,7 +83,7 @@ The radix of each tree (2, 4 or 16) is a field of the sizes file, and `prista si
 
 ## Pending
 
-Every binding row of the specification is met after extraction at the four corners, over the 40 mismatch samples and in the project's own rows `dnl_cold` and `dnl_low_supply`, and at the three crossings that `make crossings` runs (*dac8 after extraction*). `signoff/pending` lists what is still open: the stretch rows settling_fast and worst_settling, the planted fault `long_main_segment_dnl`, which spec:dnl cannot catch, a long segment in the middle of the string, which escapes spec:inl, the wire resistance that the benches do not simulate, layouts for other sizes, the model's prediction with the drawn metal, and the datasheet step. `.ci/run` prints the list at its end. No release is cut while it holds a row.
+Every binding row of the specification is met after extraction at the four corners, over the 40 mismatch samples and in the project's own rows `dnl_cold` and `dnl_low_supply`, and at the three crossings that `make crossings` runs (*dac8 after extraction*). `signoff/pending` lists what is still open: the stretch rows settling_fast and worst_settling, the planted fault `long_main_segment_dnl`, which spec:dnl cannot catch, a long segment in the middle of the string, which escapes spec:inl, the wire resistance that the benches do not simulate, one corner of the sizer's search space that the top cell does not draw, the model's prediction with the drawn metal, and the datasheet step. `.ci/run` prints the list at its end. No release is cut while it holds a row.
 
 ## CI
 
