@@ -61,7 +61,8 @@ folder or file              contents
 ``prista/``                 the Python package: the command (``__main__.py``), generators
                             (``cells.py``), netlister (``netlist.py``), sizing model
                             (``model.py``), the specification's loading (``spec.py``), search
-                            (``size.py``) and report (``report.py``), the fits of res_xhigh_po
+                            (``size.py``) and its space, which the layouts draw
+                            (``space.py``), and report (``report.py``), the fits of res_xhigh_po
                             (``kit.py``), post scripts of the benches (``static.py``,
                             ``settle.py``, ``fft.py``, ``decoder.py``) and the tables that the
                             benches write
@@ -87,7 +88,9 @@ folder or file              contents
                             resistance), the probe configuration ``probes.toml``, the crossings
                             of the design review for ``make crossings`` (``crossings.toml``),
                             and ``pending``, the list of what is not met yet
-``tests/``                  pytest, with inputs written here in ``tests/cases``, the planted
+``tests/``                  pytest, with inputs written here in ``tests/cases`` (among them
+                            the specifications and sizes of the designs that ``make designs``
+                            draws), the planted
                             faults in ``tests/faults``, and ``post.py``, which runs a bench's
                             post script for the tests
 ``doc/``                    this page, the review table, the probes, the model and the results
