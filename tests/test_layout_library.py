@@ -6,16 +6,6 @@ import shutil
 PROC = re.compile(r"^\s*proc\s+(\S+)", re.MULTILINE)
 SOURCE = re.compile(r"^\s*source\s+\S*/layout/(lib|mos)\.tcl\s*$", re.MULTILINE)
 
-# Helpers that the selection's and the output's own scripts still define for themselves, over the
-# library's; they move into the library once those scripts are rewritten.
-PENDING = {
-    "selection.tcl": {"place", "vertical", "horizontal", "centre", "centre_x", "centre_y", "square", "numbered",
-                      "riser", "placed", "leaf", "add_pin", "patch", "stack"},
-    "output.tcl": {"place", "vertical", "horizontal", "centre", "centre_x", "centre_y", "square", "numbered",
-                   "riser", "placed", "leaf", "add_pin", "patch", "stack"},
-}
-
-
 def definitions(folder):
     found = {}
     for script in sorted(folder.glob("*.tcl")):
@@ -29,9 +19,7 @@ def duplicates(folder):
     for name, scripts in definitions(folder).items():
         if len(scripts) < 2:
             continue
-        unexcused = [script for script in scripts if name not in PENDING.get(script, ())]
-        if len(unexcused) > 1 or len(set(scripts)) < len(scripts):
-            twice[name] = scripts
+        twice[name] = scripts
     return twice
 
 
