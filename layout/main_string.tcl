@@ -24,7 +24,7 @@ proc draw_main_string {} {
 
     # sizes
     # The fault patches of tests/faults edit the lines that read the sizes
-    # and check the array, so those keep their text.
+    # and make the array, so those keep their text.
     set sizes [read_sizes main_string]
     device_of $sizes device
     foreach key {w l} {size_of $sizes $key}
@@ -52,19 +52,7 @@ proc draw_main_string {} {
     # every segment sees the same neighbours.
     start_cell main_string
     units internal
-    set array [magic::gencell_makecell sky130::$device w $w l $l \
-        nx $columns m $rows guard 1 full_metal 1 viagl 100 viagr 100]
-    load $array
-    select top cell
-    set drawn [box values]
-    set expected [array_box $geometry]
-    foreach a $drawn b $expected {
-        if {abs($a - $b) > 1} {
-            fail "array $array spans $drawn, expected $expected"
-        }
-    }
-    load main_string
-    select clear
+    set array [dict get [resistor_array main_string $device $w $l $columns $rows] cell]
 
     # placement with the origin at the lower left
     set half_width [dict get $geometry half_width]

@@ -29,11 +29,10 @@ def replaced(text, old, new):
 
 def short_layout(text, factor, segment=0):
     """main_string.tcl with one segment's body cut back to factor of its length."""
-    old = """    load main_string
-    select clear
-
-    # placement with the origin at the lower left"""
-    return replaced(text, old, f"""\
+    old = """    set array [dict get [resistor_array main_string $device $w $l $columns $rows] cell]
+"""
+    return replaced(text, old, old + f"""\
+    load $array
     # deliberate test bug: a head painted over the top of segment {segment}'s body cuts it back to
     # {factor:g} of its length; Magic leaves 0.08 um of body under the painted band's lower edge,
     # so the band is that much taller than the cut
@@ -44,7 +43,9 @@ def short_layout(text, factor, segment=0):
     set x [expr {{($c - ($columns - 1) / 2.0) * $column_pitch}}]
     set y [expr {{($r - ($rows - 1) / 2.0) * $row_pitch + $l / 2.0}}]
     rect xpc [expr {{$x - $w / 2.0}}] [expr {{$y - $cut - 0.08}}] [expr {{$x + $w / 2.0}}] $y
-""" + old)
+    load main_string
+    select clear
+""")
 
 
 def layout(text, factor, segment=0):
@@ -56,11 +57,10 @@ def layout(text, factor, segment=0):
     set long [expr {{round({factor - 1:g} * $l / 0.01) * 0.01}}]
     set l [expr {{$l + $long}}]
 """)
-    old = """    load main_string
-    select clear
-
-    # placement with the origin at the lower left"""
-    return replaced(text, old, f"""\
+    old = """    set array [dict get [resistor_array main_string $device $w $l $columns $rows] cell]
+"""
+    return replaced(text, old, old + f"""\
+    load $array
     # deliberate test bug: a head painted over the top of each body but segment {segment}'s cuts it
     # back to the drawn length; Magic leaves 0.08 um of body under the painted band's lower
     # edge, so the band is that much taller than the cut
@@ -76,7 +76,9 @@ def layout(text, factor, segment=0):
             rect xpc [expr {$x - $w / 2.0}] [expr {$y - $long - 0.08}] [expr {$x + $w / 2.0}] $y
         }
     }
-""" + old)
+    load main_string
+    select clear
+""")
 
 
 def netlist(text, factor, segment=0):
