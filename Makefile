@@ -53,8 +53,8 @@ rebuilt: $(VENV)/.done
 layout: $(GDS)
 
 # Each cell is drawn by layout/CELL.tcl, but for those below, which share
-# another cell's script. Every cell is remade when mos.tcl changes, although
-# the strings' scripts do not read it.
+# another cell's script. Every cell is remade when the library lib.tcl or
+# mos.tcl changes, although the strings' scripts do not read mos.tcl.
 script.tgate_out := tgate
 script.input_inverter := inverter
 script = layout/$(or $(script.$(1)),$(1)).tcl
@@ -74,7 +74,7 @@ $(GDSDIR)/interp_string.gds: prista/cells.py prista/kit.py $(VENV)/.done
 # fault's copy of the project is the original
 LAYOUT_WORK = $(patsubst $(CURDIR)/%,%,$(abspath $(GDSDIR)/../layout))
 .SECONDEXPANSION:
-$(GDSDIR)/%.gds: $$(call script,$$*) layout/mos.tcl $(wildcard layout/lib.tcl) $(SIZES)
+$(GDSDIR)/%.gds: $$(call script,$$*) layout/lib.tcl layout/mos.tcl $(SIZES)
 	@test -n "$(PDK_ROOT)" && test -f "$(MAGICRC)" || { echo "make: PDK_ROOT does not hold sky130A's magicrc ($(MAGICRC))" >&2; exit 1; }
 	@command -v magic >/dev/null || { echo "make: magic is not on PATH" >&2; exit 1; }
 	@echo "magic: $* from $(SIZES)"
