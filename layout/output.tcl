@@ -23,14 +23,12 @@ proc um {value} {
     return [expr {$value * $::grid}]
 }
 
-
 # a pin patch at one end of a horizontal rail
 proc rail_end {rail side} {
     lassign $rail x1 y1 x2 y2
     if {$side eq "left"} {return [list $x1 $y1 [expr {$x1 + $::pin_length}] $y2]}
     return [list [expr {$x2 - $::pin_length}] $y1 $x2 $y2]
 }
-
 
 # a leaf's bounds and the rectangles of its port labels, in its own um
 proc gate_leaf {name ports} {
@@ -80,7 +78,6 @@ proc place_gate {name instance x y flip} {
     }
     return $ports
 }
-
 
 # metal1 to metal3 on (x, y), widening a gate's bar for via1; the metal2
 # pad is longer along y or along x
@@ -155,7 +152,6 @@ proc via3_riser {x y1 y2} {
     square via3 $x $y2 $cut
     vertical metal4 $x [expr {min($y1, $y2) - $half}] [expr {max($y1, $y2) + $half}] $::riser_width
 }
-
 
 proc draw_pins {names} {
     foreach name $names {

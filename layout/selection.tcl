@@ -64,8 +64,6 @@ proc pin_of {leaf name} {
     return [dict get $::pins($leaf) $name]
 }
 
-
-
 proc place_origin {leaf x y} {
     box values 0 0 0 0
     getcell $leaf child 0 0 parent [internal $x] [internal $y]
@@ -101,8 +99,6 @@ proc bar_stack {x y} {
     patch via1 $x $y $via_pad_height $via_pad_width
     patch via2 $x $y $via_side(via2) $via_side(via2)
 }
-
-
 
 proc port_pin {name index layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
