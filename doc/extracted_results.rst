@@ -223,10 +223,17 @@ or less.
 Every binding row holds at the three crossings. ngspice does not apply
 res_xhigh_po's temperature coefficients, so at ff and 125 °C it shows 45.84 µA
 where the sizing model, with the coefficients, gives 56.88 µA at 125 °C with
-low resistors against the 60 µA of row reference_current
-(``specs/dac8_sizing.md``). The stretch rows miss at the crossings as at the
-corners: full-scale settling reaches 109.8 ns and the slowest step into a code
-16k+8 reaches 825.0 ns, both at ss_m40, which ``signoff/pending`` records.
+low resistors against the 60 µA of row reference_current (*Sizing report of
+dac8*). For the same reason the ss_m40 row shows both strings at their 27 °C
+resistance while the transistors are at −40 °C. By the stated coefficients a
+segment at −40 °C is 1.17 times its simulated value (*Transmission gate and
+segment probes*, Segment resistance against temperature), and every time
+constant of the strings grows with it, so in silicon the settling times of
+ss_m40 are longer and its reference current lower than the table gives. The
+stretch rows miss at the crossings as at the corners: full-scale settling
+reaches 109.8 ns and the slowest step into a code 16k+8 reaches 825.0 ns, both
+at ss_m40 without the temperature coefficients, which ``signoff/pending``
+records.
 
 Planted faults
 --------------
