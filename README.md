@@ -83,7 +83,7 @@ The radix of each tree (2, 4 or 16) is a field of the sizes file, and `prista si
 
 ## Pending
 
-Every binding row of the specification is met after extraction at the four corners, over the 40 mismatch samples and in the project's own rows `dnl_cold` and `dnl_low_supply`, and at the three crossings that `make crossings` runs (*dac8 after extraction*). `signoff/pending` lists what is still open: the stretch rows settling_fast and worst_settling, the planted fault `long_main_segment_dnl`, which spec:dnl cannot catch, a long segment in the middle of the string, which escapes spec:inl, the wire resistance that the benches do not simulate, one corner of the sizer's search space that the top cell does not draw, the model's prediction with the drawn metal, and the datasheet step. `.ci/run` prints the list at its end. No release is cut while it holds a row.
+Every binding row of the specification is met after extraction at the four corners, over the 40 mismatch samples and in the project's own rows `dnl_cold` and `dnl_low_supply`, and at the three crossings that `make crossings` runs (*dac8 after extraction*). `signoff/pending` lists what is still open: the stretch rows settling_fast and worst_settling, the planted fault `long_main_segment_dnl`, which spec:dnl cannot catch, a long segment in the middle of the string, which escapes spec:inl, the wire resistance that the benches do not simulate, one corner of the sizer's search space that the top cell does not draw, the model's prediction with the drawn metal, the datasheet step, and every row and fault of dac10, whose locked limits are copied but which is not built yet. `.ci/run` prints the list at its end. No release is cut while it holds a row.
 
 ## CI
 
