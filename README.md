@@ -87,7 +87,7 @@ Every binding row of the specification is met after extraction at the four corne
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test` and prints `signoff/pending` and its own run time. On a clean clone of commit 093e80d with an empty HOME, confined to two cores (`taskset -c 2,3`), it took 2414 s on 2026-12-25: the layouts, then pytest (524 passed in 337 s, the model against ngspice on the farthest case among them), then the whole `signoff run`, with every row on the extracted top cell in 1506 s, the FFT at four corners among them, and the five faults in 398 s, then pex with wire resistance in 43 s, and last `make design-dnl025 CHECKS=drc,lvs`, whose drc and lvs took 66 s after its layouts. It exited 0, ending in `SIGNOFF OPEN` with only the rows of `signoff/pending` open. Another CI run used two other cores for the first 7 minutes of it. That run, of commit add67a2 (the same circuits and layouts, before the library took over main_string's array), took 2096 s alone on two cores, with every row in 1201 s.
+`.ci/run` installs what it uses, runs `make test` and prints `signoff/pending` and its own run time. On a clean clone of commit 093e80d with an empty HOME, confined to two cores (`taskset -c 2,3`), it took 2414 s on 2026-12-25: the layouts, then pytest (524 passed in 337 s, the model against ngspice on the farthest case among them), then the whole `signoff run`, with every row on the extracted top cell in 1506 s, the FFT at four corners among them, and the five faults in 398 s, then pex with wire resistance in 43 s, and last `make design-dnl025 CHECKS=drc,lvs`, whose drc and lvs took 66 s after its layouts. It exited 0, ending in `SIGNOFF OPEN` with only the rows of `signoff/pending` open. Another CI run used two other cores for the first 7 minutes of it. That run, of commit add67a2 (the same circuits and layouts, before the library took over main_string's array), took 2096 s alone on two cores, with every row in 1201 s. On 2026-12-26 the same run of commit fc88b93 (the same circuits, layouts and benches as 9026079) took 4147 s on two cores (`taskset -c 0,1`) and exited 0, pytest in 631 s and every row in 2667 s, over the 60 minutes of the budget. The machine was slower that day: pytest of 093e80d, run on two other cores of it beside pytest of fc88b93, took 761 s against the 337 s above, and that of fc88b93 708 s.
 
 ## Documents
 
